@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan for IVEX went through a design review before any design work. The
+reviewers had no part in the plan and were given only the IVEX requirements and
+the IVEX architecture. They worked concrete cases through the plan step by step
+with small ngspice runs on the PDK, recomputed its budgets, and reported only
+the faults that they could show with a failing case. We fixed the plan for
+every finding, and no requirement was eased.
+
+The table keeps each finding with what covers it in the project. A finding
+whose part is not built yet stands on signoff/pending under
+``plan:review:findingN`` until that part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - Victim port 0, aggressor port 1, 4000 um of met2 at tt. Coupling
+       dominates the victim's ground capacitance and alpha is already 0.93, so
+       a ladder factor of 1 moves Vmax by 11 to 19 % and chi fixed at 1 by 1.5
+       to 5 %. The 15 % gate can't be relied on to catch either fault.
+     - high
+     - A test holds the assembled Ca, Cv, chi and alpha of that point to
+       0.5 % of hand-worked values, and a known-Tr study reports the lumping
+       error apart (the IVEX architecture, section Crosstalk).
+     - The model-input test with its two [[fault]] entries and the known-Tr
+       study, which arrive with the crosstalk model. Stands on signoff/pending
+       under ``plan:review:finding1``.
+   * - 2
+     - Port 2 at 0.5 fF and tt. Linear interpolation of waveform times in the
+       0.65 to 1.5 ns slew interval is 9 ps off at 31 mV/ps, about 200 mV
+       against the 20 mV bound.
+     - high
+     - PCHIP interpolation in log slew and log load, refinement by probe
+       points at interval midpoints, check points at one-third positions and
+       a test that none lies within 1 % of a grid point.
+     - The bench ``ecsm`` and the interpolation and placement tests, which
+       arrive with the ECSM waveforms. Stands on signoff/pending under
+       ``plan:review:finding2``.
+   * - 3
+     - The ss_100C_1v60 delay tables run from 0.01 to 5.0 ns, and the
+       ff_n40C_1v95 header index holds 20 entries with near-duplicates, so the
+       header index without 0.5 ns gives 8 slew points at ss and 19 at ff.
+     - medium
+     - Each corner's slew index is its own first delay-table index, with
+       entries that differ only in rounding merged.
+     - tests/test_kit.py, which runs the header reader on the tt_025C_1v80,
+       ss_100C_1v60 and ff_n40C_1v95 files.
+   * - 4
+     - Halving one pfet's W in a flat four-port netlist changes every cache
+       key and reruns every port. Cached measurements go stale after a
+       measurement fix and can hide a fault in measuring code.
+     - high
+     - Hierarchical netlist with one subcircuit per port, and a per-point
+       cache of vectors keyed on content and the ngspice version, never on
+       paths. CI starts with an empty cache.
+     - tests/test_cache.py (a one-port edit reruns only that port, and a
+       header at another path hits).
+   * - 5
+     - A transient at a fixed 0.1 ps step over 4 ns costs 1.3 s, and 10 ns at
+       0.2 ps costs 2.7 s, against about 0.7 s per point in the sweep budget.
+     - medium
+     - A maximum time step per point from the expected output slew, with
+       reltol 1e-4, and a budget measured on a whole CI run on two cores.
+     - The per-point time step in tests/test_sweep.py, and the measured CI
+       timing in doc/timing.rst.
+   * - 6
+     - inv_1 and inv_2 on plain netlists at ss_100C_1v60 show 19 % and 14 %
+       median error against the PDK's tables, so the 10 % kit median may fail
+       at that corner.
+     - high
+     - The slow and fast corners are chosen by measuring the six kit cells,
+       extracted, at both candidates of each. The locked limits hold tt until
+       the choice is recorded.
+     - The corner-choice study and its figures in doc/, which arrive with the
+       kit cells. Stands on signoff/pending under ``plan:review:finding6``.
+   * - 7
+     - Port 2 at 10 ps and 0.5 fF dips to -78 mV before it rises, so a rule
+       that stops on any non-monotonic waveform stops every port at its first
+       grid point.
+     - high
+     - A waveform is judged by the first crossing of each fraction, whose
+       times must increase. Dip and overshoot are recorded as figures.
+     - tests/test_measure.py (a waveform with a dip).
+   * - 8
+     - Port 0 with a 53 ps input into 4000 um of met2 and an inv_2. A lumped
+       IOPATH plus Elmore INTERCONNECT gives 1.765 ns against 1.315 ns from
+       ngspice, 34 % high, and an SDF check at the same lumped load can't see
+       it.
+     - medium
+     - IOPATH at an effective capacitance from a pi model of the net,
+       INTERCONNECT from the D2M metric, and the path timed from the SDF held
+       to 10 % of the whole-path ngspice run.
+     - The timed-path test through ``read_sdf``, which arrives with the SDF
+       writer. Stands on signoff/pending under ``plan:review:finding8``.
+   * - 9
+     - At 200 um the receiver was counted in CL and again beside lambda CL,
+       which raises the ECSM aggressor's load by 15 % and Tr by about 11 %.
+     - medium
+     - CL is defined once, as the line's ground and coupling capacitance plus
+       the receiver, and lambda CL serves both equation (7) of the Berkeley
+       crosstalk paper and the ECSM lookup.
+     - A unit test of the ECSM lookup load, which arrives with the ECSM
+       aggressor. Stands on signoff/pending under ``plan:review:finding9``.
+   * - 10
+     - Port 1 is not the strongest rising aggressor at tt (1.40 mA against
+       1.53 mA for port 0's pfet).
+     - medium
+     - The CI sample uses aggressor ports 1 and 3, for a fast and a slow edge,
+       against every victim.
+     - The crosstalk sample of the bench ``xtalk``. Stands on signoff/pending
+       under ``plan:review:finding10``.
+   * - 11
+     - Vt and Idsat can't come from a ±20 mV sweep, and a plain Magic
+       extraction gives no wire resistance.
+     - medium
+     - Separate Id-Vd and Id-Vg sweeps for Idsat and Vt. Line resistance from
+       the extract style's sheet resistance over the tech LEF width.
+     - The device and wire tests against hand values, which arrive with the
+       device data and wire values. Stands on signoff/pending under
+       ``plan:review:finding11``.

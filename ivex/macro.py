@@ -1,0 +1,291 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from ivex import kit
+
+
+class MacroError(ValueError):
+    pass
+
+
+TOP_KEYS = {"macro", "netlist", "supply", "ground", "corner", "ports", "loads"}
+PORT_KEYS = {"subckt", "input"}
+LOAD_KEYS = {"points", "smallest_pf"}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float  # um
+    l: float  # um
+    nf: int = 1
+    mult: int = 1
+
+
+@dataclass
+class Subckt:
+    name: str
+    pins: list
+    devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+    text: str = ""
+    line: int = 0
+
+
+@dataclass(frozen=True)
+class Port:
+    output: str
+    input: str
+    subckt: str
+    sub_input: str  # the pin names inside the port subcircuit
+    sub_output: str
+    sub_supply: str
+    sub_ground: str
+
+
+@dataclass
+class Macro:
+    name: str
+    yaml_path: Path
+    netlist_path: Path
+    supply: str
+    ground: str
+    corner: str
+    ports: dict
+    subckts: dict
+    top_pins: list
+    load_points: int
+    smallest_load_pf: float
+
+    def port(self, name):
+        if name not in self.ports:
+            raise MacroError(f"{self.yaml_path}: no port {name!r}; ports are {', '.join(self.ports)}")
+        return self.ports[name]
+
+    def subckt_text(self, name):
+        return self.subckts[name].text
+
+    def output_devices(self, name):
+        port = self.port(name)
+        return [device for device in self.subckts[port.subckt].devices if device.drain == port.sub_output]
+
+
+# NETLIST
+
+def _join_continuations(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def _value(text, path, number):
+    match = re.fullmatch(r"([-+0-9.eE]+)(u|n|m)?", text.strip(), re.IGNORECASE)
+    if not match:
+        raise MacroError(f"{path}:{number}: size {text!r} does not parse")
+    value = float(match.group(1))
+    scale = {None: 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}[match.group(2) and match.group(2).lower()]
+    return value * scale
+
+
+def parse_netlist(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MacroError(f"{path}: cannot read the netlist ({error.strerror})") from None
+
+    subckts = {}
+    current = None
+    body = []
+    for number, line in _join_continuations(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            if current is not None:
+                body.append(line)
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise MacroError(f"{path}:{number}: .subckt inside {current.name}")
+            if len(words) < 2:
+                raise MacroError(f"{path}:{number}: .subckt without a name")
+            current = Subckt(words[1], [w for w in words[2:] if "=" not in w], line=number)
+            body = [line]
+        elif head == ".ends":
+            if current is None:
+                raise MacroError(f"{path}:{number}: .ends outside a subcircuit")
+            body.append(line)
+            current.text = "\n".join(body) + "\n"
+            subckts[current.name] = current
+            current = None
+        elif current is None:
+            raise MacroError(f"{path}:{number}: line outside a subcircuit: {line.strip()}")
+        else:
+            body.append(line)
+            if head.startswith("x"):
+                _parse_instance(current, words, path, number)
+            else:
+                raise MacroError(f"{path}:{number}: only subcircuit instances are expected, found {words[0]}")
+    if current is not None:
+        raise MacroError(f"{path}: subcircuit {current.name} has no .ends")
+    return subckts
+
+
+def _parse_instance(subckt, words, path, number):
+    positional = [w for w in words[1:] if "=" not in w]
+    params = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            params[key.lower()] = value
+    if len(positional) < 2:
+        raise MacroError(f"{path}:{number}: instance {words[0]} has no nodes")
+    model = positional[-1]
+    nodes = positional[:-1]
+    if model.startswith("sky130_fd_pr__"):
+        if len(nodes) != 4:
+            raise MacroError(f"{path}:{number}: device {words[0]} needs four nodes (d g s b)")
+        for key in ("w", "l"):
+            if key not in params:
+                raise MacroError(f"{path}:{number}: device {words[0]} has no {key}")
+        subckt.devices.append(Device(
+            name=words[0], model=model, drain=nodes[0], gate=nodes[1], source=nodes[2], bulk=nodes[3],
+            w=_value(params["w"], path, number), l=_value(params["l"], path, number),
+            nf=int(params.get("nf", 1)), mult=int(params.get("mult", params.get("m", 1)))))
+    else:
+        subckt.instances.append((words[0], nodes, model))
+
+
+# MODEL BINS
+
+_BINS = {}
+
+
+def model_bins(model):
+    """(lmin, lmax, wmin, wmax) in um of every .model card of a device subcircuit in the kit."""
+    if not _BINS:
+        path = kit.kit_root() / "libs.tech/combined/continuous/models_fet.spice"
+        current = None
+        card = None
+        for raw in path.read_text().splitlines():
+            line = raw.strip()
+            lower = line.lower()
+            if lower.startswith(".subckt"):
+                current = line.split()[1]
+                card = None
+            elif lower.startswith(".model") and current:
+                card = {}
+                _BINS.setdefault(current, []).append(card)
+            elif card is not None and line.startswith("+"):
+                for key, value in re.findall(r"\b([lw]m(?:in|ax))\s*=\s*([-0-9.eE+]+)", lower):
+                    card[key] = float(value) * 1e6
+            elif lower.startswith(".ends"):
+                current = None
+                card = None
+    cards = _BINS.get(model)
+    if not cards:
+        raise MacroError(f"model {model} is not in the kit's device models")
+    return [(c["lmin"], c["lmax"], c["wmin"], c["wmax"]) for c in cards if len(c) == 4]
+
+
+def check_bins(device, where):
+    width = device.w / device.nf
+    tolerance = 1e-6
+    for lmin, lmax, wmin, wmax in model_bins(device.model):
+        if lmin - tolerance <= device.l < lmax - tolerance and wmin - tolerance <= width < wmax - tolerance:
+            return
+    raise MacroError(f"{where}: device {device.name} ({device.model}, w={device.w:g} l={device.l:g}"
+                     f"{f' nf={device.nf}' if device.nf != 1 else ''}) has no model bin")
+
+
+# MACRO DESCRIPTION
+
+def _check_keys(mapping, allowed, where):
+    if not isinstance(mapping, dict):
+        raise MacroError(f"{where}: expected a mapping")
+    unknown = sorted(set(mapping) - allowed)
+    if unknown:
+        raise MacroError(f"{where}: unknown key {unknown[0]!r}")
+
+
+def load(path="macro/macro.yaml"):
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except OSError as error:
+        raise MacroError(f"{path}: cannot read ({error.strerror})") from None
+    except yaml.YAMLError as error:
+        raise MacroError(f"{path}: not valid YAML ({error})") from None
+    _check_keys(data, TOP_KEYS, str(path))
+    for key in ("macro", "netlist", "supply", "ground", "ports"):
+        if key not in data:
+            raise MacroError(f"{path}: missing key {key!r}")
+
+    netlist_path = (path.parent / data["netlist"]).resolve()
+    subckts = parse_netlist(netlist_path)
+    top_name = data["macro"]
+    if top_name not in subckts:
+        raise MacroError(f"{netlist_path}: no subcircuit {top_name} (key 'macro' in {path})")
+    top = subckts[top_name]
+    supply, ground = data["supply"], data["ground"]
+    for pin in (supply, ground):
+        if pin not in top.pins:
+            raise MacroError(f"{path}: {pin} is not a pin of {top_name}")
+
+    ports = {}
+    if not isinstance(data["ports"], dict) or not data["ports"]:
+        raise MacroError(f"{path}: ports must map each output to its subckt and input")
+    for output, entry in data["ports"].items():
+        where = f"{path}: ports.{output}"
+        _check_keys(entry, PORT_KEYS, where)
+        for key in PORT_KEYS:
+            if key not in entry:
+                raise MacroError(f"{where}: missing key {key!r}")
+        if output not in top.pins:
+            raise MacroError(f"{where}: the netlist's {top_name} has no output {output}")
+        if entry["input"] not in top.pins:
+            raise MacroError(f"{where}: the netlist's {top_name} has no input {entry['input']}")
+        name = entry["subckt"]
+        if name not in subckts:
+            raise MacroError(f"{where}: the netlist has no subcircuit {name}")
+        placed = [nodes for _, nodes, model in top.instances if model == name]
+        if len(placed) != 1:
+            raise MacroError(f"{where}: {top_name} places {name} {len(placed)} times, expected once")
+        mapping = dict(zip(subckts[name].pins, placed[0]))
+        inner = {node: pin for pin, node in mapping.items()}
+        for node in (output, entry["input"], supply, ground):
+            if node not in inner:
+                raise MacroError(f"{where}: {name} is not connected to {node}")
+        port = Port(output=output, input=entry["input"], subckt=name, sub_input=inner[entry["input"]],
+                    sub_output=inner[output], sub_supply=inner[supply], sub_ground=inner[ground])
+        for device in subckts[name].devices:
+            check_bins(device, f"{netlist_path}: {name}")
+        if not [d for d in subckts[name].devices if d.drain == port.sub_output]:
+            raise MacroError(f"{where}: no device of {name} drives {port.sub_output}")
+        ports[output] = port
+
+    loads = data.get("loads", {"points": 7, "smallest_pf": 0.0005})
+    _check_keys(loads, LOAD_KEYS, f"{path}: loads")
+    points = loads.get("points", 7)
+    smallest = loads.get("smallest_pf", 0.0005)
+    if not isinstance(points, int) or points < 2:
+        raise MacroError(f"{path}: loads.points must be an integer of at least 2")
+    if not isinstance(smallest, (int, float)) or smallest <= 0:
+        raise MacroError(f"{path}: loads.smallest_pf must be a positive number")
+
+    return Macro(name=top_name, yaml_path=path, netlist_path=netlist_path, supply=supply, ground=ground,
+                 corner=data.get("corner", "tt"), ports=ports, subckts=subckts, top_pins=top.pins,
+                 load_points=points, smallest_load_pf=float(smallest))

@@ -1,0 +1,76 @@
+import hashlib
+import json
+import subprocess
+from dataclasses import dataclass, field
+from functools import lru_cache
+from importlib import resources
+
+
+class DeckError(ValueError):
+    pass
+
+
+def template(name):
+    try:
+        return resources.files("ivex.decks").joinpath(name).read_text()
+    except FileNotFoundError:
+        raise DeckError(f"no deck template {name}") from None
+
+
+@lru_cache(maxsize=1)
+def ngspice_version():
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise DeckError("ngspice is not on PATH") from None
+    for line in result.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    raise DeckError(f"ngspice -v printed no version: {result.stdout!r}")
+
+
+@dataclass(frozen=True)
+class Point:
+    """One simulated point: its name in the run and the values its control lines need."""
+    name: str
+    params: tuple  # sorted (key, value) pairs
+
+    def get(self, key):
+        return dict(self.params)[key]
+
+
+@dataclass
+class Run:
+    """One ngspice process: a deck template, its fixed values and the points it simulates."""
+    name: str
+    deck: str  # template file name, e.g. arc.sp
+    point_template: str  # e.g. arc.point
+    values: dict  # fixed placeholders of the deck (subckt, corner, vdd, nodes)
+    header_path: str
+    header_digest: str
+    netlist: str  # text of the subcircuits the deck instantiates
+    points: list = field(default_factory=list)
+    vectors: tuple = ("time", "v(in)", "v(out)", "i(vin)", "i(vpwr)")
+
+    def key(self, point):
+        blob = json.dumps({
+            "deck": template(self.deck),
+            "point_template": template(self.point_template),
+            "values": self.values,
+            "params": list(point.params),
+            "netlist": self.netlist,
+            "header": self.header_digest,
+            "ngspice": ngspice_version(),
+        }, sort_keys=True)
+        return hashlib.sha256(blob.encode()).hexdigest()
+
+    def text(self, points):
+        lines = []
+        body = template(self.point_template)
+        for point in points:
+            fields = dict(point.params)
+            fields["raw"] = point.name + ".raw"
+            lines.append(body.format(**fields).rstrip("\n"))
+        fields = dict(self.values)
+        fields.update(header=self.header_path, netlist=self.netlist.rstrip("\n"), points="\n".join(lines))
+        return template(self.deck).format(**fields)

@@ -1,0 +1,340 @@
+import hashlib
+import json
+import math
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ivex import kit, measure
+from ivex.spice.cache import Cache
+from ivex.spice.deck import Point, Run, ngspice_version
+from ivex.spice.runner import Stats, execute
+
+FRACTIONS = (0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99)
+EDGES = ("rise", "fall")
+T_START = 20e-12  # quiet time before the input ramp
+COARSE_LOADS_PF = (0.0005, 0.005, 0.05, 0.5, 5.0)
+COARSE_TAIL = 40e-9  # settling time after the ramp in a coarse run
+STEPS_PER_SLEW = 50
+MAXCAP_TOLERANCE = 0.002
+MAXCAP_ITERATIONS = 5
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+@dataclass
+class Setting:
+    """What every deck of one corner shares."""
+    macro: object
+    corner: object
+    library: object  # the kit's Liberty header for the corner
+    header_path: Path
+    header_digest: str
+    cache_root: Path
+    work: Path
+    jobs: int
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def ramp_s(self, slew_ns, edge):
+        """Full 0 to 100 % time of the straight input ramp whose threshold-to-threshold time is slew_ns."""
+        lower, upper = slew_thresholds(self.library, edge)
+        return slew_ns * 1e-9 / ((upper - lower) / 100.0)
+
+
+def slew_thresholds(library, edge):
+    return (getattr(library, f"slew_lower_threshold_pct_{edge}"), getattr(library, f"slew_upper_threshold_pct_{edge}"))
+
+
+def delay_thresholds(library, edge):
+    return getattr(library, f"input_threshold_pct_{edge}"), getattr(library, f"output_threshold_pct_{edge}")
+
+
+def _sig(value, digits=5):
+    return float(f"{value:.{digits}g}")
+
+
+def geometric(first, last, count):
+    return [_sig(value) for value in np.geomspace(first, last, count)]
+
+
+# POINTS
+
+def arc_point(setting, name, edge, slew_ns, load_pf, tmax, tstop):
+    ramp = setting.ramp_s(slew_ns, edge)
+    low, high = (0.0, setting.vdd) if edge == "rise" else (setting.vdd, 0.0)
+    pwl = f"0 {low} {T_START:.6g} {low} {T_START + ramp:.6g} {high}"
+    tmax = float(f"{tmax:.3g}")
+    tstop = float(f"{tstop:.4g}")
+    params = {
+        "edge": edge, "slew_ns": slew_ns, "load_pf": load_pf, "pwl": pwl, "load_f": f"{load_pf * 1e-12:.6g}",
+        "tstep": f"{tmax:.3g}", "tmax": f"{tmax:.3g}", "tstop": f"{tstop:.4g}", "tstop_s": tstop,
+    }
+    return Point(name, tuple(sorted(params.items())))
+
+
+def port_run(setting, port, kind, points):
+    macro = setting.macro
+    port_info = macro.port(port)
+    pins = macro.subckts[port_info.subckt].pins
+    wiring = {port_info.sub_input: "in", port_info.sub_output: "out",
+              port_info.sub_supply: "vpwr", port_info.sub_ground: "vgnd"}
+    unknown = [pin for pin in pins if pin not in wiring]
+    if unknown:
+        raise SweepError(f"{macro.netlist_path}: pin {unknown[0]} of {port_info.subckt} is not a port pin")
+    values = {"subckt": port_info.subckt, "corner": setting.corner.name, "vdd": f"{setting.vdd:g}",
+              "nodes": " ".join(wiring[pin] for pin in pins)}
+    return Run(name=f"{port}_{kind}", deck="arc.sp", point_template="arc.point", values=values,
+               header_path=str(setting.header_path), header_digest=setting.header_digest,
+               netlist=macro.subckt_text(port_info.subckt), points=points)
+
+
+# MEASUREMENT
+
+def measure_point(setting, run, point):
+    vectors = Cache(setting.cache_root).get(run.key(point))
+    if vectors is None:
+        raise SweepError(f"point {run.name}/{point.name} is not in the cache after its run")
+    edge = point.get("edge")
+    rising = edge == "rise"
+    time, vin, vout = vectors["time"], vectors["v(in)"], vectors["v(out)"]
+    vdd = setting.vdd
+    where = f"{setting.work / run.name / 'deck.sp'} point {point.name}"
+    try:
+        in_pct, out_pct = delay_thresholds(setting.library, edge)
+        lower, upper = slew_thresholds(setting.library, edge)
+        delay = measure.delay(time, vin, vout, vdd, rising, rising, in_pct, out_pct)
+        slew = measure.slew(time, vout, vdd, rising, lower, upper)
+        start, end = (0.0, vdd) if rising else (vdd, 0.0)
+        t_in = measure.first_crossing(time, vin, vdd * in_pct / 100.0, rising)
+        times = measure.fraction_times(time, vout, start, end, FRACTIONS) - t_in
+        dip, overshoot = measure.dip_overshoot(time, vout, start, end)
+        charge = measure.input_capacitance(time, vectors["i(vin)"], vdd)
+    except measure.MeasureError as error:
+        raise SweepError(f"{where}: {error}") from None
+    return {"delay": delay, "slew": slew, "times": times, "dip": dip, "overshoot": overshoot,
+            "input_capacitance": charge}
+
+
+# ESTIMATES FROM THE COARSE RUN
+
+class Estimate:
+    """Delay and output slew of a port, interpolated in log input slew and log load from its coarse run."""
+
+    def __init__(self, slews, loads, delay, slew):
+        self.log_slews = np.log(slews)
+        self.log_loads = np.log(loads)
+        self.delay = delay  # {edge: array [slew][load]} in s
+        self.log_out = {edge: np.log(values) for edge, values in slew.items()}
+
+    def _interpolate(self, table, slew_ns, load_pf):
+        x = np.clip(math.log(slew_ns), self.log_slews[0], self.log_slews[-1])
+        y = np.clip(math.log(load_pf), self.log_loads[0], self.log_loads[-1])
+        column = np.array([np.interp(x, self.log_slews, table[:, j]) for j in range(table.shape[1])])
+        return float(np.interp(y, self.log_loads, column))
+
+    def at(self, edge, slew_ns, load_pf):
+        return (self._interpolate(self.delay[edge], slew_ns, load_pf),
+                math.exp(self._interpolate(self.log_out[edge], slew_ns, load_pf)))
+
+    def load_for_slew(self, edge, slew_index, target_s):
+        """Load at which the coarse output slew reaches target_s, and the local log-log slope there."""
+        curve = self.log_out[edge][slew_index]
+        goal = math.log(target_s)
+        if not curve[0] < goal < curve[-1]:
+            raise SweepError(f"output slew {target_s * 1e9:g} ns lies outside the coarse loads "
+                             f"{COARSE_LOADS_PF[0]:g} to {COARSE_LOADS_PF[-1]:g} pF ({edge})")
+        k = int(np.searchsorted(curve, goal))
+        slope = (curve[k] - curve[k - 1]) / (self.log_loads[k] - self.log_loads[k - 1])
+        return math.exp(self.log_loads[k - 1] + (goal - curve[k - 1]) / slope), slope
+
+
+def fine_point(setting, estimate, name, edge, slew_ns, load_pf):
+    """A point whose maximum step is a fiftieth of the faster of its input ramp and expected output."""
+    delay, out_slew = estimate.at(edge, slew_ns, load_pf)
+    tmax = min(slew_ns * 1e-9, out_slew) / STEPS_PER_SLEW
+    tstop = T_START + setting.ramp_s(slew_ns, edge) + 1.5 * max(delay, 0.0) + 6.0 * out_slew + 20e-12
+    return arc_point(setting, name, edge, slew_ns, load_pf, tmax, tstop)
+
+
+# STAGES
+
+def coarse_runs(setting, ports, slews):
+    picked = sorted({0, len(slews) // 2, len(slews) - 1})
+    runs = {}
+    for port in ports:
+        points = []
+        for edge in EDGES:
+            for i in picked:
+                ramp = setting.ramp_s(slews[i], edge)
+                for j, load in enumerate(COARSE_LOADS_PF):
+                    tmax = min(ramp / 10.0, 20e-12)
+                    points.append(arc_point(setting, f"coarse_{edge}_s{i}_l{j}", edge, slews[i], load, tmax,
+                                            T_START + ramp + COARSE_TAIL))
+        runs[port] = port_run(setting, port, "coarse", points)
+    return runs, [slews[i] for i in picked]
+
+
+def estimates(setting, runs, coarse_slews):
+    result = {}
+    for port, run in runs.items():
+        delay = {edge: np.zeros((len(coarse_slews), len(COARSE_LOADS_PF))) for edge in EDGES}
+        slew = {edge: np.zeros_like(delay[edge]) for edge in EDGES}
+        for point in run.points:
+            edge = point.get("edge")
+            i = coarse_slews.index(point.get("slew_ns"))
+            j = COARSE_LOADS_PF.index(point.get("load_pf"))
+            values = measure_point(setting, run, point)
+            delay[edge][i, j] = values["delay"]
+            slew[edge][i, j] = values["slew"]
+        result[port] = Estimate(coarse_slews, COARSE_LOADS_PF, delay, slew)
+    return result
+
+
+def max_capacitance(setting, ports, slews, guesses, stats, progress):
+    """Load at which the slower edge's output slew reaches default_max_transition at the largest input slew."""
+    target = setting.library.default_max_transition * 1e-9
+    slew_ns = slews[-1]
+    state = {}
+    for port in ports:
+        loads = [guesses[port].load_for_slew(edge, -1, target) for edge in EDGES]
+        load, slope = min(loads)
+        state[port] = {"load": _sig(load), "slope": slope, "history": []}
+
+    for iteration in range(MAXCAP_ITERATIONS):
+        open_ports = [port for port in ports if "done" not in state[port]]
+        if not open_ports:
+            break
+        runs = {}
+        for port in open_ports:
+            load = state[port]["load"]
+            points = [fine_point(setting, guesses[port], f"maxcap_{edge}", edge, slew_ns, load) for edge in EDGES]
+            runs[port] = port_run(setting, port, f"maxcap{iteration}", points)
+        _add(stats, execute(runs.values(), setting.cache_root, setting.work, setting.jobs, progress))
+        for port, run in runs.items():
+            worst = max(measure_point(setting, run, point)["slew"] for point in run.points)
+            entry = state[port]
+            entry["history"].append((entry["load"], worst))
+            if abs(worst / target - 1.0) <= MAXCAP_TOLERANCE:
+                entry["done"] = True
+            else:
+                entry["load"] = _sig(entry["load"] * (target / worst) ** (1.0 / entry["slope"]))
+    missing = [port for port in ports if "done" not in state[port]]
+    if missing:
+        port = missing[0]
+        raise SweepError(f"{port}: max_capacitance search did not reach {target * 1e9:g} ns within "
+                         f"{MAXCAP_ITERATIONS} runs: {state[port]['history']}")
+    return {port: state[port]["load"] for port in ports}, {port: state[port]["history"] for port in ports}
+
+
+def grid_runs(setting, ports, slews, loads, guesses):
+    runs = {}
+    for port in ports:
+        points = []
+        for edge in EDGES:
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads[port]):
+                    points.append(fine_point(setting, guesses[port], f"{edge}_s{i:02d}_l{j:02d}", edge, slew, load))
+        runs[port] = port_run(setting, port, "grid", points)
+    return runs
+
+
+def _add(total, part):
+    total.processes += part.processes
+    total.transients += part.transients
+    total.hits += part.hits
+
+
+# SWEEP
+
+def sweep(macro, corner_name, build="build", jobs=None, progress=print):
+    corner = kit.corner(corner_name)
+    library = kit.read_kit_liberty(corner)
+    build = Path(build)
+    folder = build / "sweep" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = kit.write_model_header(corner, folder / "header.spice")
+    setting = Setting(macro=macro, corner=corner, library=library, header_path=header.resolve(),
+                      header_digest=kit.header_digest(header), cache_root=build / "cache",
+                      work=build / "run" / corner.name, jobs=jobs or len(os.sched_getaffinity(0)))
+    ports = list(macro.ports)
+    slews = list(library.slew_index)
+    stats = Stats()
+
+    coarse, coarse_slews = coarse_runs(setting, ports, slews)
+    _add(stats, execute(coarse.values(), setting.cache_root, setting.work, setting.jobs, progress))
+    guesses = estimates(setting, coarse, coarse_slews)
+
+    max_caps, history = max_capacitance(setting, ports, slews, guesses, stats, progress)
+    loads = {port: geometric(macro.smallest_load_pf, max_caps[port], macro.load_points) for port in ports}
+
+    grid = grid_runs(setting, ports, slews, loads, guesses)
+    _add(stats, execute(grid.values(), setting.cache_root, setting.work, setting.jobs, progress))
+
+    result = {"macro": macro.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+              "liberty_corner": corner.liberty_corner, "fractions": list(FRACTIONS), "ports": {}}
+    keys = []
+    for port in ports:
+        run = grid[port]
+        shape = (len(slews), len(loads[port]))
+        tables = {edge: {"delay_ns": np.zeros(shape), "slew_ns": np.zeros(shape),
+                         "times_ns": np.zeros(shape + (len(FRACTIONS),)),
+                         "dip_v": np.zeros(shape), "overshoot_v": np.zeros(shape)} for edge in EDGES}
+        capacitance = {}
+        for point in run.points:
+            keys.append(run.key(point))
+            edge = point.get("edge")
+            i = slews.index(point.get("slew_ns"))
+            j = loads[port].index(point.get("load_pf"))
+            values = measure_point(setting, run, point)
+            table = tables[edge]
+            table["delay_ns"][i, j] = values["delay"] * 1e9
+            table["slew_ns"][i, j] = values["slew"] * 1e9
+            table["times_ns"][i, j] = values["times"] * 1e9
+            table["dip_v"][i, j] = values["dip"]
+            table["overshoot_v"][i, j] = values["overshoot"]
+            if i == 0 and j == 0:
+                capacitance[edge] = values["input_capacitance"] * 1e12
+        port_info = macro.port(port)
+        result["ports"][port] = {
+            "input": port_info.input, "subckt": port_info.subckt,
+            "slews_ns": slews, "loads_pf": loads[port], "max_capacitance_pf": max_caps[port],
+            "max_capacitance_search": history[port],
+            "rise_capacitance_pf": capacitance["rise"], "fall_capacitance_pf": capacitance["fall"],
+            "tables": {edge: {name: values.tolist() for name, values in table.items()}
+                       for edge, table in tables.items()},
+        }
+    result["run"] = hashlib.sha256("".join(sorted(keys)).encode()).hexdigest()[:12]
+    result["ngspice"] = ngspice_version()
+    result["stats"] = {"processes": stats.processes, "transients": stats.transients, "cache_hits": stats.hits,
+                       "grid_points": len(keys)}
+    result["added_index_points"] = []
+
+    path = folder / f"{macro.name}.json"
+    temporary = path.with_suffix(".json.part")
+    temporary.write_text(json.dumps(result, indent=1))
+    temporary.replace(path)
+    write_report(folder / "report.txt", result)
+    return result
+
+
+def write_report(path, result):
+    lines = [f"ivex sweep of {result['macro']} at {result['corner']} ({result['liberty_corner']}), run {result['run']}",
+             f"ngspice: {result['ngspice']}",
+             f"ngspice processes: {result['stats']['processes']}, transients: {result['stats']['transients']}, "
+             f"cache hits: {result['stats']['cache_hits']}, grid points: {result['stats']['grid_points']}",
+             "added index points: " + (", ".join(result["added_index_points"]) or "none"),
+             "",
+             "port  max_capacitance (pF)  rise / fall input capacitance (fF)  worst dip / overshoot (mV)"]
+    for port, entry in result["ports"].items():
+        dip = max(max(max(row) for row in entry["tables"][edge]["dip_v"]) for edge in EDGES)
+        over = max(max(max(row) for row in entry["tables"][edge]["overshoot_v"]) for edge in EDGES)
+        lines.append(f"{port}  {entry['max_capacitance_pf']:.5g}  {entry['rise_capacitance_pf'] * 1e3:.3f} / "
+                     f"{entry['fall_capacitance_pf'] * 1e3:.3f}  {dip * 1e3:.1f} / {over * 1e3:.1f}")
+    path.write_text("\n".join(lines) + "\n")

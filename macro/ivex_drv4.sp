@@ -1,0 +1,51 @@
+* ivex_drv4: four-port output macro, one non-inverting two-stage buffer per port
+
+* PORT 0: standard devices
+.subckt ivex_port0 in out VPWR VGND
+XP1 mid in VPWR VPWR sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XN1 mid in VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XP3 out mid VPWR VPWR sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XN2 out mid VGND VGND sky130_fd_pr__nfet_01v8 w=4 l=0.15
+.ends ivex_port0
+
+* PORT 1: low-threshold devices
+.subckt ivex_port1 in out VPWR VGND
+XP1 mid in VPWR VPWR sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+XN1 mid in VGND VGND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XP3 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XN2 out mid VGND VGND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+.ends ivex_port1
+
+* PORT 2: high-threshold pfet, standard nfet
+.subckt ivex_port2 in out VPWR VGND
+XP1 mid in VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
+XN1 mid in VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15
+XP3 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15
+XN2 out mid VGND VGND sky130_fd_pr__nfet_01v8 w=4 l=0.15
+.ends ivex_port2
+
+* PORT 3: thick-oxide devices
+* Four fingers each, because at 1.8 V these devices carry about a fifth of the thin-oxide current.
+.subckt ivex_port3 in out VPWR VGND
+XP1 mid in VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
+XN1 mid in VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XP2 out mid VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
+XP3 out mid VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
+XP4 out mid VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
+XP5 out mid VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5
+XN2 out mid VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XN3 out mid VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XN4 out mid VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XN5 out mid VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+.ends ivex_port3
+
+* TOP CELL
+.subckt ivex_drv4 in0 in1 in2 in3 out0 out1 out2 out3 VPWR VGND
+X0 in0 out0 VPWR VGND ivex_port0
+X1 in1 out1 VPWR VGND ivex_port1
+X2 in2 out2 VPWR VGND ivex_port2
+X3 in3 out3 VPWR VGND ivex_port3
+.ends ivex_drv4

@@ -1,0 +1,87 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ivex import macro
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def copy_macro(tmp_path):
+    for name in ("macro.yaml", "ivex_drv4.sp"):
+        shutil.copy(ROOT / "macro" / name, tmp_path / name)
+    return tmp_path / "macro.yaml"
+
+
+def test_ports_and_output_devices():
+    design = macro.load(ROOT / "macro" / "macro.yaml")
+    assert list(design.ports) == ["out0", "out1", "out2", "out3"]
+    assert design.port("out2").input == "in2"
+
+    devices = design.output_devices("out2")
+    assert sorted(d.model for d in devices) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt",
+                                                "sky130_fd_pr__pfet_01v8_hvt"]
+    assert sum(d.w for d in devices if "pfet" in d.model) == pytest.approx(8.0)
+    assert {d.l for d in design.output_devices("out1") if "pfet" in d.model} == {0.35}
+    thick = design.output_devices("out3")
+    assert sum(d.w for d in thick if "nfet" in d.model) == pytest.approx(16.0)
+    assert {d.l for d in thick} == {0.5}
+
+
+def test_subckt_text_holds_only_its_port():
+    design = macro.load(ROOT / "macro" / "macro.yaml")
+    text = design.subckt_text("ivex_port1")
+    assert text.startswith(".subckt ivex_port1")
+    assert "ivex_port0" not in text and "_hvt" not in text
+
+
+def test_unknown_key_fails(tmp_path):
+    path = copy_macro(tmp_path)
+    path.write_text(path.read_text() + "colour: blue\n")
+    with pytest.raises(macro.MacroError, match="unknown key 'colour'"):
+        macro.load(path)
+
+
+def test_port_without_output_in_netlist_fails(tmp_path):
+    path = copy_macro(tmp_path)
+    path.write_text(path.read_text().replace("out3: {", "out9: {"))
+    with pytest.raises(macro.MacroError, match="no output out9"):
+        macro.load(path)
+
+
+def test_size_without_model_bin_names_device(tmp_path):
+    path = copy_macro(tmp_path)
+    netlist = tmp_path / "ivex_drv4.sp"
+    netlist.write_text(netlist.read_text().replace(
+        "XN1 mid in VGND VGND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15",
+        "XN1 mid in VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.3 l=0.15"))
+    with pytest.raises(macro.MacroError, match=r"XN1 \(sky130_fd_pr__nfet_01v8_lvt, w=0.3 l=0.15\) has no model bin"):
+        macro.load(path)
+
+
+def test_smallest_bin_width_passes_and_just_below_fails():
+    device = macro.Device("XA", "sky130_fd_pr__nfet_01v8_lvt", "d", "g", "s", "b", w=0.42, l=0.15)
+    macro.check_bins(device, "test")
+    with pytest.raises(macro.MacroError, match="no model bin"):
+        macro.check_bins(macro.Device("XB", device.model, "d", "g", "s", "b", w=0.41, l=0.15), "test")
+
+
+def test_pfet_lvt_needs_long_channel():
+    with pytest.raises(macro.MacroError, match="no model bin"):
+        macro.check_bins(macro.Device("XC", "sky130_fd_pr__pfet_01v8_lvt", "d", "g", "s", "b", w=4, l=0.15), "t")
+
+
+def test_missing_netlist_fails(tmp_path):
+    path = copy_macro(tmp_path)
+    (tmp_path / "ivex_drv4.sp").unlink()
+    with pytest.raises(macro.MacroError, match="ivex_drv4.sp: cannot read"):
+        macro.load(path)
+
+
+def test_garbled_netlist_line_names_line(tmp_path):
+    path = copy_macro(tmp_path)
+    netlist = tmp_path / "ivex_drv4.sp"
+    netlist.write_text(netlist.read_text().replace("w=4 l=0.5", "w=4x l=0.5", 1))
+    with pytest.raises(macro.MacroError, match=r"ivex_drv4.sp:\d+: size '4x' does not parse"):
+        macro.load(path)

@@ -1,0 +1,42 @@
+# IVEX
+
+IVEX characterises `ivex_drv4`, a four-port output macro built from sky130_fd_pr devices, and writes what an integrator needs to route long nets from it. Every number comes from IVEX's own ngspice runs on the installed sky130A PDK.
+
+| Port | Input | Output | Devices |
+|---|---|---|---|
+| 0 | in0 | out0 | nfet_01v8, pfet_01v8 |
+| 1 | in1 | out1 | nfet_01v8_lvt, pfet_01v8_lvt |
+| 2 | in2 | out2 | nfet_01v8, pfet_01v8_hvt |
+| 3 | in3 | out3 | nfet_g5v0d10v5, pfet_g5v0d10v5 |
+
+The netlist `macro/ivex_drv4.sp` holds every device size. `macro/macro.yaml` names the macro, its ports and its corner.
+
+## Set-up
+
+On a fresh machine with ngspice, OpenSTA, Yosys, Icarus Verilog, Magic, `signoff` and the PDK at `$PDK_ROOT`:
+
+    python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && PATH=$PWD/.venv/bin:$PATH && ivex sweep macro/macro.yaml --corner tt && ivex emit --liberty --corner tt
+
+    bash .ci/run
+
+The first command sweeps the four ports at tt and writes `build/lib/tt/ivex_drv4__tt_025C_1v80.lib`. The second builds a fresh environment and runs the test command, `bash scripts/test.sh`, which runs pytest, sweeps and writes the tt Liberty from an empty cache, runs `signoff run signoff/ivex_drv4.toml` and prints the pending list.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `ivex sweep [macro.yaml] --corner tt [--jobs N]` | runs every characterisation deck of the corner in batch ngspice, one process per port and stage |
+| `ivex emit --liberty --corner tt` | writes the macro Liberty of the corner from the sweep |
+| `ivex pending` | prints signoff/pending and fails when a row parks an accuracy gate |
+
+Simulated points are cached under `build/cache`, keyed by content. A second sweep with nothing changed runs no ngspice.
+
+## Sign-off
+
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `signoff run signoff/ivex_drv4.toml` reads the Liberty with OpenSTA and Yosys, simulates the macro netlist again and compares it with the tables, and compares the committed sample `lib/ivex_drv4__tt_025C_1v80.lib` with the fresh build. Only a last line of `SIGNOFF PASS` is signed off.
+
+`signoff/pending` lists every figure, part, cell and fault of the requirements that is not met or not built yet, with its reason. No release is cut while it holds a row.
+
+## Packages
+
+IVEX needs Python 3.11 or newer with NumPy, SciPy, matplotlib, liberty-parser and PyYAML. The test extra adds pytest and spicelib, which reads raw files only as a cross-check of IVEX's own reader.
