@@ -253,16 +253,22 @@ def _add(total, part):
 
 # SWEEP
 
-def sweep(macro, corner_name, build="build", jobs=None, progress=print):
+def make_setting(macro, corner_name, build="build", jobs=None, header=None):
     corner = kit.corner(corner_name)
     library = kit.read_kit_liberty(corner)
     build = Path(build)
-    folder = build / "sweep" / corner.name
-    folder.mkdir(parents=True, exist_ok=True)
-    header = kit.write_model_header(corner, folder / "header.spice")
-    setting = Setting(macro=macro, corner=corner, library=library, header_path=header.resolve(),
-                      header_digest=kit.header_digest(header), cache_root=build / "cache",
-                      work=build / "run" / corner.name, jobs=jobs or len(os.sched_getaffinity(0)))
+    if header is None:
+        header = kit.write_model_header(corner, build / "sweep" / corner.name / "header.spice")
+    return Setting(macro=macro, corner=corner, library=library, header_path=Path(header).resolve(),
+                   header_digest=kit.header_digest(header), cache_root=build / "cache",
+                   work=build / "run" / corner.name, jobs=jobs or len(os.sched_getaffinity(0)))
+
+
+def sweep(macro, corner_name, build="build", jobs=None, progress=print):
+    setting = make_setting(macro, corner_name, build, jobs)
+    corner = setting.corner
+    library = setting.library
+    folder = Path(build) / "sweep" / corner.name
     ports = list(macro.ports)
     slews = list(library.slew_index)
     stats = Stats()

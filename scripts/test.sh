@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The project's test command: unit tests, a fresh tt build from an empty cache, then sign-off.
+# The project's test command: unit tests, a fresh tt build from an empty cache, sign-off, the pending list.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 export TMPDIR=${TMPDIR:-/tmp}
@@ -7,9 +7,10 @@ export TMPDIR=${TMPDIR:-/tmp}
 step() {
     local name=$1
     shift
-    local start=$SECONDS
-    "$@"
-    echo "step $name: $((SECONDS - start)) s" | tee -a build/steps.txt
+    local start=$SECONDS status=0
+    "$@" || status=$?
+    echo "step $name: $((SECONDS - start)) s, exit $status" | tee -a build/steps.txt
+    return "$status"
 }
 
 rm -rf build
@@ -18,8 +19,15 @@ mkdir -p build
 step pytest python -m pytest -q
 step sweep ivex sweep macro/macro.yaml --corner tt
 step liberty ivex emit --liberty --corner tt
-step signoff signoff run signoff/ivex_drv4.toml
 
+# print the pending list even when sign-off fails
+signoff_status=0
+step signoff signoff run signoff/ivex_drv4.toml || signoff_status=$?
 echo
-echo "pending list:"
-ivex pending signoff/pending
+echo "pending list (signoff/pending):"
+pending_status=0
+ivex pending signoff/pending || pending_status=$?
+
+[ "$signoff_status" = 0 ] || { echo "test: signoff run failed" >&2; exit 1; }
+[ "$pending_status" = 0 ] || { echo "test: the pending list is unreadable or parks an accuracy gate" >&2; exit 1; }
+echo "test: all steps passed"

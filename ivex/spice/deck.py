@@ -23,9 +23,9 @@ def ngspice_version():
         result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
     except FileNotFoundError:
         raise DeckError("ngspice is not on PATH") from None
-    for line in result.stdout.splitlines():
-        if "ngspice-" in line:
-            return line.strip(" *")
+    for word in result.stdout.split():
+        if word.startswith("ngspice-"):
+            return word
     raise DeckError(f"ngspice -v printed no version: {result.stdout!r}")
 
 

@@ -1,0 +1,182 @@
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from ivex import kit, liberty, macro, sweep
+from ivex.spice.cache import Cache
+from ivex.spice.runner import RunError, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+SAMPLE = ROOT / "lib" / "ivex_drv4__tt_025C_1v80.lib"
+
+
+@pytest.fixture(scope="module")
+def setting(tmp_path_factory):
+    design = macro.load(ROOT / "macro" / "macro.yaml")
+    return sweep.make_setting(design, "tt", tmp_path_factory.mktemp("build"), jobs=1)
+
+
+@pytest.fixture(scope="module")
+def sample():
+    return parse_liberty(SAMPLE.read_text())
+
+
+def pwl_of(point):
+    numbers = [float(word) for word in point.get("pwl").split()]
+    return numbers[0::2], numbers[1::2]
+
+
+class FlatEstimate:
+    def __init__(self, delay, slew):
+        self.value = (delay, slew)
+
+    def at(self, edge, slew_ns, load_pf):
+        return self.value
+
+
+# INPUT RAMP
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_ramp_threshold_time_is_grid_slew(setting, edge):
+    point = sweep.arc_point(setting, "p", edge, 0.122474, 0.01, 1e-12, 2e-9)
+    times, volts = pwl_of(point)
+    vdd = setting.vdd
+    lower = np.interp(0.2 * vdd, volts, times) if edge == "rise" else np.interp(0.8 * vdd, volts[::-1], times[::-1])
+    upper = np.interp(0.8 * vdd, volts, times) if edge == "rise" else np.interp(0.2 * vdd, volts[::-1], times[::-1])
+    assert upper - lower == pytest.approx(0.122474e-9, rel=1e-5)
+    assert volts[0] == (0.0 if edge == "rise" else vdd)
+
+
+# TIME STEP
+
+def test_step_follows_faster_of_input_and_output(setting):
+    slow_output = sweep.fine_point(setting, FlatEstimate(0.1e-9, 0.9e-9), "a", "rise", 0.05, 0.01)
+    assert float(slow_output.get("tmax")) == pytest.approx(0.05e-9 / 50, rel=1e-3)
+    fast_output = sweep.fine_point(setting, FlatEstimate(0.1e-9, 0.02e-9), "b", "rise", 0.65, 0.01)
+    assert float(fast_output.get("tmax")) == pytest.approx(0.02e-9 / 50, rel=1e-3)
+
+
+def test_stop_time_covers_ramp_delay_and_tail(setting):
+    point = sweep.fine_point(setting, FlatEstimate(0.3e-9, 0.2e-9), "c", "fall", 0.6, 0.1)
+    ramp = 0.6e-9 / 0.6
+    expected = sweep.T_START + ramp + 1.5 * 0.3e-9 + 6 * 0.2e-9 + 20e-12
+    assert point.get("tstop_s") == pytest.approx(expected, rel=1e-3)
+
+
+def test_deck_sets_tolerance_thread_and_seed(setting):
+    run = sweep.port_run(setting, "out0", "t", [sweep.arc_point(setting, "p", "rise", 0.01, 0.001, 1e-13, 1e-9)])
+    text = run.text(run.points)
+    assert ".options reltol=1e-4" in text
+    assert "set num_threads=1" in text and "set rndseed=1" in text
+    assert ".subckt ivex_port0" in text and "ivex_port1" not in text
+    assert "tran 1e-13 1e-09 0 1e-13" in text
+
+
+def test_coarse_range_too_small_fails():
+    estimate = sweep.Estimate([0.01, 1.5], [0.0005, 5.0], {"rise": np.zeros((2, 2))},
+                              {"rise": np.array([[1e-11, 1e-9], [2e-11, 1.2e-9]])})
+    with pytest.raises(sweep.SweepError, match="outside the coarse loads"):
+        estimate.load_for_slew("rise", -1, 1.5e-9)
+    load, slope = estimate.load_for_slew("rise", -1, 1.1e-9)
+    assert 0.0005 < load < 5.0 and slope > 0
+
+
+# FAILED POINTS
+
+def test_missing_crossing_stops_with_deck_path(setting):
+    point = sweep.arc_point(setting, "stuck", "rise", 0.01, 0.001, 1e-12, 1e-9)
+    run = sweep.port_run(setting, "out0", "stuck", [point])
+    time = np.linspace(0, 1e-9, 101)
+    vin = np.clip((time - 20e-12) / 17e-12, 0, 1) * setting.vdd
+    vout = np.where(time > 0.5e-9, 0.985 * setting.vdd, 0.0)
+    Cache(setting.cache_root).put(run.key(point), {"time": time, "v(in)": vin, "v(out)": vout,
+                                                   "i(vin)": np.zeros_like(time), "i(vpwr)": np.zeros_like(time)})
+    with pytest.raises(sweep.SweepError, match=r"out0_stuck/deck.sp point stuck: .*0\.99"):
+        sweep.measure_point(setting, run, point)
+
+
+def test_ngspice_error_names_deck(tmp_path):
+    deck = "* broken\nR1 a 0 1k\nX1 a missing_subckt\n.control\ntran 1p 1n\nwrite p.raw v(a)\n.endc\n.end\n"
+    with pytest.raises(RunError, match=r"deck.sp"):
+        simulate(tmp_path / "run", deck, [("p", "0" * 64, 1e-9)], tmp_path / "cache", ("time", "v(a)"))
+
+
+def test_raw_ending_early_fails(tmp_path):
+    deck = ("* short\nV1 a 0 PWL(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n.control\nset filetype=binary\n"
+            "tran 10p 1n\nwrite p.raw v(a) v(b)\nquit\n.endc\n.end\n")
+    with pytest.raises(RunError, match="before the stop time"):
+        simulate(tmp_path / "run", deck, [("p", "1" * 64, 2e-9)], tmp_path / "cache", ("time", "v(a)", "v(b)"))
+    simulate(tmp_path / "run", deck, [("p", "1" * 64, 1e-9)], tmp_path / "cache", ("time", "v(a)", "v(b)"))
+    assert Cache(tmp_path / "cache").has("1" * 64)
+
+
+# COMMITTED SAMPLE
+
+def test_sample_header_matches_kit(sample):
+    library = kit.read_kit_liberty("tt")
+    for name in kit.THRESHOLDS + ("slew_derate_from_library", "nom_voltage", "nom_temperature"):
+        assert float(sample[name]) == pytest.approx(getattr(library, name)), name
+    for name in kit.UNITS:
+        assert str(sample[name]).strip('"') == getattr(library, name)
+    assert [g.args[0] for g in sample.get_groups("operating_conditions")] == ["tt_025C_1v80"]
+
+
+def test_sample_slew_index_is_kit_index(sample):
+    library = kit.read_kit_liberty("tt")
+    for template in sample.get_groups("lu_table_template"):
+        index = template.get_array("index_1")[0]
+        assert index == pytest.approx(library.slew_index, rel=1e-6)
+
+
+def test_max_capacitance_reaches_max_transition(sample):
+    cell = sample.get_groups("cell")[0]
+    for pin in cell.get_groups("pin"):
+        if pin["direction"] != "output":
+            continue
+        timing = pin.get_groups("timing")[0]
+        worst = max(timing.get_groups(name)[0].get_array("values")[-1][-1]
+                    for name in ("rise_transition", "fall_transition"))
+        loads = timing.get_groups("cell_rise")[0].get_array("index_2")[0]
+        assert float(pin["max_capacitance"]) == pytest.approx(loads[-1], rel=1e-6)
+        assert worst == pytest.approx(1.5, rel=sweep.MAXCAP_TOLERANCE)
+
+
+def test_input_capacitance_against_ngspice_integral(sample, tmp_path, setting):
+    cell = sample.get_groups("cell")[0]
+    listed = {str(pin.args[0]).strip('"'): float(pin["rise_capacitance"]) for pin in cell.get_groups("pin")
+              if pin["direction"] == "input"}
+
+    # second method: ngspice's own integral of the input current at another slew
+    slew = 0.122474e-9
+    deck = (ROOT / "tests" / "cases" / "input_charge.sp").read_text()
+    deck = deck.replace("{header}", str(setting.header_path)).replace(
+        "{netlist}", setting.macro.subckt_text("ivex_port0")).replace("{vdd}", f"{setting.vdd:g}").replace(
+        "{ramp_end}", f"{20e-12 + slew / 0.6:.6g}")
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    match = re.search(r"^charge\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
+    assert match, result.stdout[-2000:]
+    capacitance_pf = abs(float(match.group(1))) / setting.vdd * 1e12
+    assert capacitance_pf == pytest.approx(listed["in0"], rel=0.02)
+
+
+# LIBERTY WRITER
+
+def test_missing_sweep_result_fails(tmp_path):
+    design = macro.load(ROOT / "macro" / "macro.yaml")
+    with pytest.raises(liberty.LibertyError, match="no sweep result"):
+        liberty.write(design, "tt", build=tmp_path)
+
+
+def test_garbled_sweep_result_fails(tmp_path):
+    design = macro.load(ROOT / "macro" / "macro.yaml")
+    path = tmp_path / "sweep" / "tt" / "ivex_drv4.json"
+    path.parent.mkdir(parents=True)
+    path.write_text('{"macro": "ivex_drv4", "ports": ')
+    with pytest.raises(liberty.LibertyError, match="unreadable sweep result"):
+        liberty.write(design, "tt", build=tmp_path)
+    assert not (tmp_path / "lib").exists()
