@@ -1,4 +1,4 @@
-/* Written by ivex emit from ivex_drv4.sp and macro.yaml with the kit's sky130_fd_sc_hd tt_025C_1v80 header; ngspice-45 : Circuit level simulation program; run 592f7c296a4a. */
+/* Written by ivex emit from ivex_drv4.sp and macro.yaml with the kit's sky130_fd_sc_hd tt_025C_1v80 header; ngspice-45; run cad51aa93c3f. */
 library ("ivex_drv4__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
