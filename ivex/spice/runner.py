@@ -86,19 +86,19 @@ def execute(runs, cache_root, work, jobs=None, progress=None):
     stats = Stats()
     pending = []
     for run in runs:
-        todo = [point for point in run.points if not cache.has(run.key(point))]
-        stats.hits += len(run.points) - len(todo)
-        if todo:
-            pending.append((run, todo))
+        missing = [point for point in run.points if not cache.has(run.key(point))]
+        stats.hits += len(run.points) - len(missing)
+        if missing:
+            pending.append((run, missing))
     if not pending:
         return stats
 
     jobs = jobs or default_jobs()
     with ProcessPoolExecutor(max_workers=min(jobs, len(pending))) as pool:
         futures = {}
-        for run, todo in pending:
-            points = [(point.name, run.key(point), float(point.get("tstop_s"))) for point in todo]
-            future = pool.submit(simulate, Path(work) / run.name, run.text(todo), points, str(cache_root),
+        for run, missing in pending:
+            points = [(point.name, run.key(point), float(point.get("tstop_s"))) for point in missing]
+            future = pool.submit(simulate, Path(work) / run.name, run.text(missing), points, str(cache_root),
                                  run.vectors)
             futures[future] = run
         done = 0
