@@ -94,4 +94,4 @@ These figures come from the sweep of run ``cad51aa93c3f`` (``ivex sweep macro/ma
 
 No overshoot was seen. The input capacitance of in0 agrees with ngspice's own integral of the input current at the fourth slew (0.122 ns) to better than 2 % (tests/test_sweep.py).
 
-``signoff run signoff/ivex_drv4.toml`` passed its arcs check on this library (36 items, delay and slew at grid points and between them) with no index point added.
+In the timed CI run of doc/timing.rst, ``signoff run signoff/ivex_drv4.toml`` passed its liberty, arcs and rebuilt checks on this library with no index point added. The arcs check compared 36 items: input capacitance, and delay and slew at one grid point and one point between grid points per arc and edge. The largest difference between points was 4.0 % (out2 rise delay, 225.6 ps in the table against 234.9 ps in ngspice at 1.075 ns and 15.46 fF), against the specification's 5 %. Its logic check did not finish (see signoff/pending).

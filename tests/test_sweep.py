@@ -180,3 +180,36 @@ def test_garbled_sweep_result_fails(tmp_path):
     with pytest.raises(liberty.LibertyError, match="unreadable sweep result"):
         liberty.write(design, "tt", build=tmp_path)
     assert not (tmp_path / "lib").exists()
+
+
+# SECOND SIMULATIONS
+
+def meas_edge(setting, tmp_path, subckt, slew_ns, load_pf, step, tstop):
+    vdd = setting.vdd
+    deck = (ROOT / "tests" / "cases" / "edge_meas.sp").read_text().format(
+        subckt=subckt, header=setting.header_path, netlist=setting.macro.subckt_text(subckt), vdd=f"{vdd:g}",
+        ramp_end=f"{20e-12 + slew_ns * 1e-9 / 0.6:.6g}", load=f"{load_pf * 1e-12:.6g}", step=f"{step:.3g}",
+        tstop=f"{tstop:.4g}", v20=f"{0.2 * vdd:g}", v80=f"{0.8 * vdd:g}")
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = dict(re.findall(r"^(rise_slew|lowest)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE))
+    assert set(found) == {"rise_slew", "lowest"}, result.stdout[-2000:]
+    return float(found["rise_slew"]), float(found["lowest"])
+
+
+def test_max_capacitance_by_ngspice_meas(sample, setting, tmp_path):
+    cell = sample.get_groups("cell")[0]
+    pin = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "out2"][0]
+    load = float(pin["max_capacitance"])
+    rise_slew, _ = meas_edge(setting, tmp_path, "ivex_port2", 1.5, load, 10e-12, 8e-9)
+    assert rise_slew == pytest.approx(1.5e-9, rel=0.01)
+
+
+def test_dip_by_ngspice_meas(setting, tmp_path):
+    point = sweep.arc_point(setting, "dip", "rise", 0.01, 0.0005, 0.2e-12, 0.4e-9)
+    run = sweep.port_run(setting, "out2", "dip", [point])
+    sweep.execute([run], setting.cache_root, setting.work, jobs=1)
+    dip = sweep.measure_point(setting, run, point)["dip"]
+    _, lowest = meas_edge(setting, tmp_path, "ivex_port2", 0.01, 0.0005, 0.2e-12, 0.4e-9)
+    assert dip > 0.05
+    assert dip == pytest.approx(-lowest, abs=0.002)
