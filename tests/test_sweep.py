@@ -145,25 +145,6 @@ def test_max_capacitance_reaches_max_transition(sample):
         assert worst == pytest.approx(1.5, rel=sweep.MAXCAP_TOLERANCE)
 
 
-def test_input_capacitance_against_ngspice_integral(sample, tmp_path, setting):
-    cell = sample.get_groups("cell")[0]
-    listed = {str(pin.args[0]).strip('"'): float(pin["rise_capacitance"]) for pin in cell.get_groups("pin")
-              if pin["direction"] == "input"}
-
-    # second method: ngspice's own integral of the input current at another slew
-    slew = 0.122474e-9
-    deck = (ROOT / "tests" / "cases" / "input_charge.sp").read_text()
-    deck = deck.replace("{header}", str(setting.header_path)).replace(
-        "{netlist}", setting.macro.subckt_text("ivex_port0")).replace("{vdd}", f"{setting.vdd:g}").replace(
-        "{ramp_end}", f"{20e-12 + slew / 0.6:.6g}")
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    match = re.search(r"^charge\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
-    assert match, result.stdout[-2000:]
-    capacitance_pf = abs(float(match.group(1))) / setting.vdd * 1e12
-    assert capacitance_pf == pytest.approx(listed["in0"], rel=0.02)
-
-
 # LIBERTY WRITER
 
 def test_missing_sweep_result_fails(tmp_path):
@@ -192,17 +173,17 @@ def meas_edge(setting, tmp_path, subckt, slew_ns, load_pf, step, tstop):
         tstop=f"{tstop:.4g}", v20=f"{0.2 * vdd:g}", v80=f"{0.8 * vdd:g}")
     (tmp_path / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    found = dict(re.findall(r"^(rise_slew|lowest)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE))
-    assert set(found) == {"rise_slew", "lowest"}, result.stdout[-2000:]
-    return float(found["rise_slew"]), float(found["lowest"])
+    found = dict(re.findall(r"^(rise_slew|lowest|charge)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE))
+    assert set(found) == {"rise_slew", "lowest", "charge"}, result.stdout[-2000:]
+    return {name: float(value) for name, value in found.items()}
 
 
 def test_max_capacitance_by_ngspice_meas(sample, setting, tmp_path):
     cell = sample.get_groups("cell")[0]
     pin = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "out2"][0]
     load = float(pin["max_capacitance"])
-    rise_slew, _ = meas_edge(setting, tmp_path, "ivex_port2", 1.5, load, 10e-12, 8e-9)
-    assert rise_slew == pytest.approx(1.5e-9, rel=0.01)
+    found = meas_edge(setting, tmp_path, "ivex_port2", 1.5, load, 10e-12, 8e-9)
+    assert found["rise_slew"] == pytest.approx(1.5e-9, rel=0.01)
 
 
 def test_dip_by_ngspice_meas(setting, tmp_path):
@@ -210,6 +191,16 @@ def test_dip_by_ngspice_meas(setting, tmp_path):
     run = sweep.port_run(setting, "out2", "dip", [point])
     sweep.execute([run], setting.cache_root, setting.work, jobs=1)
     dip = sweep.measure_point(setting, run, point)["dip"]
-    _, lowest = meas_edge(setting, tmp_path, "ivex_port2", 0.01, 0.0005, 0.2e-12, 0.4e-9)
+    found = meas_edge(setting, tmp_path, "ivex_port2", 0.01, 0.0005, 0.2e-12, 0.4e-9)
     assert dip > 0.05
-    assert dip == pytest.approx(-lowest, abs=0.002)
+    assert dip == pytest.approx(-found["lowest"], abs=0.002)
+
+
+def test_input_capacitance_by_ngspice_integral(sample, setting, tmp_path):
+    cell = sample.get_groups("cell")[0]
+    pin = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "in0"][0]
+
+    # at the fourth slew, where the Liberty's figure comes from the first
+    found = meas_edge(setting, tmp_path, "ivex_port0", 0.122474, 0.0005, 0.5e-12, 1.5e-9)
+    capacitance_pf = abs(found["charge"]) / setting.vdd * 1e12
+    assert capacitance_pf == pytest.approx(float(pin["rise_capacitance"]), rel=0.02)

@@ -1,4 +1,4 @@
-* one output edge of {subckt} measured by ngspice's own .meas
+* one rising edge of {subckt} measured by ngspice's own .meas
 .include "{header}"
 {netlist}
 VPWR vpwr 0 {vdd}
@@ -13,8 +13,9 @@ tran {step} {tstop} 0 {step}
 meas tran t20 when v(out)={v20} rise=1
 meas tran t80 when v(out)={v80} rise=1
 meas tran lowest min v(out)
+meas tran charge integ i(vin) from=0 to={tstop}
 let rise_slew = t80 - t20
-print rise_slew lowest
+print rise_slew lowest charge
 quit
 .endc
 .end
