@@ -6,7 +6,10 @@ reviewers had no part in the plan and were given only the IVEX requirements and
 the IVEX architecture. They worked concrete cases through the plan step by step
 with small ngspice runs on the PDK, recomputed its budgets, and reported only
 the faults that they could show with a failing case. We fixed the plan for
-every finding, and no requirement was eased.
+every finding, and no requirement was eased. Findings 12 to 14 came from a
+second reading of the plan without simulation, findings 15 to 19 from a review
+of the changed plan worked in ngspice, and finding 20 from a measurement made
+after that review.
 
 The table keeps each finding with what covers it in the project. A finding
 whose part is not built yet stands on signoff/pending under
@@ -126,3 +129,97 @@ whose part is not built yet stands on signoff/pending under
      - The device and wire tests against hand values, which arrive with the
        device data and wire values. Stands on signoff/pending under
        ``plan:review:finding11``.
+   * - 12
+     - The Liberty writer puts port 2's fall times under rise_transition, or
+       numbers the ``ecsm_waveform`` groups by load first. A playback bench
+       built from the stored measurements still reports under 20 mV, and
+       OpenSTA, Yosys and the rebuilt check can't see it.
+     - high
+     - ``ivex ecsm`` and the bench read waveforms, indices and edges from the
+       emitted Liberty, and the hvt swap fault is planted in the Liberty
+       writer.
+     - The bench ``ecsm`` and its [[fault]] entry, which arrive with the ECSM
+       waveforms. Stands on signoff/pending under ``plan:review:finding12``.
+   * - 13
+     - A slow input between two slew points at 0.5 fF, where short-circuit
+       current dominates. An interpolated internal_power 12 % off the
+       transistor run passes the waveform probes, the arcs check and
+       signoff's factor-1.35 comparison.
+     - medium
+     - A bench ``power`` with rows per port at 5 % over the check points,
+       probes that add grid points where energy misses, and one-point second
+       methods for leakage and input capacitance.
+     - The bench ``power``, which arrives with the energy measurement. Stands
+       on signoff/pending under ``plan:review:finding13``.
+   * - 14
+     - Only aggressor ports 1 and 3 are gated. A rising Tr fit on port 0 that
+       is 40 % long puts ``ivex xtalk out2 --aggr out0`` about 30 % low and no
+       row sees it.
+     - medium
+     - The crosstalk sample adds victim 2 with aggressor 0 and victim 0 with
+       aggressor 2 at every corner.
+     - The sample of the bench ``xtalk``. Stands on signoff/pending under
+       ``plan:review:finding14``.
+   * - 15
+     - Port 2 falling at 10 ps and 0.5 fF. Feedthrough takes the output past
+       1 % of the swing 0.6 ps after the input's 50 % point, it overshoots to
+       1.903 V and crosses 1 % again at 64.6 ps, so the first crossing puts
+       the 1 % time 64 ps early. On the netlist with diffusion geometry the
+       port 2 glitch stays just under 1 %, but port 3 shows 3.2 % falling and
+       2.0 % rising at 10 ps, and its first 1 % crossing at 0.1 pF came
+       380 ps before the main transition.
+     - high
+     - A fraction below one half is timed at its last crossing before the
+       output's first 50 % crossing, the others at their first crossing after
+       it, and the glitch is recorded beside the dip and overshoot.
+     - tests/test_measure.py (glitches on both edges, cases just past each
+       level) and tests/test_feedthrough.py (port 3 waveforms from a run of
+       the macro, written by tests/cases/feedthrough/generate.py).
+   * - 16
+     - Victim port 0, aggressor port 1, 200 um of met2 at tt. With Tr taken as
+       the 20 to 80 % time over 0.6 the model is 21 % low, because the edge
+       is 1.33 times steeper near its middle.
+     - high
+     - The Tr measure is settled by a study that drives the ladder with the
+       recorded waveform and with each candidate ramp at the fit lengths.
+     - The study's figures in doc/ and this case as the first test of the
+       reference, which arrive with the crosstalk model. Stands on
+       signoff/pending under ``plan:review:finding16``.
+   * - 17
+     - signoff's logic deck stalls at tt. A larger ``step_ns`` only moves the
+       vector times off the trap, so a reason that cites settling would be
+       false, and another netlist or corner can bring the trap back.
+     - high
+     - The cause was looked for first and found in the netlist. Every device
+       now carries the diffusion areas and perimeters of the kit's schematic
+       symbols, so the body network of the thick-oxide nfet has junction
+       capacitance. No ``step_ns`` is set.
+     - signoff's logic check at tt, and the runs at 28 other steps and the
+       stall study recorded in doc/logic.rst. ``macro.load`` refuses a device
+       without ``ad``, ``as``, ``pd`` and ``ps`` (tests/test_macro.py).
+   * - 18
+     - IVEX's own runner has no limit, so a silent stall in any of port 3's
+       transients would hold a worker until CI is killed, naming no deck.
+     - medium
+     - Every transient carries a limit of four times its stop time over its
+       maximum step in time points. A run that reaches it ends and fails,
+       naming the deck and its log, and keeps the points before it cached.
+     - tests/test_runner.py (a transient that can't finish within its count,
+       and limits one above and one below a measured count).
+   * - 19
+     - The test that Vmax approaches Rv Cc VDD / Tr checks at 1000 tau2 and
+       10 tau2, where it can't fail. The 0.1 % limit is crossed near 7 tau2 at
+       the 4000 um point.
+     - low
+     - The test adds 7.5 tau2, which must pass, and 6.5 tau2, which must fail.
+     - The formula test, which arrives with the crosstalk model. Stands on
+       signoff/pending under ``plan:review:finding19``.
+   * - 20
+     - Victim port 3 held high, aggressor port 2 falling, 1000 um of met2 at
+       tt. With the victim driver's 27.8 fF output capacitance added whole to
+       Cv, the model is 19.1 % below a ladder that holds it at the near end.
+     - high
+     - Cv holds the victim driver's output capacitance weighted by Rdrv / Rv.
+     - The model-input test and the known-Tr study, which arrive with the
+       crosstalk model. Stands on signoff/pending under
+       ``plan:review:finding20``.

@@ -2,13 +2,16 @@ import argparse
 import sys
 
 from ivex import kit, liberty, macro as macro_module, pending, sweep
+from ivex.spice.cache import CacheError
 from ivex.spice.deck import DeckError
-from ivex.spice.runner import RunError
+from ivex.spice.runner import RunError, Stopped, restore_signals, stop_on_signals
 
-ERRORS = (macro_module.MacroError, kit.KitError, sweep.SweepError, liberty.LibertyError, RunError, DeckError)
+ERRORS = (macro_module.MacroError, kit.KitError, sweep.SweepError, liberty.LibertyError, RunError, DeckError,
+          CacheError)
 
 
 def _sweep(args):
+    sweep.check_jobs(args.jobs)
     design = macro_module.load(args.macro)
     result = sweep.sweep(design, args.corner or design.corner, build=args.build, jobs=args.jobs)
     stats = result["stats"]
@@ -54,11 +57,18 @@ def main(argv=None):
     command.set_defaults(run=_pending)
 
     args = parser.parse_args(argv)
+    previous = stop_on_signals()
     try:
         return args.run(args)
     except ERRORS as error:
         print(f"ivex {args.command}: {error}", file=sys.stderr)
         return 1
+    except Stopped as stop:
+        print(f"ivex {args.command}: stopped by {stop.signal_name}; every point simulated before it stays cached",
+              file=sys.stderr, flush=True)
+        return 130
+    finally:
+        restore_signals(previous)
 
 
 if __name__ == "__main__":

@@ -148,6 +148,59 @@ def write_model_header(corner_or_name, path):
     return path
 
 
+# SIMULATOR MODE
+
+_SET = re.compile(r"^set\s+([A-Za-z_][A-Za-z0-9_]*)(?:\s*=\s*(\S+))?$")
+
+
+def spice_init_path():
+    return _kit_file(kit_root() / "libs.tech" / "ngspice" / "spinit")
+
+
+def spice_init(path=None):
+    """The kit's ngspice init file as (text, ngbehavior); only comments and 'set' lines are accepted."""
+    path = Path(path) if path is not None else spice_init_path()
+    try:
+        text = path.read_text(encoding="latin-1")
+    except OSError as error:
+        raise KitError(f"{path}: cannot read the ngspice init file ({error.strerror})") from None
+    lines = []
+    behaviour = None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = _SET.match(line)
+        if match is None:
+            raise KitError(f"{path}:{number}: only 'set' lines are expected in the ngspice init file, "
+                           f"found {line!r}")
+        if match.group(1) == "ngbehavior":
+            behaviour = match.group(2)
+        lines.append(line)
+    if not lines:
+        raise KitError(f"{path}: the ngspice init file sets nothing")
+    return "\n".join(lines) + "\n", behaviour
+
+
+def write_spice_init(folder, path=None):
+    """Put the kit's init lines in folder/.spiceinit, which ngspice reads in place of the user's own."""
+    text, _ = spice_init(path)
+    target = Path(folder) / ".spiceinit"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target
+
+
+def modes_in_log(log_text):
+    """The compatibility modes that ngspice says it selected, joined ('hsa'), or '' when it selected none."""
+    for line in log_text.splitlines():
+        if "No compatibility mode selected" in line:
+            return ""
+        if "Compatibility modes selected:" in line:
+            return "".join(line.split("Compatibility modes selected:", 1)[1].split())
+    return None
+
+
 # HEADER DIGEST
 
 _MODEL_DIGESTS = {}  # (real path, size, mtime_ns) -> (digest or None, text pieces, included paths)

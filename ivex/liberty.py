@@ -1,8 +1,9 @@
 import json
 import os
+import tempfile
 from pathlib import Path
 
-from ivex import kit
+from ivex import kit, sweep
 
 
 class LibertyError(ValueError):
@@ -129,10 +130,24 @@ def load_result(build, corner, macro_name):
         raise LibertyError(f"{path}: unreadable sweep result ({error})") from None
 
 
+def check_inputs(result, macro, corner_name, build):
+    """Refuse a sweep whose netlist, macro description, model header or simulator mode has changed since."""
+    where = Path(build) / "sweep" / corner_name / f"{macro.name}.json"
+    stored = result.get("inputs")
+    if not isinstance(stored, dict) or not stored:
+        raise LibertyError(f"{where}: the sweep does not record its inputs; run 'ivex sweep' again")
+    with tempfile.TemporaryDirectory() as folder:
+        current = sweep.current_digests(macro, corner_name, folder)
+    changed = [name for name in current if stored.get(name) != current[name]]
+    if changed:
+        raise LibertyError(f"{where}: {', '.join(changed)} changed since the sweep; run 'ivex sweep' again")
+
+
 def write(macro, corner_name, build="build"):
     corner = kit.corner(corner_name)
     library = kit.read_kit_liberty(corner)
     result = load_result(build, corner.name, macro.name)
+    check_inputs(result, macro, corner.name, build)
     text = render(result, library, macro)
     path = Path(build) / "lib" / corner.name / f"{library_name(macro.name, corner.liberty_corner)}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -14,6 +14,7 @@ class MacroError(ValueError):
 TOP_KEYS = {"macro", "netlist", "supply", "ground", "corner", "ports", "loads"}
 PORT_KEYS = {"subckt", "input"}
 LOAD_KEYS = {"points", "smallest_pf"}
+DIFFUSION_KEYS = ("ad", "as", "pd", "ps")
 
 
 @dataclass(frozen=True)
@@ -28,6 +29,10 @@ class Device:
     l: float  # um
     nf: int = 1
     mult: int = 1
+    ad: float = 0.0  # um2
+    as_: float = 0.0  # um2
+    pd: float = 0.0  # um
+    ps: float = 0.0  # um
 
 
 @dataclass
@@ -95,9 +100,24 @@ def _value(text, path, number):
     match = re.fullmatch(r"([-+0-9.eE]+)(u|n|m)?", text.strip(), re.IGNORECASE)
     if not match:
         raise MacroError(f"{path}:{number}: size {text!r} does not parse")
-    value = float(match.group(1))
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise MacroError(f"{path}:{number}: size {text!r} does not parse") from None
     scale = {None: 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}[match.group(2) and match.group(2).lower()]
     return value * scale
+
+
+def _count(params, key, name, path, number):
+    text = params.get(key, "1")
+    try:
+        value = int(text)
+    except ValueError:
+        value = None
+    if value is None or value < 1:
+        raise MacroError(f"{path}:{number}: device {name} has {key}={text}; {key} must be a whole number of "
+                         "at least 1")
+    return value
 
 
 def parse_netlist(path):
@@ -161,10 +181,20 @@ def _parse_instance(subckt, words, path, number):
         for key in ("w", "l"):
             if key not in params:
                 raise MacroError(f"{path}:{number}: device {words[0]} has no {key}")
+
+        # Without diffusion areas the model's body network has no junction capacitance, and gear
+        # transients of the thick-oxide nfet have been seen to stall on it.
+        missing = [key for key in DIFFUSION_KEYS if key not in params]
+        if missing:
+            raise MacroError(f"{path}:{number}: device {words[0]} has no {', '.join(missing)} "
+                             "(diffusion areas and perimeters)")
+        geometry = {key: _value(params[key], path, number) for key in DIFFUSION_KEYS}
         subckt.devices.append(Device(
             name=words[0], model=model, drain=nodes[0], gate=nodes[1], source=nodes[2], bulk=nodes[3],
             w=_value(params["w"], path, number), l=_value(params["l"], path, number),
-            nf=int(params.get("nf", 1)), mult=int(params.get("mult", params.get("m", 1)))))
+            nf=_count(params, "nf", words[0], path, number),
+            mult=_count(params, "mult" if "mult" in params else "m", words[0], path, number),
+            ad=geometry["ad"], as_=geometry["as"], pd=geometry["pd"], ps=geometry["ps"]))
     else:
         subckt.instances.append((words[0], nodes, model))
 

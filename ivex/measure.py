@@ -67,24 +67,33 @@ def _waveforms(t, **signals):
 
 # CROSSINGS
 
-def _crossing(t, v, level, rising):
+def _hits(v, level, rising):
     # A sample sitting on the level is the crossing only when the previous
     # sample lies on the other side, so a record that starts on the level
     # does not cross there.
     before, after = v[:-1], v[1:]
     if rising:
-        hits = np.flatnonzero((before < level) & (after >= level))
-    else:
-        hits = np.flatnonzero((before > level) & (after <= level))
-    if hits.size == 0:
-        direction = "rising" if rising else "falling"
-        raise MeasureError(f"no {direction} crossing of {level:.6g} V")
+        return np.flatnonzero((before < level) & (after >= level))
+    return np.flatnonzero((before > level) & (after <= level))
 
-    k = int(hits[0])
+
+def _segment_time(t, v, level, k):
     if v[k + 1] == level:
         return float(t[k + 1])
     share = (level - v[k]) / (v[k + 1] - v[k])
     return float(t[k] + share * (t[k + 1] - t[k]))
+
+
+def _no_crossing(level, rising):
+    direction = "rising" if rising else "falling"
+    return f"no {direction} crossing of {level:.6g} V"
+
+
+def _crossing(t, v, level, rising):
+    hits = _hits(v, level, rising)
+    if hits.size == 0:
+        raise MeasureError(_no_crossing(level, rising))
+    return _segment_time(t, v, level, int(hits[0]))
 
 
 def first_crossing(t, v, level, rising):
@@ -94,13 +103,51 @@ def first_crossing(t, v, level, rising):
     return _crossing(t, v, level, bool(rising))
 
 
-def fraction_times(t, v, v_start, v_end, fractions):
-    """First crossing times of v_start + f (v_end - v_start) for each fraction f."""
-    t, v = _waveforms(t, v=v)
+# EDGE TIMES
+
+def _swing(v_start, v_end):
     v_start = _finite_scalar("v_start", v_start)
     v_end = _finite_scalar("v_end", v_end)
     if v_start == v_end:
         raise MeasureError(f"v_start and v_end are both {v_start} V, so there is no swing")
+    return v_start, v_end
+
+
+def _half_crossing(t, v, level, rising, label):
+    """Segment and time of the first 50 % crossing (t50)."""
+    hits = _hits(v, level, rising)
+    if hits.size == 0:
+        raise MeasureError(f"{label}: {_no_crossing(level, rising)}")
+    k = int(hits[0])
+    return k, _segment_time(t, v, level, k)
+
+
+def _edge_time(t, v, level, side, rising, half, label):
+    """Crossing of a level short of 50 % (side < 0), at it (0) or beyond it (side > 0)."""
+    # Feedthrough can carry the output past the low levels before the Miller
+    # dip pulls it back, so a level short of 50 % takes its last crossing
+    # before t50. Crossings before t50 lie on the segments up to the one that
+    # holds t50, and crossings after it on that segment and the ones following.
+    k50, t50 = half
+    if side == 0:
+        return t50
+    hits = _hits(v, level, rising)
+    hits = hits[hits <= k50] if side < 0 else hits[hits >= k50]
+    if hits.size == 0:
+        where = "before" if side < 0 else "after"
+        raise MeasureError(f"{label}: {_no_crossing(level, rising)} {where} the 50 % crossing at {t50:.6g} s")
+    k = int(hits[-1]) if side < 0 else int(hits[0])
+    return _segment_time(t, v, level, k)
+
+
+def fraction_times(t, v, v_start, v_end, fractions):
+    """Times at which v has travelled each fraction of the way from v_start to v_end.
+
+    A fraction below one half is timed at its last crossing before the first
+    50 % crossing (t50), one half at t50, and a larger one at its first crossing after t50.
+    """
+    t, v = _waveforms(t, v=v)
+    v_start, v_end = _swing(v_start, v_end)
 
     fractions = np.atleast_1d(np.asarray(fractions, dtype=float))
     if fractions.ndim != 1 or fractions.size == 0:
@@ -114,14 +161,14 @@ def fraction_times(t, v, v_start, v_end, fractions):
         raise MeasureError(f"fractions are not strictly increasing: {fractions.tolist()}")
 
     rising = v_end > v_start
+    half = _half_crossing(t, v, v_start + 0.5 * (v_end - v_start), rising, "fraction 0.5")
     times = np.empty(fractions.size)
     for n, fraction in enumerate(fractions):
         level = v_start + fraction * (v_end - v_start)
-        try:
-            times[n] = _crossing(t, v, level, rising)
-        except MeasureError as error:
-            raise MeasureError(f"fraction {fraction:g}: {error}") from None
+        side = int(np.sign(fraction - 0.5))
+        times[n] = _edge_time(t, v, level, side, rising, half, f"fraction {fraction:g}")
 
+    # The rule orders the times. Only rounding can tie two of them, on a step near the resolution of t.
     late = np.flatnonzero(np.diff(times) <= 0.0)
     if late.size:
         pairs = ", ".join(
@@ -130,6 +177,22 @@ def fraction_times(t, v, v_start, v_end, fractions):
         )
         raise MeasureError(f"fraction times out of order: {pairs}")
     return times
+
+
+def feedthrough_glitch(t, v, v_start, v_end):
+    """Largest travel (V) toward v_end ahead of the deepest wrong-way dip before t50, >= 0."""
+    t, v = _waveforms(t, v=v)
+    v_start, v_end = _swing(v_start, v_end)
+
+    rising = v_end > v_start
+    k50, _ = _half_crossing(t, v, v_start + 0.5 * (v_end - v_start), rising, "fraction 0.5")
+    early = v[:k50 + 1]  # every sample before t50
+    travel = early - v_start if rising else v_start - early
+
+    deepest = int(np.argmin(travel))
+    if travel[deepest] >= 0.0 or deepest == 0:
+        return 0.0
+    return max(float(travel[:deepest].max()), 0.0)
 
 
 # DELAY AND SLEW
@@ -145,15 +208,22 @@ def delay(t, vin, vout, vdd, in_rising, out_rising, in_pct=50.0, out_pct=50.0):
         t_in = _crossing(t, vin, in_level, bool(in_rising))
     except MeasureError as error:
         raise MeasureError(f"input: {error}") from None
+    # the output threshold is timed by the rule of fraction_times, which is its first crossing at 50 %
+    rising = bool(out_rising)
+    side = int(np.sign(out_pct - 50.0)) if rising else int(np.sign(50.0 - out_pct))
     try:
-        t_out = _crossing(t, vout, out_level, bool(out_rising))
+        half = _half_crossing(t, vout, 0.5 * vdd, rising, "50 %")
+        t_out = _edge_time(t, vout, out_level, side, rising, half, f"{out_pct:g} %")
     except MeasureError as error:
         raise MeasureError(f"output: {error}") from None
     return t_out - t_in
 
 
 def slew(t, v, vdd, rising, lower_pct=20.0, upper_pct=80.0):
-    """Time between the lower and upper threshold crossings, always positive."""
+    """Time between the lower and upper threshold crossings, always positive.
+
+    Both thresholds are timed by the rule of fraction_times around the first crossing of vdd / 2.
+    """
     t, v = _waveforms(t, v=v)
     vdd = _positive_vdd(vdd)
     lower_pct = _percent("lower_pct", lower_pct)
@@ -162,8 +232,13 @@ def slew(t, v, vdd, rising, lower_pct=20.0, upper_pct=80.0):
         raise MeasureError(f"lower_pct {lower_pct} must be below upper_pct {upper_pct}")
 
     rising = bool(rising)
-    t_lower = _crossing(t, v, vdd * lower_pct / 100.0, rising)
-    t_upper = _crossing(t, v, vdd * upper_pct / 100.0, rising)
+    half = _half_crossing(t, v, 0.5 * vdd, rising, "50 %")
+    crossings = []
+    for pct in (lower_pct, upper_pct):
+        side = int(np.sign(pct - 50.0)) if rising else int(np.sign(50.0 - pct))
+        crossings.append(_edge_time(t, v, vdd * pct / 100.0, side, rising, half, f"{pct:g} %"))
+    t_lower, t_upper = crossings
+
     if rising:
         first, second = t_lower, t_upper
     else:
@@ -182,10 +257,7 @@ def slew(t, v, vdd, rising, lower_pct=20.0, upper_pct=80.0):
 def dip_overshoot(t, v, v_start, v_end):
     """Largest excursion (V) behind v_start and beyond v_end, both >= 0."""
     t, v = _waveforms(t, v=v)
-    v_start = _finite_scalar("v_start", v_start)
-    v_end = _finite_scalar("v_end", v_end)
-    if v_start == v_end:
-        raise MeasureError(f"v_start and v_end are both {v_start} V, so there is no swing")
+    v_start, v_end = _swing(v_start, v_end)
 
     if v_end > v_start:
         dip = v_start - v.min()

@@ -21,6 +21,10 @@ STEPS_PER_SLEW = 50
 MAXCAP_TOLERANCE = 0.002
 MAXCAP_ITERATIONS = 5
 
+# Healthy tt runs take 1.000 to 1.037 times tstop / tmax time points, so four times that
+# count only stops a transient whose step has collapsed.
+LIMIT_FACTOR = 4
+
 
 class SweepError(RuntimeError):
     pass
@@ -34,6 +38,8 @@ class Setting:
     library: object  # the kit's Liberty header for the corner
     header_path: Path
     header_digest: str
+    init: str  # the kit's ngspice init lines
+    modes: str  # the compatibility modes they select
     cache_root: Path
     work: Path
     jobs: int
@@ -75,6 +81,7 @@ def arc_point(setting, name, edge, slew_ns, load_pf, tmax, tstop):
     params = {
         "edge": edge, "slew_ns": slew_ns, "load_pf": load_pf, "pwl": pwl, "load_f": f"{load_pf * 1e-12:.6g}",
         "tstep": f"{tmax:.3g}", "tmax": f"{tmax:.3g}", "tstop": f"{tstop:.4g}", "tstop_s": tstop,
+        "tstop_least": f"{tstop * (1.0 - 1e-6):.8g}", "limit": math.ceil(round(LIMIT_FACTOR * tstop / tmax, 6)),
     }
     return Point(name, tuple(sorted(params.items())))
 
@@ -92,7 +99,7 @@ def port_run(setting, port, kind, points):
               "nodes": " ".join(wiring[pin] for pin in pins)}
     return Run(name=f"{port}_{kind}", deck="arc.sp", point_template="arc.point", values=values,
                header_path=str(setting.header_path), header_digest=setting.header_digest,
-               netlist=macro.subckt_text(port_info.subckt), points=points)
+               netlist=macro.subckt_text(port_info.subckt), points=points, init=setting.init, modes=setting.modes)
 
 
 # MEASUREMENT
@@ -115,10 +122,11 @@ def measure_point(setting, run, point):
         t_in = measure.first_crossing(time, vin, vdd * in_pct / 100.0, rising)
         times = measure.fraction_times(time, vout, start, end, FRACTIONS) - t_in
         dip, overshoot = measure.dip_overshoot(time, vout, start, end)
+        glitch = measure.feedthrough_glitch(time, vout, start, end)
         charge = measure.input_capacitance(time, vectors["i(vin)"], vdd)
     except measure.MeasureError as error:
         raise SweepError(f"{where}: {error}") from None
-    return {"delay": delay, "slew": slew, "times": times, "dip": dip, "overshoot": overshoot,
+    return {"delay": delay, "slew": slew, "times": times, "dip": dip, "overshoot": overshoot, "glitch": glitch,
             "input_capacitance": charge}
 
 
@@ -216,7 +224,8 @@ def max_capacitance(setting, ports, slews, guesses, stats, progress):
             load = state[port]["load"]
             points = [fine_point(setting, guesses[port], f"maxcap_{edge}", edge, slew_ns, load) for edge in EDGES]
             runs[port] = port_run(setting, port, f"maxcap{iteration}", points)
-        _add(stats, execute(runs.values(), setting.cache_root, setting.work, setting.jobs, progress))
+        _add(stats, execute(runs.values(), setting.cache_root, setting.work, setting.jobs, progress,
+                            stage=f"{setting.corner.name} max_capacitance {iteration + 1}"))
         for port, run in runs.items():
             worst = max(measure_point(setting, run, point)["slew"] for point in run.points)
             entry = state[port]
@@ -251,20 +260,62 @@ def _add(total, part):
     total.hits += part.hits
 
 
+# INPUTS OF A SWEEP
+
+def _file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def input_digests(macro, header_digest, init):
+    """What a sweep's numbers depend on besides the decks, each under the name that a refusal gives."""
+    return {
+        str(macro.netlist_path): _file_digest(macro.netlist_path),
+        str(macro.yaml_path.resolve()): _file_digest(macro.yaml_path),
+        "the model header of the corner": header_digest,
+        "the kit's ngspice init file": hashlib.sha256(init.encode()).hexdigest(),
+    }
+
+
+def current_digests(macro, corner_name, folder):
+    """input_digests for the files as they are now, with the model header written afresh into folder."""
+    corner = kit.corner(corner_name)
+    header = kit.write_model_header(corner, Path(folder) / "header.spice")
+    init, _ = kit.spice_init()
+    return input_digests(macro, kit.header_digest(header), init)
+
+
+def added_points(written, base):
+    return [value for value in written if not kit._contains(base, value)]
+
+
 # SWEEP
 
+def check_jobs(jobs):
+    if jobs is None:
+        return None
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise SweepError(f"--jobs must be a whole number of workers of at least 1, got {jobs}")
+    return jobs
+
+
 def make_setting(macro, corner_name, build="build", jobs=None, header=None):
+    jobs = check_jobs(jobs)
     corner = kit.corner(corner_name)
     library = kit.read_kit_liberty(corner)
     build = Path(build)
     if header is None:
         header = kit.write_model_header(corner, build / "sweep" / corner.name / "header.spice")
+    init, modes = kit.spice_init()
     return Setting(macro=macro, corner=corner, library=library, header_path=Path(header).resolve(),
-                   header_digest=kit.header_digest(header), cache_root=build / "cache",
+                   header_digest=kit.header_digest(header), init=init, modes=modes, cache_root=build / "cache",
                    work=build / "run" / corner.name, jobs=jobs or len(os.sched_getaffinity(0)))
 
 
-def sweep(macro, corner_name, build="build", jobs=None, progress=print):
+def _say(line):
+    print(line, flush=True)
+
+
+def sweep(macro, corner_name, build="build", jobs=None, progress=_say):
     setting = make_setting(macro, corner_name, build, jobs)
     corner = setting.corner
     library = setting.library
@@ -274,24 +325,29 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=print):
     stats = Stats()
 
     coarse, coarse_slews = coarse_runs(setting, ports, slews)
-    _add(stats, execute(coarse.values(), setting.cache_root, setting.work, setting.jobs, progress))
+    _add(stats, execute(coarse.values(), setting.cache_root, setting.work, setting.jobs, progress,
+                        stage=f"{corner.name} coarse"))
     guesses = estimates(setting, coarse, coarse_slews)
 
     max_caps, history = max_capacitance(setting, ports, slews, guesses, stats, progress)
     loads = {port: geometric(macro.smallest_load_pf, max_caps[port], macro.load_points) for port in ports}
 
     grid = grid_runs(setting, ports, slews, loads, guesses)
-    _add(stats, execute(grid.values(), setting.cache_root, setting.work, setting.jobs, progress))
+    _add(stats, execute(grid.values(), setting.cache_root, setting.work, setting.jobs, progress,
+                        stage=f"{corner.name} grid"))
 
     result = {"macro": macro.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
-              "liberty_corner": corner.liberty_corner, "fractions": list(FRACTIONS), "ports": {}}
+              "liberty_corner": corner.liberty_corner, "fractions": list(FRACTIONS), "ports": {},
+              "inputs": input_digests(macro, setting.header_digest, setting.init)}
+    base_loads = {port: geometric(macro.smallest_load_pf, max_caps[port], macro.load_points) for port in ports}
     keys = []
     for port in ports:
         run = grid[port]
         shape = (len(slews), len(loads[port]))
         tables = {edge: {"delay_ns": np.zeros(shape), "slew_ns": np.zeros(shape),
                          "times_ns": np.zeros(shape + (len(FRACTIONS),)),
-                         "dip_v": np.zeros(shape), "overshoot_v": np.zeros(shape)} for edge in EDGES}
+                         "dip_v": np.zeros(shape), "overshoot_v": np.zeros(shape),
+                         "glitch_v": np.zeros(shape)} for edge in EDGES}
         capacitance = {}
         for point in run.points:
             keys.append(run.key(point))
@@ -305,6 +361,7 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=print):
             table["times_ns"][i, j] = values["times"] * 1e9
             table["dip_v"][i, j] = values["dip"]
             table["overshoot_v"][i, j] = values["overshoot"]
+            table["glitch_v"][i, j] = values["glitch"]
             if i == 0 and j == 0:
                 capacitance[edge] = values["input_capacitance"] * 1e12
         port_info = macro.port(port)
@@ -321,6 +378,11 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=print):
     result["stats"] = {"processes": stats.processes, "transients": stats.transients, "cache_hits": stats.hits,
                        "grid_points": len(keys)}
     result["added_index_points"] = []
+    for port, entry in result["ports"].items():
+        for slew in added_points(entry["slews_ns"], library.slew_index):
+            result["added_index_points"].append(f"{port} slew {slew:g} ns")
+        for load in added_points(entry["loads_pf"], base_loads[port]):
+            result["added_index_points"].append(f"{port} load {load:g} pF")
 
     path = folder / f"{macro.name}.json"
     temporary = path.with_suffix(".json.part")
@@ -337,10 +399,12 @@ def write_report(path, result):
              f"cache hits: {result['stats']['cache_hits']}, grid points: {result['stats']['grid_points']}",
              "added index points: " + (", ".join(result["added_index_points"]) or "none"),
              "",
-             "port  max_capacitance (pF)  rise / fall input capacitance (fF)  worst dip / overshoot (mV)"]
+             "port  max_capacitance (pF)  rise / fall input capacitance (fF)  worst dip / overshoot / glitch (mV)"]
     for port, entry in result["ports"].items():
         dip = max(max(max(row) for row in entry["tables"][edge]["dip_v"]) for edge in EDGES)
         over = max(max(max(row) for row in entry["tables"][edge]["overshoot_v"]) for edge in EDGES)
+        glitch = max(max(max(row) for row in entry["tables"][edge]["glitch_v"]) for edge in EDGES)
         lines.append(f"{port}  {entry['max_capacitance_pf']:.5g}  {entry['rise_capacitance_pf'] * 1e3:.3f} / "
-                     f"{entry['fall_capacitance_pf'] * 1e3:.3f}  {dip * 1e3:.1f} / {over * 1e3:.1f}")
+                     f"{entry['fall_capacitance_pf'] * 1e3:.3f}  {dip * 1e3:.1f} / {over * 1e3:.1f} / "
+                     f"{glitch * 1e3:.1f}")
     path.write_text("\n".join(lines) + "\n")

@@ -1,4 +1,4 @@
-/* Written by ivex emit from ivex_drv4.sp and macro.yaml with the kit's sky130_fd_sc_hd tt_025C_1v80 header; ngspice-45; run cad51aa93c3f. */
+/* Written by ivex emit from ivex_drv4.sp and macro.yaml with the kit's sky130_fd_sc_hd tt_025C_1v80 header; ngspice-45; run 05d7c50b9f8e. */
 library ("ivex_drv4__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -34,25 +34,25 @@ library ("ivex_drv4__tt_025C_1v80") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-        index_2 ("0.0005, 0.001904, 0.0072508, 0.027612, 0.10515, 0.40041, 1.5248");
+        index_2 ("0.0005, 0.0019034, 0.0072457, 0.027583, 0.105, 0.39971, 1.5216");
     }
     lu_table_template ("ivex_drv4__tt_025C_1v80_out1") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-        index_2 ("0.0005, 0.0018745, 0.0070278, 0.026348, 0.098779, 0.37033, 1.3884");
+        index_2 ("0.0005, 0.0018739, 0.0070227, 0.026319, 0.098637, 0.36966, 1.3854");
     }
     lu_table_template ("ivex_drv4__tt_025C_1v80_out2") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-        index_2 ("0.0005, 0.0018239, 0.006653, 0.024268, 0.088524, 0.32291, 1.1779");
+        index_2 ("0.0005, 0.001823, 0.0066469, 0.024235, 0.088364, 0.32218, 1.1747");
     }
     lu_table_template ("ivex_drv4__tt_025C_1v80_out3") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-        index_2 ("0.0005, 0.001817, 0.0066031, 0.023996, 0.087202, 0.31689, 1.1516");
+        index_2 ("0.0005, 0.0018137, 0.0065787, 0.023863, 0.086559, 0.31398, 1.1389");
     }
     cell ("ivex_drv4") {
         dont_use : true;
@@ -66,40 +66,40 @@ library ("ivex_drv4__tt_025C_1v80") {
         }
         pin ("in0") {
             direction : "input";
-            capacitance : 0.003779;
+            capacitance : 0.003781;
             rise_capacitance : 0.003783;
-            fall_capacitance : 0.003776;
+            fall_capacitance : 0.003780;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("in1") {
             direction : "input";
-            capacitance : 0.006117;
-            rise_capacitance : 0.006127;
-            fall_capacitance : 0.006107;
+            capacitance : 0.006123;
+            rise_capacitance : 0.006128;
+            fall_capacitance : 0.006118;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("in2") {
             direction : "input";
-            capacitance : 0.003637;
+            capacitance : 0.003639;
             rise_capacitance : 0.003640;
-            fall_capacitance : 0.003635;
+            fall_capacitance : 0.003638;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("in3") {
             direction : "input";
-            capacitance : 0.017987;
-            rise_capacitance : 0.017995;
-            fall_capacitance : 0.017979;
+            capacitance : 0.017992;
+            rise_capacitance : 0.017997;
+            fall_capacitance : 0.017987;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("out0") {
             direction : "output";
             function : "in0";
-            max_capacitance : 1.524800;
+            max_capacitance : 1.521600;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -108,54 +108,54 @@ library ("ivex_drv4__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("ivex_drv4__tt_025C_1v80_out0") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.001904, 0.0072508, 0.027612, 0.10515, 0.40041, 1.5248");
-                    values ("0.052527, 0.054892, 0.061613, 0.079077, 0.132695, 0.330081, 1.079764", \
-                            "0.057228, 0.059592, 0.066312, 0.083770, 0.137385, 0.334781, 1.084464", \
-                            "0.068408, 0.070772, 0.077488, 0.094902, 0.148459, 0.345911, 1.095626", \
-                            "0.093051, 0.095625, 0.102753, 0.120327, 0.173747, 0.371264, 1.121074", \
-                            "0.128270, 0.131498, 0.140708, 0.161520, 0.215997, 0.413327, 1.163158", \
-                            "0.172189, 0.175994, 0.187527, 0.214483, 0.273045, 0.470128, 1.219799", \
-                            "0.220877, 0.225217, 0.239036, 0.274280, 0.345416, 0.543528, 1.293278");
+                    index_2 ("0.0005, 0.0019034, 0.0072457, 0.027583, 0.105, 0.39971, 1.5216");
+                    values ("0.059854, 0.061657, 0.067450, 0.084294, 0.137740, 0.334758, 1.082781", \
+                            "0.064569, 0.066372, 0.072164, 0.089002, 0.142447, 0.339474, 1.087497", \
+                            "0.075750, 0.077552, 0.083339, 0.100141, 0.153537, 0.350611, 1.098664", \
+                            "0.101140, 0.103029, 0.108962, 0.125783, 0.179053, 0.376194, 1.124340", \
+                            "0.139149, 0.141590, 0.149183, 0.168585, 0.222784, 0.419735, 1.167905", \
+                            "0.186382, 0.189441, 0.199252, 0.224155, 0.282124, 0.478873, 1.226871", \
+                            "0.238985, 0.242653, 0.254832, 0.287687, 0.357584, 0.555350, 1.303434");
                 }
                 rise_transition ("ivex_drv4__tt_025C_1v80_out0") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.001904, 0.0072508, 0.027612, 0.10515, 0.40041, 1.5248");
-                    values ("0.011441, 0.013027, 0.018045, 0.035705, 0.108702, 0.397560, 1.499234", \
-                            "0.011444, 0.013029, 0.018048, 0.035709, 0.108702, 0.397560, 1.499234", \
-                            "0.011444, 0.013030, 0.018051, 0.035732, 0.108709, 0.397561, 1.499234", \
-                            "0.013217, 0.014806, 0.019563, 0.036412, 0.108798, 0.397563, 1.499234", \
-                            "0.018290, 0.020396, 0.026246, 0.041916, 0.110267, 0.397603, 1.499236", \
-                            "0.025844, 0.028395, 0.036222, 0.053715, 0.115018, 0.398313, 1.499251", \
-                            "0.038613, 0.041273, 0.050871, 0.074464, 0.130564, 0.400649, 1.500031");
+                    index_2 ("0.0005, 0.0019034, 0.0072457, 0.027583, 0.105, 0.39971, 1.5216");
+                    values ("0.015316, 0.016632, 0.021340, 0.038977, 0.111804, 0.400039, 1.499264", \
+                            "0.015317, 0.016635, 0.021343, 0.038981, 0.111804, 0.400039, 1.499264", \
+                            "0.015318, 0.016636, 0.021351, 0.039004, 0.111810, 0.400040, 1.499264", \
+                            "0.016780, 0.018021, 0.022457, 0.039521, 0.111889, 0.400040, 1.499264", \
+                            "0.022943, 0.024480, 0.029299, 0.044799, 0.113324, 0.400071, 1.499267", \
+                            "0.031687, 0.033765, 0.040218, 0.056564, 0.118144, 0.400778, 1.499284", \
+                            "0.045000, 0.047567, 0.056160, 0.077825, 0.133737, 0.403078, 1.499957");
                 }
                 cell_fall ("ivex_drv4__tt_025C_1v80_out0") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.001904, 0.0072508, 0.027612, 0.10515, 0.40041, 1.5248");
-                    values ("0.064375, 0.066712, 0.073619, 0.090772, 0.133883, 0.274301, 0.803255", \
-                            "0.069216, 0.071551, 0.078450, 0.095594, 0.138711, 0.279135, 0.808091", \
-                            "0.080916, 0.083249, 0.090136, 0.107229, 0.150344, 0.290803, 0.819774", \
-                            "0.108826, 0.111154, 0.118012, 0.135037, 0.178195, 0.318769, 0.847800", \
-                            "0.156479, 0.159348, 0.167753, 0.187731, 0.233410, 0.374336, 0.903301", \
-                            "0.221872, 0.225399, 0.235909, 0.261539, 0.314967, 0.458667, 0.987395", \
-                            "0.311267, 0.315447, 0.328274, 0.360537, 0.428571, 0.580315, 1.108838");
+                    index_2 ("0.0005, 0.0019034, 0.0072457, 0.027583, 0.105, 0.39971, 1.5216");
+                    values ("0.072222, 0.074065, 0.080022, 0.096341, 0.139377, 0.279696, 0.807476", \
+                            "0.077064, 0.078906, 0.084858, 0.101171, 0.144214, 0.284538, 0.812320", \
+                            "0.088746, 0.090585, 0.096523, 0.112795, 0.155841, 0.296197, 0.823993", \
+                            "0.116666, 0.118495, 0.124402, 0.140618, 0.183708, 0.324173, 0.852028", \
+                            "0.166763, 0.168984, 0.176096, 0.194737, 0.240101, 0.380895, 0.908699", \
+                            "0.235617, 0.238400, 0.247396, 0.271328, 0.324170, 0.467966, 0.995530", \
+                            "0.328997, 0.332407, 0.343547, 0.373872, 0.441042, 0.593356, 1.120829");
                 }
                 fall_transition ("ivex_drv4__tt_025C_1v80_out0") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.001904, 0.0072508, 0.027612, 0.10515, 0.40041, 1.5248");
-                    values ("0.010854, 0.012482, 0.017274, 0.030312, 0.074268, 0.251138, 0.939823", \
-                            "0.010854, 0.012482, 0.017276, 0.030319, 0.074270, 0.251139, 0.939823", \
-                            "0.010855, 0.012483, 0.017281, 0.030350, 0.074289, 0.251140, 0.939824", \
-                            "0.011240, 0.012830, 0.017594, 0.030624, 0.074394, 0.251148, 0.939824", \
-                            "0.016527, 0.018274, 0.023511, 0.036426, 0.077572, 0.251430, 0.939829", \
-                            "0.025647, 0.027551, 0.033722, 0.049333, 0.088110, 0.254662, 0.939943", \
-                            "0.039988, 0.041880, 0.048789, 0.068207, 0.110573, 0.262632, 0.941866");
+                    index_2 ("0.0005, 0.0019034, 0.0072457, 0.027583, 0.105, 0.39971, 1.5216");
+                    values ("0.014601, 0.015889, 0.020099, 0.032844, 0.076699, 0.252824, 0.939868", \
+                            "0.014602, 0.015890, 0.020103, 0.032850, 0.076701, 0.252824, 0.939868", \
+                            "0.014604, 0.015895, 0.020114, 0.032884, 0.076719, 0.252825, 0.939868", \
+                            "0.014842, 0.016132, 0.020358, 0.033111, 0.076814, 0.252833, 0.939869", \
+                            "0.020317, 0.021723, 0.026219, 0.038608, 0.079804, 0.253115, 0.939874", \
+                            "0.029892, 0.031557, 0.037060, 0.051755, 0.090592, 0.256460, 0.939989", \
+                            "0.044420, 0.046312, 0.052797, 0.071336, 0.113464, 0.265014, 0.941884");
                 }
             }
         }
         pin ("out1") {
             direction : "output";
             function : "in1";
-            max_capacitance : 1.388400;
+            max_capacitance : 1.385400;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -164,54 +164,54 @@ library ("ivex_drv4__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("ivex_drv4__tt_025C_1v80_out1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018745, 0.0070278, 0.026348, 0.098779, 0.37033, 1.3884");
-                    values ("0.059249, 0.061880, 0.069863, 0.090127, 0.145917, 0.341145, 1.070271", \
-                            "0.062987, 0.065619, 0.073600, 0.093862, 0.149647, 0.344886, 1.074010", \
-                            "0.072278, 0.074909, 0.082889, 0.103123, 0.158812, 0.354071, 1.083223", \
-                            "0.093763, 0.096433, 0.104585, 0.124911, 0.180206, 0.375226, 1.104398", \
-                            "0.124304, 0.127198, 0.136103, 0.159794, 0.217289, 0.411558, 1.140433", \
-                            "0.161455, 0.164731, 0.174715, 0.202050, 0.266968, 0.461435, 1.189254", \
-                            "0.200111, 0.203847, 0.215449, 0.246730, 0.324784, 0.526022, 1.253922");
+                    index_2 ("0.0005, 0.0018739, 0.0070227, 0.026319, 0.098637, 0.36966, 1.3854");
+                    values ("0.066718, 0.068869, 0.075804, 0.095024, 0.150467, 0.345303, 1.072763", \
+                            "0.070476, 0.072627, 0.079561, 0.098779, 0.154219, 0.349065, 1.076523", \
+                            "0.079765, 0.081915, 0.088848, 0.108039, 0.163400, 0.358263, 1.085747", \
+                            "0.101577, 0.103767, 0.110783, 0.129934, 0.184913, 0.379552, 1.107055", \
+                            "0.133435, 0.135814, 0.143740, 0.165973, 0.222812, 0.416705, 1.143910", \
+                            "0.172521, 0.175188, 0.184005, 0.209984, 0.273790, 0.467831, 1.193979", \
+                            "0.213675, 0.216781, 0.226993, 0.256752, 0.333473, 0.534122, 1.260234");
                 }
                 rise_transition ("ivex_drv4__tt_025C_1v80_out1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018745, 0.0070278, 0.026348, 0.098779, 0.37033, 1.3884");
-                    values ("0.014112, 0.016562, 0.023862, 0.043265, 0.115968, 0.405802, 1.498293", \
-                            "0.014113, 0.016565, 0.023864, 0.043267, 0.115970, 0.405802, 1.498293", \
-                            "0.014114, 0.016566, 0.023866, 0.043295, 0.115988, 0.405802, 1.498293", \
-                            "0.015371, 0.017832, 0.025213, 0.044312, 0.116259, 0.405808, 1.498293", \
-                            "0.019529, 0.021681, 0.029951, 0.051708, 0.119312, 0.405883, 1.498295", \
-                            "0.027902, 0.029739, 0.037457, 0.063208, 0.129581, 0.407316, 1.498312", \
-                            "0.043117, 0.044551, 0.051740, 0.079094, 0.152655, 0.416696, 1.499921");
+                    index_2 ("0.0005, 0.0018739, 0.0070227, 0.026319, 0.098637, 0.36966, 1.3854");
+                    values ("0.019663, 0.021615, 0.027770, 0.046661, 0.119295, 0.408454, 1.498441", \
+                            "0.019665, 0.021618, 0.027772, 0.046664, 0.119296, 0.408454, 1.498441", \
+                            "0.019667, 0.021618, 0.027776, 0.046691, 0.119312, 0.408454, 1.498442", \
+                            "0.020800, 0.022764, 0.028920, 0.047529, 0.119552, 0.408458, 1.498442", \
+                            "0.024764, 0.026987, 0.034590, 0.054821, 0.122501, 0.408543, 1.498445", \
+                            "0.032561, 0.034624, 0.042386, 0.066860, 0.132687, 0.409949, 1.498460", \
+                            "0.047149, 0.049092, 0.056555, 0.083510, 0.155838, 0.419304, 1.500080");
                 }
                 cell_fall ("ivex_drv4__tt_025C_1v80_out1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018745, 0.0070278, 0.026348, 0.098779, 0.37033, 1.3884");
-                    values ("0.110629, 0.113126, 0.120508, 0.139411, 0.183416, 0.301715, 0.723476", \
-                            "0.114383, 0.116877, 0.124251, 0.143151, 0.187163, 0.305471, 0.727236", \
-                            "0.123676, 0.126163, 0.133516, 0.152374, 0.196349, 0.314666, 0.736444", \
-                            "0.146547, 0.149032, 0.156375, 0.175167, 0.219030, 0.337385, 0.759219", \
-                            "0.196213, 0.198805, 0.206493, 0.225914, 0.270528, 0.388942, 0.810703", \
-                            "0.266461, 0.269366, 0.278163, 0.300496, 0.350939, 0.473844, 0.895865", \
-                            "0.367743, 0.370983, 0.380932, 0.406649, 0.465120, 0.595825, 1.018846");
+                    index_2 ("0.0005, 0.0018739, 0.0070227, 0.026319, 0.098637, 0.36966, 1.3854");
+                    values ("0.118607, 0.120589, 0.127003, 0.144913, 0.188515, 0.306963, 0.727793", \
+                            "0.122355, 0.124335, 0.130745, 0.148655, 0.192265, 0.310722, 0.731556", \
+                            "0.131618, 0.133593, 0.139988, 0.157863, 0.201444, 0.319910, 0.740757", \
+                            "0.154447, 0.156419, 0.162802, 0.180612, 0.224094, 0.342597, 0.763497", \
+                            "0.204801, 0.206855, 0.213485, 0.231793, 0.275849, 0.394415, 0.815259", \
+                            "0.276913, 0.279266, 0.286884, 0.307914, 0.357693, 0.480820, 0.901907", \
+                            "0.380076, 0.382747, 0.391465, 0.415731, 0.473416, 0.604576, 1.026874");
                 }
                 fall_transition ("ivex_drv4__tt_025C_1v80_out1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018745, 0.0070278, 0.026348, 0.098779, 0.37033, 1.3884");
-                    values ("0.015908, 0.017901, 0.023580, 0.037182, 0.071953, 0.207855, 0.755640", \
-                            "0.015909, 0.017902, 0.023583, 0.037185, 0.071956, 0.207856, 0.755640", \
-                            "0.015910, 0.017905, 0.023583, 0.037193, 0.071981, 0.207859, 0.755640", \
-                            "0.015910, 0.017904, 0.023588, 0.037242, 0.072071, 0.207874, 0.755642", \
-                            "0.019437, 0.021460, 0.027247, 0.040975, 0.074531, 0.208275, 0.755654", \
-                            "0.028371, 0.030594, 0.037198, 0.052707, 0.086968, 0.214191, 0.756099", \
-                            "0.040323, 0.042712, 0.050213, 0.068467, 0.105998, 0.224044, 0.759604");
+                    index_2 ("0.0005, 0.0018739, 0.0070227, 0.026319, 0.098637, 0.36966, 1.3854");
+                    values ("0.020409, 0.021934, 0.026735, 0.039551, 0.074296, 0.209663, 0.755745", \
+                            "0.020412, 0.021937, 0.026737, 0.039554, 0.074300, 0.209664, 0.755745", \
+                            "0.020411, 0.021937, 0.026739, 0.039566, 0.074321, 0.209667, 0.755746", \
+                            "0.020412, 0.021939, 0.026748, 0.039620, 0.074420, 0.209686, 0.755747", \
+                            "0.023863, 0.025418, 0.030291, 0.043118, 0.076643, 0.210092, 0.755758", \
+                            "0.033387, 0.035169, 0.040773, 0.055194, 0.089242, 0.216127, 0.756147", \
+                            "0.045955, 0.047980, 0.054497, 0.071482, 0.108569, 0.226580, 0.759708");
                 }
             }
         }
         pin ("out2") {
             direction : "output";
             function : "in2";
-            max_capacitance : 1.177900;
+            max_capacitance : 1.174700;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -220,54 +220,54 @@ library ("ivex_drv4__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("ivex_drv4__tt_025C_1v80_out2") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018239, 0.006653, 0.024268, 0.088524, 0.32291, 1.1779");
-                    values ("0.056367, 0.058733, 0.065665, 0.084751, 0.144168, 0.354278, 1.117920", \
-                            "0.061136, 0.063503, 0.070434, 0.089511, 0.148922, 0.359050, 1.122692", \
-                            "0.072391, 0.074757, 0.081680, 0.100695, 0.160022, 0.370233, 1.133927", \
-                            "0.097570, 0.100053, 0.107139, 0.126136, 0.185333, 0.395685, 1.159536", \
-                            "0.134102, 0.137347, 0.146157, 0.167127, 0.226855, 0.437069, 1.201033", \
-                            "0.175989, 0.180342, 0.192227, 0.218266, 0.280135, 0.490122, 1.253934", \
-                            "0.206698, 0.212268, 0.228201, 0.263569, 0.333860, 0.543161, 1.307062");
+                    index_2 ("0.0005, 0.001823, 0.0066469, 0.024235, 0.088364, 0.32218, 1.1747");
+                    values ("0.064377, 0.066280, 0.072418, 0.090881, 0.150039, 0.359642, 1.121093", \
+                            "0.069160, 0.071062, 0.077200, 0.095655, 0.154810, 0.364428, 1.125879", \
+                            "0.080418, 0.082319, 0.088448, 0.106849, 0.165934, 0.375623, 1.137120", \
+                            "0.106134, 0.108057, 0.114206, 0.132547, 0.191514, 0.401341, 1.162993", \
+                            "0.145762, 0.148145, 0.155421, 0.175244, 0.234667, 0.444355, 1.206124", \
+                            "0.192506, 0.195718, 0.205371, 0.229299, 0.290644, 0.500155, 1.261774", \
+                            "0.229835, 0.234160, 0.247334, 0.279550, 0.348599, 0.557526, 1.319227");
                 }
                 rise_transition ("ivex_drv4__tt_025C_1v80_out2") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018239, 0.006653, 0.024268, 0.088524, 0.32291, 1.1779");
-                    values ("0.012105, 0.013811, 0.019617, 0.040212, 0.119623, 0.416256, 1.499186", \
-                            "0.012106, 0.013813, 0.019622, 0.040215, 0.119624, 0.416256, 1.499185", \
-                            "0.012107, 0.013815, 0.019627, 0.040236, 0.119629, 0.416257, 1.499186", \
-                            "0.013523, 0.015110, 0.020567, 0.040624, 0.119672, 0.416259, 1.499186", \
-                            "0.019175, 0.020927, 0.026223, 0.044476, 0.120716, 0.416284, 1.499190", \
-                            "0.028308, 0.030636, 0.037054, 0.053971, 0.124040, 0.417023, 1.499193", \
-                            "0.042630, 0.045681, 0.054520, 0.074128, 0.134717, 0.418516, 1.500035");
+                    index_2 ("0.0005, 0.001823, 0.0066469, 0.024235, 0.088364, 0.32218, 1.1747");
+                    values ("0.016521, 0.018105, 0.023746, 0.044321, 0.123556, 0.419421, 1.499222", \
+                            "0.016524, 0.018107, 0.023749, 0.044324, 0.123557, 0.419421, 1.499222", \
+                            "0.016526, 0.018110, 0.023757, 0.044343, 0.123561, 0.419422, 1.499222", \
+                            "0.017447, 0.018950, 0.024382, 0.044626, 0.123604, 0.419424, 1.499223", \
+                            "0.023288, 0.024730, 0.029714, 0.048224, 0.124582, 0.419442, 1.499226", \
+                            "0.033552, 0.035290, 0.040688, 0.057374, 0.127925, 0.420165, 1.499246", \
+                            "0.049531, 0.051940, 0.059177, 0.077414, 0.138530, 0.421656, 1.499985");
                 }
                 cell_fall ("ivex_drv4__tt_025C_1v80_out2") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018239, 0.006653, 0.024268, 0.088524, 0.32291, 1.1779");
-                    values ("0.080877, 0.083313, 0.090199, 0.106474, 0.144674, 0.257607, 0.659904", \
-                            "0.086558, 0.088991, 0.095870, 0.112139, 0.150346, 0.263284, 0.665581", \
-                            "0.100182, 0.102613, 0.109483, 0.125723, 0.163920, 0.276872, 0.679175", \
-                            "0.132623, 0.135050, 0.141900, 0.158074, 0.196259, 0.309275, 0.711615", \
-                            "0.202930, 0.205673, 0.213318, 0.230701, 0.269615, 0.382805, 0.785175", \
-                            "0.321114, 0.324651, 0.334616, 0.357183, 0.402357, 0.518080, 0.920143", \
-                            "0.515034, 0.519523, 0.532469, 0.562496, 0.620849, 0.744356, 1.146327");
+                    index_2 ("0.0005, 0.001823, 0.0066469, 0.024235, 0.088364, 0.32218, 1.1747");
+                    values ("0.089918, 0.091813, 0.097679, 0.113066, 0.151182, 0.264133, 0.665278", \
+                            "0.095604, 0.097497, 0.103360, 0.118745, 0.156868, 0.269823, 0.670969", \
+                            "0.109221, 0.111112, 0.116967, 0.132327, 0.170445, 0.283414, 0.684565", \
+                            "0.141626, 0.143513, 0.149346, 0.164653, 0.202765, 0.315793, 0.716979", \
+                            "0.213381, 0.215458, 0.221809, 0.237961, 0.276610, 0.389813, 0.791040", \
+                            "0.335663, 0.338372, 0.346675, 0.367474, 0.412105, 0.527945, 0.928873", \
+                            "0.535436, 0.538971, 0.549908, 0.577652, 0.635084, 0.759149, 1.160173");
                 }
                 fall_transition ("ivex_drv4__tt_025C_1v80_out2") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018239, 0.006653, 0.024268, 0.088524, 0.32291, 1.1779");
-                    values ("0.014178, 0.015667, 0.019848, 0.030962, 0.067075, 0.205164, 0.728017", \
-                            "0.014179, 0.015667, 0.019851, 0.030966, 0.067075, 0.205165, 0.728017", \
-                            "0.014179, 0.015668, 0.019852, 0.030981, 0.067087, 0.205166, 0.728017", \
-                            "0.014182, 0.015674, 0.019877, 0.031058, 0.067136, 0.205173, 0.728019", \
-                            "0.017698, 0.019223, 0.023433, 0.033919, 0.068304, 0.205325, 0.728022", \
-                            "0.027126, 0.028956, 0.034230, 0.046268, 0.077861, 0.208321, 0.728107", \
-                            "0.043261, 0.045295, 0.051737, 0.067301, 0.100066, 0.217500, 0.729961");
+                    index_2 ("0.0005, 0.001823, 0.0066469, 0.024235, 0.088364, 0.32218, 1.1747");
+                    values ("0.017840, 0.019011, 0.022699, 0.033631, 0.069684, 0.206981, 0.728049", \
+                            "0.017842, 0.019012, 0.022702, 0.033634, 0.069684, 0.206981, 0.728049", \
+                            "0.017841, 0.019013, 0.022704, 0.033649, 0.069697, 0.206982, 0.728049", \
+                            "0.017857, 0.019033, 0.022745, 0.033726, 0.069746, 0.206990, 0.728050", \
+                            "0.021094, 0.022265, 0.025865, 0.036112, 0.070720, 0.207134, 0.728055", \
+                            "0.031167, 0.032642, 0.037136, 0.048518, 0.080329, 0.210176, 0.728122", \
+                            "0.047774, 0.049605, 0.055361, 0.070007, 0.102819, 0.219975, 0.729972");
                 }
             }
         }
         pin ("out3") {
             direction : "output";
             function : "in3";
-            max_capacitance : 1.151600;
+            max_capacitance : 1.138900;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -276,47 +276,47 @@ library ("ivex_drv4__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("ivex_drv4__tt_025C_1v80_out3") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.001817, 0.0066031, 0.023996, 0.087202, 0.31689, 1.1516");
-                    values ("0.290876, 0.294167, 0.305090, 0.336751, 0.418050, 0.644426, 1.411263", \
-                            "0.296602, 0.299847, 0.310742, 0.342369, 0.423597, 0.650041, 1.416867", \
-                            "0.309411, 0.312697, 0.323589, 0.355209, 0.436443, 0.662948, 1.429774", \
-                            "0.339291, 0.342577, 0.353466, 0.385078, 0.466263, 0.692745, 1.459694", \
-                            "0.409127, 0.412412, 0.423299, 0.454880, 0.535758, 0.761809, 1.529189", \
-                            "0.570586, 0.573859, 0.584691, 0.616050, 0.696447, 0.922103, 1.690261", \
-                            "0.849946, 0.854069, 0.867584, 0.905506, 0.995694, 1.226894, 1.994338");
+                    index_2 ("0.0005, 0.0018137, 0.0065787, 0.023863, 0.086559, 0.31398, 1.1389");
+                    values ("0.329281, 0.331743, 0.340245, 0.367190, 0.443718, 0.666761, 1.424651", \
+                            "0.334838, 0.337300, 0.345803, 0.372751, 0.449293, 0.672384, 1.430272", \
+                            "0.347722, 0.350184, 0.358687, 0.385633, 0.462178, 0.685337, 1.443243", \
+                            "0.377662, 0.380124, 0.388624, 0.415563, 0.492063, 0.715214, 1.473228", \
+                            "0.447547, 0.450007, 0.458500, 0.485394, 0.561617, 0.784409, 1.542803", \
+                            "0.609444, 0.611887, 0.620317, 0.647014, 0.722812, 0.945238, 1.704365", \
+                            "0.901541, 0.904488, 0.914585, 0.945764, 1.029168, 1.256364, 2.014808");
                 }
                 rise_transition ("ivex_drv4__tt_025C_1v80_out3") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.001817, 0.0066031, 0.023996, 0.087202, 0.31689, 1.1516");
-                    values ("0.062436, 0.064367, 0.071142, 0.093771, 0.169291, 0.448129, 1.499629", \
-                            "0.062075, 0.064194, 0.071010, 0.093713, 0.169284, 0.448126, 1.499629", \
-                            "0.062245, 0.064197, 0.071011, 0.093711, 0.169276, 0.448121, 1.499629", \
-                            "0.062248, 0.064201, 0.071013, 0.093725, 0.169297, 0.448127, 1.499630", \
-                            "0.062251, 0.064204, 0.071019, 0.093736, 0.169418, 0.448185, 1.499633", \
-                            "0.064947, 0.066786, 0.073255, 0.095441, 0.170501, 0.448436, 1.499654", \
-                            "0.093644, 0.095543, 0.102138, 0.123511, 0.192926, 0.457152, 1.499925");
+                    index_2 ("0.0005, 0.0018137, 0.0065787, 0.023863, 0.086559, 0.31398, 1.1389");
+                    values ("0.081212, 0.082947, 0.089131, 0.110635, 0.184981, 0.460911, 1.499630", \
+                            "0.081215, 0.082949, 0.089133, 0.110637, 0.184979, 0.460908, 1.499630", \
+                            "0.081217, 0.082951, 0.089134, 0.110638, 0.184982, 0.460904, 1.499630", \
+                            "0.081227, 0.082962, 0.089140, 0.110659, 0.185002, 0.460909, 1.499630", \
+                            "0.081225, 0.082969, 0.089156, 0.110675, 0.185125, 0.460970, 1.499633", \
+                            "0.082676, 0.084392, 0.090517, 0.111904, 0.185972, 0.461209, 1.499652", \
+                            "0.110819, 0.112456, 0.118266, 0.138241, 0.206829, 0.469288, 1.499921");
                 }
                 cell_fall ("ivex_drv4__tt_025C_1v80_out3") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.001817, 0.0066031, 0.023996, 0.087202, 0.31689, 1.1516");
-                    values ("0.399584, 0.402688, 0.412949, 0.442315, 0.513006, 0.679138, 1.161058", \
-                            "0.405718, 0.408820, 0.419089, 0.448477, 0.519213, 0.685396, 1.167322", \
-                            "0.420183, 0.423285, 0.433547, 0.462931, 0.533697, 0.699950, 1.181890", \
-                            "0.454342, 0.457441, 0.467689, 0.497034, 0.567757, 0.734050, 1.216024", \
-                            "0.535047, 0.538144, 0.548385, 0.577708, 0.648313, 0.814489, 1.296568", \
-                            "0.725207, 0.728302, 0.738533, 0.767793, 0.838070, 1.003975, 1.486415", \
-                            "1.151681, 1.155065, 1.166198, 1.197581, 1.270661, 1.437933, 1.921115");
+                    index_2 ("0.0005, 0.0018137, 0.0065787, 0.023863, 0.086559, 0.31398, 1.1389");
+                    values ("0.440685, 0.442984, 0.450890, 0.475542, 0.541362, 0.705058, 1.182416", \
+                            "0.446870, 0.449170, 0.457080, 0.481748, 0.547605, 0.711341, 1.188704", \
+                            "0.461378, 0.463677, 0.471588, 0.496261, 0.562149, 0.725945, 1.203319", \
+                            "0.495559, 0.497857, 0.505758, 0.530410, 0.596275, 0.760115, 1.237520", \
+                            "0.576273, 0.578569, 0.586465, 0.611092, 0.676847, 0.840604, 1.318106", \
+                            "0.766357, 0.768648, 0.776525, 0.801071, 0.866529, 1.030078, 1.507916", \
+                            "1.197440, 1.199881, 1.208240, 1.234017, 1.301135, 1.465700, 1.944306");
                 }
                 fall_transition ("ivex_drv4__tt_025C_1v80_out3") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.001817, 0.0066031, 0.023996, 0.087202, 0.31689, 1.1516");
-                    values ("0.079059, 0.080491, 0.085449, 0.101319, 0.149534, 0.308854, 0.908099", \
-                            "0.079060, 0.080492, 0.085450, 0.101319, 0.149532, 0.308848, 0.908099", \
-                            "0.079064, 0.080494, 0.085452, 0.101323, 0.149532, 0.308837, 0.908098", \
-                            "0.079065, 0.080500, 0.085454, 0.101333, 0.149549, 0.308833, 0.908097", \
-                            "0.079063, 0.080503, 0.085461, 0.101329, 0.149595, 0.308902, 0.908103", \
-                            "0.079074, 0.080503, 0.085468, 0.101392, 0.149883, 0.309190, 0.908153", \
-                            "0.094892, 0.096166, 0.100613, 0.115034, 0.159285, 0.312771, 0.908602");
+                    index_2 ("0.0005, 0.0018137, 0.0065787, 0.023863, 0.086559, 0.31398, 1.1389");
+                    values ("0.091765, 0.093073, 0.097656, 0.112823, 0.160516, 0.318372, 0.909021", \
+                            "0.091766, 0.093074, 0.097657, 0.112824, 0.160513, 0.318365, 0.909021", \
+                            "0.091769, 0.093077, 0.097660, 0.112827, 0.160512, 0.318354, 0.909019", \
+                            "0.091775, 0.093083, 0.097664, 0.112838, 0.160526, 0.318352, 0.909019", \
+                            "0.091776, 0.093081, 0.097669, 0.112846, 0.160593, 0.318423, 0.909027", \
+                            "0.091812, 0.093126, 0.097726, 0.112960, 0.160905, 0.318686, 0.909082", \
+                            "0.104630, 0.105831, 0.110061, 0.123920, 0.168398, 0.321689, 0.909501");
                 }
             }
         }

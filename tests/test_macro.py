@@ -85,3 +85,17 @@ def test_garbled_netlist_line_names_line(tmp_path):
     netlist.write_text(netlist.read_text().replace("w=4 l=0.5", "w=4x l=0.5", 1))
     with pytest.raises(macro.MacroError, match=r"ivex_drv4.sp:\d+: size '4x' does not parse"):
         macro.load(path)
+
+
+def test_device_without_diffusion_geometry_fails(tmp_path):
+    path = copy_macro(tmp_path)
+    netlist = tmp_path / "ivex_drv4.sp"
+    netlist.write_text(netlist.read_text().replace(" ad=1.16 as=1.16 pd=8.58 ps=8.58", " pd=8.58", 1))
+    with pytest.raises(macro.MacroError, match=r"ivex_drv4.sp:\d+: device XP2 has no ad, as, ps"):
+        macro.load(path)
+
+
+def test_diffusion_geometry_is_read():
+    design = macro.load(ROOT / "macro" / "macro.yaml")
+    device = [d for d in design.output_devices("out3") if d.name == "XN2"][0]
+    assert (device.ad, device.as_, device.pd, device.ps) == (1.16, 1.16, 8.58, 8.58)

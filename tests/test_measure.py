@@ -8,6 +8,7 @@ from ivex.measure import (
     charge,
     delay,
     dip_overshoot,
+    feedthrough_glitch,
     first_crossing,
     fraction_times,
     input_capacitance,
@@ -24,6 +25,12 @@ def same(value):
 
 def pwl(t, corners_ns, volts):
     return np.interp(t, np.asarray(corners_ns) * NS, volts)
+
+
+def edge(t, corners_ns, travel, rising):
+    """Waveform and swing of a rise from 0 V or a fall from VDD, corners given as travel in V."""
+    v = pwl(t, corners_ns, travel)
+    return (v, 0.0, VDD) if rising else (VDD - v, VDD, 0.0)
 
 
 # 0.1 ns grid over 10 ns, every corner below lies on a sample
@@ -80,12 +87,21 @@ def test_delay_input_rising_output_falling(t):
     assert delay(t, vin, vout, VDD, True, False, out_pct=20.0) == same(3.7 * NS)
 
 
+def test_delay_below_half_skips_the_glitch(t):
+    # the output jumps to 25 % at 1.5 ns and falls back to -5 % at 2 ns before its main rise
+    # over 2.5..6.5 ns, so 20 % is passed on the main edge at 2.5 + 0.2 * 4 = 3.3 ns
+    vin = pwl(t, [0, 1, 3, 10], [VDD, VDD, 0, 0])
+    vout = pwl(t, [0, 1, 1.5, 2, 2.5, 6.5, 10], [0, 0, 0.25 * VDD, -0.05 * VDD, 0, VDD, VDD])
+    assert delay(t, vin, vout, VDD, False, True, out_pct=20.0) == same(1.3 * NS)
+    assert delay(t, vin, vout, VDD, False, True) == same(2.5 * NS)
+
+
 def test_delay_wrong_sense_fails(t):
     vin = pwl(t, [0, 1, 3, 10], [0, 0, VDD, VDD])
     vout = pwl(t, [0, 2.5, 6.5, 10], [VDD, VDD, 0, 0])
     with pytest.raises(MeasureError, match="input: no falling crossing"):
         delay(t, vin, vout, VDD, in_rising=False, out_rising=False)
-    with pytest.raises(MeasureError, match="output: no rising crossing"):
+    with pytest.raises(MeasureError, match="output: 50 %: no rising crossing"):
         delay(t, vin, vout, VDD, in_rising=True, out_rising=True)
 
 
@@ -235,19 +251,193 @@ def test_bad_fractions_fail(t, fractions, message):
         fraction_times(t, v, 0.0, VDD, fractions)
 
 
-def test_times_out_of_order_fail():
+def test_start_past_the_level_fails():
     # Starts at 0.81 V (45 %), rises through 0.9 V (50 %) at 1/3 ns, falls to
     # 0.54 V, and only then rises through 0.72 V (40 %) at 2 + 0.18/0.54 ns.
+    # 40 % has no crossing before t50, so it fails rather than time the later one.
     t = np.array([0.0, 1.0, 2.0, 3.0, 6.0]) * NS
     v = np.array([0.81, 1.08, 0.54, 1.08, VDD])
-    with pytest.raises(MeasureError, match=r"out of order: 0\.4 at .* vs 0\.5 at"):
+    with pytest.raises(MeasureError, match=r"fraction 0\.4: no rising crossing of 0\.72 V before the 50 %"):
         fraction_times(t, v, 0.0, VDD, [0.4, 0.5])
+
+
+def test_times_tied_by_rounding_fail():
+    # One ulp from 1 ns to the next sample: 20 % and 30 % both round to 1 ns.
+    t = np.array([0.0, NS, np.nextafter(NS, 1.0)])
+    v = np.array([0.0, 0.0, VDD])
+    with pytest.raises(MeasureError, match=r"out of order: 0\.2 at 1e-09 s vs 0\.3 at 1e-09 s"):
+        fraction_times(t, v, 0.0, VDD, [0.2, 0.3, 0.5])
+    with pytest.raises(MeasureError, match="rise crosses 30 % and 20 % out of order"):
+        slew(t, v, VDD, True, lower_pct=20.0, upper_pct=30.0)
 
 
 def test_fraction_times_need_a_swing(t):
     v = pwl(t, [0, 10], [0, 0])
     with pytest.raises(MeasureError, match="no swing"):
         fraction_times(t, v, 0.0, 0.0, [0.5])
+
+
+# FEEDTHROUGH GLITCH
+
+FRACTIONS = [0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99]
+
+# Travel from the start level: 0 V until 0.5 ns, +0.108 V (6 %) at 1 ns,
+# -0.072 V at 1.5 ns, back to 0 V at 2 ns, then the main edge of 0.36 V/ns
+# to the full swing at 7 ns.
+#   main edge passes fraction f at 2 + 5 f ns: 1 % at 2.05 ns, 5 % at 2.25 ns
+#   glitch passes 1 % at 0.5 + 0.018/0.216 = 0.58333 ns, 5 % at 0.5 + 0.09/0.216 = 0.91667 ns
+#   glitch 0.108 V
+
+GLITCH_CORNERS = [0, 0.5, 1.0, 1.5, 2.0, 7.0, 10]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_glitch_before_the_dip_is_skipped(t, rising):
+    v, start, end = edge(t, GLITCH_CORNERS, [0, 0, 0.108, -0.072, 0, VDD, VDD], rising)
+    times = fraction_times(t, v, start, end, FRACTIONS)
+    assert times == pytest.approx((2.0 + 5.0 * np.array(FRACTIONS)) * NS, rel=1e-12, abs=0.0)
+    assert feedthrough_glitch(t, v, start, end) == pytest.approx(0.108, abs=1e-12)
+
+    first = [first_crossing(t, v, start + f * (end - start), rising) for f in (0.01, 0.05)]
+    assert first == pytest.approx(np.array([0.5 + 0.018 / 0.216, 0.5 + 0.09 / 0.216]) * NS, rel=1e-12)
+
+
+# Glitch peak just above and just below the 1 % level (18 mV), same dip and
+# main edge as above: 1 % is at 2.05 ns either way. Only the higher peak
+# makes the first crossing differ, at 0.5 + 0.018/0.0362 = 0.99724 ns.
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("peak", [0.0181, 0.0179])
+def test_glitch_just_past_the_level(t, rising, peak):
+    v, start, end = edge(t, GLITCH_CORNERS, [0, 0, peak, -0.072, 0, VDD, VDD], rising)
+    level = start + 0.01 * (end - start)
+    assert fraction_times(t, v, start, end, [0.01])[0] == same(2.05 * NS)
+    assert feedthrough_glitch(t, v, start, end) == pytest.approx(peak, abs=1e-12)
+    if peak > 0.018:
+        assert first_crossing(t, v, level, rising) == same((0.5 + 0.018 / 0.0362) * NS)
+    else:
+        assert first_crossing(t, v, level, rising) == same(2.05 * NS)
+
+
+# Main edge 0.36 V/ns from 2 ns reaches the swing at 7 ns, rings back to
+# 0.3 V short of it at 8 ns and returns at 9 ns. 90 % (0.18 V short) is
+# passed at 6.5 ns, again backwards at 7.6 ns and forwards at 8.4 ns.
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_ringing_after_t50_keeps_first_crossing(t, rising):
+    v, start, end = edge(t, [0, 2, 7, 8, 9, 10], [0, 0, VDD, 1.5, VDD, VDD], rising)
+    times = fraction_times(t, v, start, end, [0.5, 0.9, 0.95])
+    assert times == pytest.approx(np.array([4.5, 6.5, 6.75]) * NS, rel=1e-12, abs=0.0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_start_past_1_percent_fails(t, rising):
+    # Starts 36 mV (2 %) along and moves 1.764 V over 2..7 ns at 0.3528 V/ns:
+    # 50 % at 2 + 0.864/0.3528 = 4.44898 ns, 5 % at 2 + 0.054/0.3528 ns, no 1 %.
+    v, start, end = edge(t, [0, 2, 7, 10], [0.036, 0.036, VDD, VDD], rising)
+    message = r"fraction 0\.01: no \w+ crossing of \S+ V before the 50 % crossing at 4\.44898e-09 s"
+    with pytest.raises(MeasureError, match=message):
+        fraction_times(t, v, start, end, [0.01, 0.5])
+    assert fraction_times(t, v, start, end, [0.05])[0] == same((2.0 + 0.054 / 0.3528) * NS)
+
+
+# Two bumps before one dip to -0.072 V at 2.5 ns: 0.108 V and 0.054 V in
+# either order, main edge 0.36 V/ns from 0 V at 3 ns. The larger bump is
+# the glitch. 1 % at 3.05 ns, 5 % at 3.25 ns.
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("first, second", [(0.108, 0.054), (0.054, 0.108)])
+def test_largest_bump_is_the_glitch(t, rising, first, second):
+    corners = [0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 8.0, 10]
+    v, start, end = edge(t, corners, [0, 0, first, 0, second, -0.072, 0, VDD, VDD], rising)
+    assert feedthrough_glitch(t, v, start, end) == pytest.approx(0.108, abs=1e-12)
+    times = fraction_times(t, v, start, end, [0.01, 0.05])
+    assert times == pytest.approx(np.array([3.05, 3.25]) * NS, rel=1e-12, abs=0.0)
+
+
+# Bump 0.054 V at 1 ns, dip at 1.5 ns, bump 0.108 V at 2 ns, dip at 2.5 ns,
+# the dips -0.072 V and -0.036 V in either order. Only travel ahead of the
+# deeper dip counts: 0.054 V when it comes first, 0.108 V when it comes second.
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("first, second, glitch", [(-0.072, -0.036, 0.054), (-0.036, -0.072, 0.108)])
+def test_glitch_ends_at_the_deepest_dip(t, rising, first, second, glitch):
+    corners = [0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 8.0, 10]
+    v, start, end = edge(t, corners, [0, 0, 0.054, first, 0.108, second, 0, VDD, VDD], rising)
+    assert feedthrough_glitch(t, v, start, end) == pytest.approx(glitch, abs=1e-12)
+    times = fraction_times(t, v, start, end, [0.01, 0.05])
+    assert times == pytest.approx(np.array([3.05, 3.25]) * NS, rel=1e-12, abs=0.0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_no_glitch_without_both_moves(t, rising):
+    ramp, start, end = edge(t, [0, 2, 7, 10], [0, 0, VDD, VDD], rising)
+    assert feedthrough_glitch(t, ramp, start, end) == 0.0
+    dip_only, start, end = edge(t, [0, 1, 1.5, 2, 7, 10], [0, 0, -0.078, 0, VDD, VDD], rising)
+    assert feedthrough_glitch(t, dip_only, start, end) == 0.0
+    bump_only, start, end = edge(t, [0, 1, 1.5, 2, 7, 10], [0, 0, 0.108, 0, VDD, VDD], rising)
+    assert feedthrough_glitch(t, bump_only, start, end) == 0.0
+
+
+# Glitch to 0.45 V (25 %) before the dip, then the main edge of 0.36 V/ns
+# from 2 ns: 20 % at 3 ns, 80 % at 6 ns, slew 3 ns. The first crossing of
+# 20 % would be the glitch at 0.5 + 0.36/0.9 = 0.9 ns.
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_slew_matches_fraction_times_on_a_glitch(t, rising):
+    v, start, end = edge(t, GLITCH_CORNERS, [0, 0, 0.45, -0.072, 0, VDD, VDD], rising)
+    times = fraction_times(t, v, start, end, [0.2, 0.8])
+    assert times == pytest.approx(np.array([3.0, 6.0]) * NS, rel=1e-12, abs=0.0)
+    assert slew(t, v, VDD, rising) == same(times[1] - times[0])
+    assert slew(t, v, VDD, rising) == same(3.0 * NS)
+
+
+# Swing 0 to 1 V, samples 1 ns apart: 0, 0.25, 0.1, 0.25, 0.25, 1, 1 V.
+# 25 % is reached on the samples at 1 ns and 3 ns, and held at 4 ns, which
+# is no new crossing. t50 is 4 + 0.25/0.75 ns, so 25 % is at 3 ns. The output
+# never goes behind its start, so there is no glitch.
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_last_crossing_on_a_sample(rising):
+    t = np.arange(7) * NS
+    travel = np.array([0.0, 0.25, 0.1, 0.25, 0.25, 1.0, 1.0])
+    v, start, end = (travel, 0.0, 1.0) if rising else (1.0 - travel, 1.0, 0.0)
+    times = fraction_times(t, v, start, end, [0.25, 0.5])
+    assert times[0] == t[3]
+    assert times[1] == same((4.0 + 1.0 / 3.0) * NS)
+    assert feedthrough_glitch(t, v, start, end) == 0.0
+
+
+# MISSING 50 % CROSSING
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_no_half_crossing_fails(t, rising):
+    # glitch and dip, then the output stalls at 40 %
+    v, start, end = edge(t, GLITCH_CORNERS, [0, 0, 0.108, -0.072, 0, 0.72, 0.72], rising)
+    direction = "rising" if rising else "falling"
+    with pytest.raises(MeasureError, match=rf"fraction 0\.5: no {direction} crossing of 0\.9 V"):
+        fraction_times(t, v, start, end, [0.01, 0.2])
+    with pytest.raises(MeasureError, match=rf"fraction 0\.5: no {direction} crossing of 0\.9 V"):
+        feedthrough_glitch(t, v, start, end)
+    with pytest.raises(MeasureError, match=rf"50 %: no {direction} crossing of 0\.9 V"):
+        slew(t, v, VDD, rising)
+
+
+def test_garbled_input_to_glitch_fails(t):
+    v, start, end = edge(t, GLITCH_CORNERS, [0, 0, 0.108, -0.072, 0, VDD, VDD], True)
+    with pytest.raises(MeasureError, match="v has 100 samples but t has 101"):
+        feedthrough_glitch(t, v[:-1], start, end)
+    with pytest.raises(MeasureError, match="no swing"):
+        feedthrough_glitch(t, v, VDD, VDD)
+    with pytest.raises(MeasureError, match="v_end is not finite"):
+        feedthrough_glitch(t, v, start, float("nan"))
+    v[12] = np.nan
+    with pytest.raises(MeasureError, match="v holds NaN or inf at sample 12"):
+        feedthrough_glitch(t, v, start, end)
+    with pytest.raises(MeasureError, match="v holds NaN or inf at sample 12"):
+        fraction_times(t, v, start, end, [0.01])
+    with pytest.raises(MeasureError, match="v holds NaN or inf at sample 12"):
+        slew(t, v, VDD, True)
 
 
 # SAMPLE ON THE LEVEL

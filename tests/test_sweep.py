@@ -172,7 +172,9 @@ def meas_edge(setting, tmp_path, subckt, slew_ns, load_pf, step, tstop):
         ramp_end=f"{20e-12 + slew_ns * 1e-9 / 0.6:.6g}", load=f"{load_pf * 1e-12:.6g}", step=f"{step:.3g}",
         tstop=f"{tstop:.4g}", v20=f"{0.2 * vdd:g}", v80=f"{0.8 * vdd:g}")
     (tmp_path / "deck.sp").write_text(deck)
+    kit.write_spice_init(tmp_path)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert kit.modes_in_log(result.stdout) == "hsa"
     found = dict(re.findall(r"^(rise_slew|lowest|charge)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE))
     assert set(found) == {"rise_slew", "lowest", "charge"}, result.stdout[-2000:]
     return {name: float(value) for name, value in found.items()}

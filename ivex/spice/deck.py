@@ -51,6 +51,8 @@ class Run:
     netlist: str  # text of the subcircuits the deck instantiates
     points: list = field(default_factory=list)
     vectors: tuple = ("time", "v(in)", "v(out)", "i(vin)", "i(vpwr)")
+    init: str = None  # the kit's ngspice init lines, written beside the deck as .spiceinit
+    modes: str = None  # the compatibility modes that ngspice must report under init ('hsa')
 
     def key(self, point):
         blob = json.dumps({
@@ -60,6 +62,7 @@ class Run:
             "params": list(point.params),
             "netlist": self.netlist,
             "header": self.header_digest,
+            "init": self.init,
             "ngspice": ngspice_version(),
         }, sort_keys=True)
         return hashlib.sha256(blob.encode()).hexdigest()
@@ -70,6 +73,7 @@ class Run:
         for point in points:
             fields = dict(point.params)
             fields["raw"] = point.name + ".raw"
+            fields["name"] = point.name
             lines.append(body.format(**fields).rstrip("\n"))
         fields = dict(self.values)
         fields.update(header=self.header_path, netlist=self.netlist.rstrip("\n"), points="\n".join(lines))

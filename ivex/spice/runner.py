@@ -1,12 +1,16 @@
 import os
 import re
+import signal
 import subprocess
-from concurrent.futures import ProcessPoolExecutor, as_completed
+import threading
+import time as clock
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from ivex.kit import modes_in_log
 from ivex.spice.cache import Cache
 from ivex.spice.raw import RawError, read_raw
 
@@ -15,8 +19,19 @@ class RunError(RuntimeError):
     pass
 
 
+class Stopped(Exception):
+    """A sweep ended by a signal; what was cached before it stays."""
+
+    def __init__(self, signal_name):
+        super().__init__(signal_name)
+        self.signal_name = signal_name
+
+
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\bsimulation\(s\) aborted|.*timestep too small|.*doanalyses:)",
                         re.IGNORECASE)
+LIMIT_LINE = re.compile(r"^ivex-limit (\S+) (\d+)\s*$", re.MULTILINE)
+LIMIT_EXIT = 3  # the exit status that the point template gives a transient stopped at its limit
+KILL_GRACE_S = 2.0
 
 
 @dataclass
@@ -30,6 +45,66 @@ def default_jobs():
     return len(os.sched_getaffinity(0))
 
 
+# RUNNING PROCESSES
+
+class _Live:
+    """Every ngspice process this interpreter has started and not yet reaped, so a stop can end them."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.processes = set()
+        self.stopping = threading.Event()
+
+    def start(self, command, folder, log):
+        with self.lock:
+            if self.stopping.is_set():
+                raise Stopped("stop")
+            process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            self.processes.add(process)
+        return process
+
+    def finish(self, process):
+        with self.lock:
+            self.processes.discard(process)
+
+    def end_all(self):
+        with self.lock:
+            self.stopping.set()
+            processes = list(self.processes)
+        for process in processes:
+            if process.poll() is None:
+                process.terminate()
+        deadline = clock.monotonic() + KILL_GRACE_S
+        for process in processes:
+            try:
+                process.wait(timeout=max(0.0, deadline - clock.monotonic()))
+            except subprocess.TimeoutExpired:
+                process.kill()
+                process.wait()
+
+
+LIVE = _Live()
+
+
+def _raise_stop(signum, frame):
+    raise Stopped(signal.Signals(signum).name)
+
+
+def stop_on_signals():
+    """Turn SIGINT and SIGTERM into Stopped in the main thread; returns the handlers it replaced."""
+    if threading.current_thread() is not threading.main_thread():
+        return {}
+    return {number: signal.signal(number, _raise_stop) for number in (signal.SIGINT, signal.SIGTERM)}
+
+
+def restore_signals(previous):
+    for number, handler in previous.items():
+        signal.signal(number, handler)
+
+
+# ONE DECK
+
 def _vector_name(name):
     name = name.lower()
     if name.endswith("#branch"):
@@ -39,8 +114,27 @@ def _vector_name(name):
     return f"v({name})"
 
 
-def simulate(folder, deck_text, points, cache_root, vectors):
-    """Run one deck in its own folder and file the vectors of every point in the cache."""
+def _file_point(raw, key, tstop, vectors, cache):
+    plots = read_raw(raw)
+    if len(plots) != 1:
+        raise RunError(f"{raw}: expected one plot, found {len(plots)}")
+    found = {_vector_name(vector): values for vector, values in plots[0].vectors.items()}
+    missing = [vector for vector in vectors if vector not in found]
+    if missing:
+        raise RunError(f"{raw}: no vector {missing[0]} (has {', '.join(found)})")
+    time = found["time"]
+    if time.size < 2 or abs(time[-1] - tstop) > 1e-6 * tstop:
+        raise RunError(f"{raw}: ends at {time[-1]:.6g} s, before the stop time {tstop:.6g} s")
+    cache.put(key, {vector: np.real(found[vector]) for vector in vectors})
+    raw.unlink()
+
+
+def simulate(folder, deck_text, points, cache_root, vectors, init=None, modes=None):
+    """Run one deck in its own folder and file the vectors of every finished point in the cache.
+
+    init is the text of the .spiceinit placed beside the deck and modes the compatibility modes
+    that ngspice must then report ('hsa'). Points that finished before a failure stay cached.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.raw"):
@@ -48,40 +142,66 @@ def simulate(folder, deck_text, points, cache_root, vectors):
     deck = folder / "deck.sp"
     log = folder / "deck.log"
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    if result.returncode != 0:
-        raise RunError(f"{deck}: ngspice exited {result.returncode}; see {log}")
-    errors = [line for line in text.splitlines() + result.stderr.splitlines() if ERROR_LINE.match(line)]
-    if errors:
-        raise RunError(f"{deck}: ngspice reported '{errors[0].strip()}'; see {log}")
+    settings = folder / ".spiceinit"
+    if init is not None:
+        settings.write_text(init)
+    else:
+        settings.unlink(missing_ok=True)
 
+    with open(log, "w") as stream:
+        process = LIVE.start(["ngspice", "-b", deck.name], folder, stream)
+        try:
+            status = process.wait()
+        finally:
+            LIVE.finish(process)
+    text = log.read_text(errors="replace")
+
+    # file what finished, whatever came after
     cache = Cache(cache_root)
+    filed = 0
+    first_error = None
     for name, key, tstop in points:
         raw = folder / f"{name}.raw"
         if not raw.exists():
-            raise RunError(f"{deck}: point {name} wrote no raw file; see {log}")
+            break
         try:
-            plots = read_raw(raw)
-        except RawError as error:
-            raise RunError(f"{deck}: {error}") from None
-        if len(plots) != 1:
-            raise RunError(f"{raw}: expected one plot, found {len(plots)}")
-        found = {_vector_name(vector): values for vector, values in plots[0].vectors.items()}
-        missing = [vector for vector in vectors if vector not in found]
-        if missing:
-            raise RunError(f"{raw}: no vector {missing[0]} (has {', '.join(found)})")
-        time = found["time"]
-        if time.size < 2 or abs(time[-1] - tstop) > 1e-6 * tstop:
-            raise RunError(f"{raw}: ends at {time[-1]:.6g} s, before the stop time {tstop:.6g} s")
-        cache.put(key, {vector: np.real(found[vector]) for vector in vectors})
-        raw.unlink()
-    return len(points)
+            _file_point(raw, key, tstop, vectors, cache)
+            filed += 1
+        except (RunError, RawError) as error:
+            first_error = first_error or str(error)
+            break
+
+    if LIVE.stopping.is_set():
+        raise Stopped("stop")
+    limit = LIMIT_LINE.search(text)
+    if status == LIMIT_EXIT and limit:
+        raise RunError(f"{deck}: point {limit.group(1)} reached its limit of {limit.group(2)} time points "
+                       f"before its stop time; {filed} points before it are cached; see {log}")
+    if status != 0:
+        raise RunError(f"{deck}: ngspice exited {status}; {filed} points are cached; see {log}")
+    errors = [line for line in text.splitlines() if ERROR_LINE.match(line)]
+    if errors:
+        raise RunError(f"{deck}: ngspice reported '{errors[0].strip()}'; see {log}")
+    if modes is not None:
+        seen = modes_in_log(text)
+        if seen != modes:
+            raise RunError(f"{deck}: ngspice ran in compatibility mode {seen!r}, not the kit's {modes!r}; "
+                           f"see {log}")
+    if first_error:
+        raise RunError(f"{deck}: {first_error}")
+    if filed != len(points):
+        raise RunError(f"{deck}: point {points[filed][0]} wrote no raw file; see {log}")
+    return filed
 
 
-def execute(runs, cache_root, work, jobs=None, progress=None):
-    """Simulate every point of every run that is not cached yet, one ngspice process per run."""
+# MANY DECKS
+
+def execute(runs, cache_root, work, jobs=None, progress=None, stage="run"):
+    """Simulate every point of every run that is not cached yet, one ngspice process per run.
+
+    The first failure or a stop ends every other ngspice process and cancels the decks not
+    started, so nothing is left running; points already filed stay in the cache.
+    """
     cache = Cache(cache_root)
     stats = Stats()
     pending = []
@@ -94,18 +214,38 @@ def execute(runs, cache_root, work, jobs=None, progress=None):
         return stats
 
     jobs = jobs or default_jobs()
-    with ProcessPoolExecutor(max_workers=min(jobs, len(pending))) as pool:
-        futures = {}
+    LIVE.stopping.clear()
+    pool = ThreadPoolExecutor(max_workers=min(jobs, len(pending)))
+    futures = {}
+    try:
         for run, missing in pending:
             points = [(point.name, run.key(point), float(point.get("tstop_s"))) for point in missing]
             future = pool.submit(simulate, Path(work) / run.name, run.text(missing), points, str(cache_root),
-                                 run.vectors)
+                                 run.vectors, run.init, run.modes)
             futures[future] = run
         done = 0
-        for future in as_completed(futures):
-            stats.transients += future.result()
-            stats.processes += 1
-            done += 1
-            if progress:
-                progress(f"{done} of {len(pending)} decks done ({futures[future].name})")
+        waiting = set(futures)
+        while waiting:
+            finished, waiting = wait(waiting, timeout=0.5, return_when=FIRST_COMPLETED)
+            for future in finished:
+                stats.transients += future.result()
+                stats.processes += 1
+                done += 1
+                if progress:
+                    progress(f"{stage}: {done} of {len(pending)} decks ({futures[future].name})")
+    except BaseException:
+        # a second Ctrl-C must not cut the clean-up short, so signals wait until it is done
+        masked = threading.current_thread() is threading.main_thread()
+        if masked:
+            signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT, signal.SIGTERM})
+        try:
+            pool.shutdown(wait=False, cancel_futures=True)
+            LIVE.end_all()
+            pool.shutdown(wait=True)
+            LIVE.stopping.clear()
+        finally:
+            if masked:
+                signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT, signal.SIGTERM})
+        raise
+    pool.shutdown(wait=True)
     return stats

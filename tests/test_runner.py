@@ -1,0 +1,162 @@
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from ivex import kit, macro, sweep
+from ivex.spice.cache import Cache
+from ivex.spice.deck import Point
+from ivex.spice.runner import RunError, execute
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def setting(tmp_path_factory):
+    design = macro.load(ROOT / "macro" / "macro.yaml")
+    return sweep.make_setting(design, "tt", tmp_path_factory.mktemp("build"), jobs=1)
+
+
+def with_params(point, name, **changes):
+    params = dict(point.params)
+    params.update(changes)
+    return Point(name, tuple(sorted(params.items())))
+
+
+def healthy(setting, name, load_pf=0.001):
+    return sweep.arc_point(setting, name, "rise", 0.1, load_pf, 5e-12, 0.6e-9)
+
+
+def cached(setting, run, point):
+    return Cache(setting.cache_root).has(run.key(point))
+
+
+# SIMULATOR MODE
+
+def test_deck_runs_in_the_kits_mode(setting):
+    run = sweep.port_run(setting, "out0", "mode", [healthy(setting, "mode")])
+    execute([run], setting.cache_root, setting.work, jobs=1)
+    log = (setting.work / "out0_mode" / "deck.log").read_text()
+    assert kit.modes_in_log(log) == "hsa"
+    assert (setting.work / "out0_mode" / ".spiceinit").read_text() == kit.spice_init()[0]
+
+
+def test_mode_enters_the_cache_key(setting):
+    run = sweep.port_run(setting, "out0", "key", [healthy(setting, "key")])
+    plain = sweep.port_run(setting, "out0", "key", [healthy(setting, "key")])
+    plain.init = "set ng_nomodcheck\n"
+    assert run.key(run.points[0]) != plain.key(plain.points[0])
+
+
+def test_wrong_mode_fails(setting):
+    run = sweep.port_run(setting, "out0", "wrongmode", [healthy(setting, "wrongmode")])
+    run.init = "set ng_nomodcheck\n"
+    with pytest.raises(RunError, match=r"compatibility mode '' , not the kit's 'hsa'".replace(" ,", ",")):
+        execute([run], setting.cache_root, setting.work, jobs=1)
+
+
+# TIME-POINT LIMIT
+
+def test_limit_is_a_multiple_of_stop_over_step(setting):
+    point = sweep.arc_point(setting, "p", "fall", 0.05, 0.01, 2e-12, 1e-9)
+    assert point.get("limit") == sweep.LIMIT_FACTOR * 500
+
+
+def test_transient_past_its_limit_fails_and_keeps_earlier_points(setting):
+    first = healthy(setting, "first", 0.0011)
+
+    # 300 input corners 1 ps apart force at least 300 time points against a limit of 48
+    corners = " ".join(f"{20e-12 + k * 1e-12:.6g} {0.01 * (k % 2):g}" for k in range(300))
+    stuck = with_params(sweep.arc_point(setting, "stuck", "rise", 0.1, 0.001, 50e-12, 0.6e-9), "stuck",
+                        pwl=f"0 0 {corners}")
+    assert stuck.get("limit") == 48
+    third = healthy(setting, "third", 0.0012)
+    run = sweep.port_run(setting, "out0", "limit", [first, stuck, third])
+    with pytest.raises(RunError, match=r"out0_limit/deck.sp: point stuck reached its limit of 48 time points"
+                                       r".*1 points before it are cached; see .*deck.log"):
+        execute([run], setting.cache_root, setting.work, jobs=1)
+    assert cached(setting, run, first)
+    assert not cached(setting, run, stuck) and not cached(setting, run, third)
+
+
+def test_limit_one_above_the_count_passes_one_below_fails(setting):
+    probe = healthy(setting, "count", 0.0013)
+    run = sweep.port_run(setting, "out1", "count", [probe])
+    execute([run], setting.cache_root, setting.work, jobs=1)
+    needed = Cache(setting.cache_root).get(run.key(probe))["time"].size
+
+    enough = with_params(probe, "enough", limit=needed + 1)
+    run = sweep.port_run(setting, "out1", "enough", [enough])
+    assert execute([run], setting.cache_root, setting.work, jobs=1).transients == 1
+
+    short = with_params(probe, "short", limit=needed - 1)
+    run = sweep.port_run(setting, "out1", "short", [short])
+    with pytest.raises(RunError, match=f"point short reached its limit of {needed - 1} time points"):
+        execute([run], setting.cache_root, setting.work, jobs=1)
+
+
+# STOPS
+
+def ngspice_under(folder):
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            command = (entry / "cmdline").read_bytes().split(b"\0")
+            where = os.readlink(entry / "cwd")
+        except OSError:
+            continue
+        if str(folder) in where or any(str(folder).encode() in part for part in command):
+            found.append((entry.name, command[0].decode(errors="replace")))
+    return found
+
+
+def one_port_macro(folder):
+    folder.mkdir()
+    (folder / "ivex_drv4.sp").write_text((ROOT / "macro" / "ivex_drv4.sp").read_text())
+    (folder / "macro.yaml").write_text(
+        "macro: ivex_drv4\nnetlist: ivex_drv4.sp\nsupply: VPWR\nground: VGND\ncorner: tt\n"
+        "ports:\n  out0: {subckt: ivex_port0, input: in0}\nloads:\n  points: 2\n  smallest_pf: 0.0005\n")
+    return folder / "macro.yaml"
+
+
+def entries(cache_root):
+    return {path: path.stat().st_mtime_ns for path in Path(cache_root).rglob("*.npz")}
+
+
+def test_sigterm_ends_everything_and_the_rerun_uses_the_cache(tmp_path):
+    yaml_path = one_port_macro(tmp_path / "macro")
+    build = tmp_path / "build"
+    command = [sys.executable, "-m", "ivex.cli", "sweep", str(yaml_path), "--corner", "tt", "--build", str(build),
+               "--jobs", "1"]
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=ROOT)
+
+    # stop once the grid deck has written its first points
+    grid = build / "run" / "tt" / "out0_grid"
+    deadline = time.monotonic() + 300
+    while not list(grid.glob("*.raw")):
+        assert process.poll() is None, process.communicate()
+        assert time.monotonic() < deadline, "the grid deck never started"
+        time.sleep(0.05)
+    process.send_signal(signal.SIGTERM)
+    out, err = process.communicate(timeout=60)
+
+    assert process.returncode == 130, err
+    assert err.strip().splitlines() == [
+        "ivex sweep: stopped by SIGTERM; every point simulated before it stays cached"]
+    assert "tt coarse: 1 of 1 decks (out0_coarse)" in out.splitlines()
+    assert ngspice_under(tmp_path) == []
+    assert not list((build / "cache").rglob("*.part"))
+    before = entries(build / "cache")
+    assert before
+
+    again = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    assert again.returncode == 0, again.stderr
+    after = entries(build / "cache")
+    assert {path: after[path] for path in before} == before
+    assert len(after) > len(before)

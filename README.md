@@ -9,7 +9,9 @@ IVEX characterises `ivex_drv4`, a four-port output macro built from sky130_fd_pr
 | 2 | in2 | out2 | nfet_01v8, pfet_01v8_hvt |
 | 3 | in3 | out3 | nfet_g5v0d10v5, pfet_g5v0d10v5 |
 
-The netlist `macro/ivex_drv4.sp` holds every device size. `macro/macro.yaml` names the macro, its ports and its corner.
+The netlist `macro/ivex_drv4.sp` holds every device size, with the diffusion areas and perimeters of the kit's schematic symbols. `macro/macro.yaml` names the macro, its ports and its corner.
+
+Only the tt corner (tt_025C_1v80) is built today. The slow and fast corners wait on the corner-choice study and stand on `signoff/pending`.
 
 ## Set-up
 
@@ -30,6 +32,10 @@ The first command sweeps the four ports at tt and writes `build/lib/tt/ivex_drv4
 | `ivex pending` | prints signoff/pending and fails when a row parks an accuracy gate |
 
 Simulated points are cached under `build/cache`, keyed by content. A second sweep with nothing changed runs no ngspice.
+
+Every deck runs in the simulator mode that the kit's ngspice init file sets (`ngbehavior=hsa`), which IVEX writes beside the deck as `.spiceinit`, so a user's own `~/.spiceinit` is not read. Each transient stops at four times its stop time over its maximum step in time points, and a run that reaches that limit fails, naming its deck and log.
+
+Ctrl-C or SIGTERM during a sweep ends the running ngspice processes, prints one line and exits with status 130. Every point simulated before the stop stays cached, so the next sweep continues from there. `ivex emit` refuses a sweep whose netlist, `macro.yaml`, model header or simulator mode has changed since, and names what changed.
 
 ## Sign-off
 
