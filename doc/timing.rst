@@ -1,7 +1,7 @@
 CI time on two cores
 ====================
 
-We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``b14c05c``) with an empty HOME, pinned to two cores with ``taskset -c 0,1``. The test command writes each step's time to ``build/steps.txt``. The set-up line is the rest of the wall-clock time, which goes to the virtual environment and the pip install.
+We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``d50ee36``) with an empty HOME and an empty environment apart from PATH and the PDK variables, pinned to two cores with ``taskset -c 0,1``. The test command writes each step's time to ``build/steps.txt``. The set-up line is the rest of the wall-clock time, which goes to the virtual environment and the pip install.
 
 .. list-table::
    :header-rows: 1
@@ -9,20 +9,22 @@ We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``b14c05
    * - Step
      - Time (s)
    * - set-up (virtual environment, pip install)
-     - 38
+     - 67
    * - pytest
-     - 6
+     - 48
    * - ``ivex sweep macro/macro.yaml --corner tt`` from an empty cache
-     - 56
+     - 124
    * - ``ivex emit --liberty --corner tt``
      - 1
    * - ``signoff run signoff/ivex_drv4.toml``
-     - 1801
+     - 10
    * - whole run
-     - 1902
+     - 250
 
-The run ended with exit status 0 after 31 min 42 s of wall-clock time and 1920 s of user CPU time.
+The run ended with exit status 0 and SIGNOFF PASS. The clone lay outside the project's folder, so signoff found no lock to compare there and marked that check N/A.
 
 The tt sweep ran 16 ngspice processes and 520 transients. There is one process per port for each stage (coarse run, two max_capacitance runs, grid). The transients were 392 grid points, 120 coarse points and 8 max_capacitance points. The other 8 max_capacitance points fell on the grid's last load and came from the cache.
 
-Nearly all of the sign-off time is the logic check's 30-minute time-out. Its ngspice run stalls on this macro under signoff's own simulator settings and stands on signoff/pending as a tool row. Without the stall, sign-off took under a minute (liberty, arcs and rebuilt together).
+The previous measurement (commit ``b14c05c``) took 1902 s, of which 1801 s was the 30-minute time-out of signoff's logic check. That check now finishes in 5 s (doc/logic.rst).
+
+The sweep is slower than before. On the same two cores, from an empty cache, the sweep of commit ``e2261fa`` took 92 s and 105 s in two runs and that of ``d50ee36`` took 121 s and 127 s. Run alone in ngspice, one grid deck with the diffusion geometry, the time-point limit and the kit's init file took 7 to 9 % longer than the same deck without them (out3, 47.5 s against 44.5 s; out0, 21.6 s against 19.8 s). The rest of the difference was not traced. pytest grew from 6 s to 48 s, of which 35 s is the SIGTERM test with its two one-port sweeps.

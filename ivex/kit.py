@@ -497,7 +497,7 @@ def merge_rounding(values, tolerance=MERGE_TOLERANCE):
     return tuple(merged)
 
 
-def _contains(points, value, tolerance=MERGE_TOLERANCE):
+def contains(points, value, tolerance=MERGE_TOLERANCE):
     return any(abs(value - point) < tolerance * max(abs(value), abs(point)) for point in points)
 
 
@@ -562,7 +562,7 @@ def read_kit_liberty(corner_or_liberty_corner, path=None):
     waveform_index = _index(waveform, path, time_scale)
     slew_index = _index(cell_rise, path, time_scale)
     for slew in slew_index:
-        if not _contains(waveform_index, slew):
+        if not contains(waveform_index, slew):
             raise KitError(f"{path}: cell_rise index_1 entry {slew:g} ns is not a point of the "
                            f"normalized_driver_waveform index_1")
 

@@ -285,7 +285,7 @@ def current_digests(macro, corner_name, folder):
 
 
 def added_points(written, base):
-    return [value for value in written if not kit._contains(base, value)]
+    return [value for value in written if not kit.contains(base, value)]
 
 
 # SWEEP
@@ -339,7 +339,6 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=_say):
     result = {"macro": macro.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
               "liberty_corner": corner.liberty_corner, "fractions": list(FRACTIONS), "ports": {},
               "inputs": input_digests(macro, setting.header_digest, setting.init)}
-    base_loads = {port: geometric(macro.smallest_load_pf, max_caps[port], macro.load_points) for port in ports}
     keys = []
     for port in ports:
         run = grid[port]
@@ -381,8 +380,6 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=_say):
     for port, entry in result["ports"].items():
         for slew in added_points(entry["slews_ns"], library.slew_index):
             result["added_index_points"].append(f"{port} slew {slew:g} ns")
-        for load in added_points(entry["loads_pf"], base_loads[port]):
-            result["added_index_points"].append(f"{port} load {load:g} pF")
 
     path = folder / f"{macro.name}.json"
     temporary = path.with_suffix(".json.part")

@@ -430,3 +430,35 @@ def test_merge_just_past_tolerance():
     assert kit.merge_rounding([1.0, 1.0 + 1.1e-5]) == (1.0, 1.0 + 1.1e-5)
     with pytest.raises(KitError, match="not increasing"):
         kit.merge_rounding([1.0 + 1.1e-5, 1.0])
+
+
+# SIMULATOR MODE
+
+def test_kit_init_sets_hsa():
+    text, behaviour = kit.spice_init()
+    assert behaviour == "hsa"
+    assert "set ngbehavior=hsa" in text.splitlines()
+
+
+def test_init_with_another_command_fails(tmp_path):
+    path = tmp_path / "spinit"
+    path.write_text("* init\nset ngbehavior=hsa\nsource other.spice\n")
+    with pytest.raises(KitError, match=r"spinit:3: only 'set' lines .* 'source other.spice'"):
+        kit.spice_init(path)
+
+
+def test_missing_or_empty_init_fails(tmp_path):
+    with pytest.raises(KitError, match="cannot read the ngspice init file"):
+        kit.spice_init(tmp_path / "spinit")
+    (tmp_path / "spinit").write_text("* nothing\n\n")
+    with pytest.raises(KitError, match="sets nothing"):
+        kit.spice_init(tmp_path / "spinit")
+
+
+@pytest.mark.parametrize("log, modes", [
+    ("Note: Compatibility modes selected: hs a\n", "hsa"),
+    ("Note: No compatibility mode selected!\n", ""),
+    ("Circuit: * deck\n", None),
+])
+def test_modes_in_log(log, modes):
+    assert kit.modes_in_log(log) == modes

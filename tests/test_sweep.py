@@ -206,3 +206,35 @@ def test_input_capacitance_by_ngspice_integral(sample, setting, tmp_path):
     found = meas_edge(setting, tmp_path, "ivex_port0", 0.122474, 0.0005, 0.5e-12, 1.5e-9)
     capacitance_pf = abs(found["charge"]) / setting.vdd * 1e12
     assert capacitance_pf == pytest.approx(float(pin["rise_capacitance"]), rel=0.02)
+
+
+def test_glitch_by_ngspice_meas(setting, tmp_path):
+    # port 3 falling at 10 ps and 0.5 fF, where the glitch passes 3 % of the swing
+    point = sweep.arc_point(setting, "glitch", "fall", 0.01, 0.0005, 0.2e-12, 0.8e-9)
+    run = sweep.port_run(setting, "out3", "glitch", [point])
+    sweep.execute([run], setting.cache_root, setting.work, jobs=1)
+    glitch = sweep.measure_point(setting, run, point)["glitch"]
+
+    vdd = setting.vdd
+    deck = (ROOT / "tests" / "cases" / "glitch_meas.sp").read_text().format(
+        subckt="ivex_port3", header=setting.header_path, netlist=setting.macro.subckt_text("ivex_port3"),
+        vdd=f"{vdd:g}", ramp_end=f"{20e-12 + 0.01e-9 / 0.6:.6g}", load="0.5f", step="0.2p", tstop="0.8n",
+        half=f"{vdd / 2:g}")
+    (tmp_path / "deck.sp").write_text(deck)
+    kit.write_spice_init(tmp_path)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert kit.modes_in_log(result.stdout) == "hsa"
+    found = re.findall(r"^glitch\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
+    assert len(found) == 1, result.stdout[-2000:]
+    assert glitch > 0.03 * vdd
+    assert glitch == pytest.approx(float(found[0]), abs=0.001)
+
+
+def test_added_index_points_come_from_the_written_index():
+    kit_index = kit.read_kit_liberty("tt").slew_index
+    assert sweep.added_points(list(kit_index), kit_index) == []
+    written = sorted(list(kit_index) + [0.3, 0.9])
+    assert sweep.added_points(written, kit_index) == [0.3, 0.9]
+
+    # a slew that differs from the kit's only in its seventh digit is the kit's own
+    assert sweep.added_points([kit_index[3] * (1 + 1e-7)], kit_index) == []
