@@ -165,9 +165,9 @@ whose part is not built yet stands on signoff/pending under
        1 % of the swing 0.6 ps after the input's 50 % point, it overshoots to
        1.903 V and crosses 1 % again at 64.6 ps, so the first crossing puts
        the 1 % time 64 ps early. On the netlist with diffusion geometry the
-       port 2 glitch stays just under 1 %, but port 3 shows 3.2 % falling and
-       2.0 % rising at 10 ps, and its first 1 % crossing at 0.1 pF came
-       380 ps before the main transition.
+       port 2 glitch stays just under 1 %, but port 3 shows 3.6 % falling and
+       2.3 % rising at 10 ps, and in sweep run ``5d7bdad8f5b9`` its first 1 %
+       crossing at 87 fF came 379 ps before the main transition's.
      - high
      - A fraction below one half is timed at its last crossing before the
        output's first 50 % crossing, the others at their first crossing after
@@ -223,3 +223,57 @@ whose part is not built yet stands on signoff/pending under
      - The model-input test and the known-Tr study, which arrive with the
        crosstalk model. Stands on signoff/pending under
        ``plan:review:finding20``.
+
+Review of the changes at tt
+---------------------------
+
+The changes made for the logic check and the runner (diffusion geometry, the
+kit's simulator mode, time-point limits, stops, waveform times and the stale
+sweep check) went to one more reviewer, who had only the requirements, the
+plan and a note of the changes, and who worked cases in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - ngspice keeps a ``stop after`` in force until it is deleted, and the
+       lowest one wins. A point with a limit of 4000 ahead of one that needs
+       4014 points stops the second at 3.99 ns.
+     - high
+     - The point template already deletes every stop before it sets its own.
+       A test now runs a small limit ahead of a large one.
+     - tests/test_runner.py
+   * - 22
+     - The stale sweep check left out the deck templates and the ngspice
+       version, which the cache keys hold, so a sweep from another ngspice was
+       accepted. The file-wide netlist digest also makes ``ivex emit`` refuse
+       the other corners' sweeps after the planted W fault edits one port.
+     - medium
+     - Both are now in the recorded inputs. The W fault's build must sweep and
+       emit tt only, which its pending row states.
+     - tests/test_cli.py; signoff/pending under ``plan:faults:pfet_width``
+   * - 23
+     - The one-finger formula was applied to each of the two parallel pfet
+       fingers, which counts their shared drain twice. On a port-0-like buffer
+       at 10 ps and 0.5 fF this made the rise 2.8 % slower and its slew 10 %
+       slower than the kit's two-finger geometry.
+     - low
+     - Parallel fingers became one device with ``nf`` set, with the symbols'
+       geometry for ``nf`` fingers.
+     - tests/test_macro.py (every device against the symbols' formula)
+   * - 24
+     - An error in one point of a deck (a failed ``alter``) lets its ``write``
+       file the previous point's plot under its own name, complete and with the
+       same stop time. A Ctrl-C also reaches ngspice, which exits 130 and can
+       be reported as a failed deck.
+     - low
+     - Each point echoes a marker, ngspice runs line-buffered, and only points
+       ahead of the first error line are filed. An ngspice ended by SIGINT or
+       SIGTERM counts as a stop.
+     - tests/test_runner.py

@@ -5,7 +5,7 @@ signoff's logic check drives the macro netlist through 72 input steps and
 checks that each output settles at the rail that its Liberty function gives.
 It runs the deck in the kit's simulator mode (ngbehavior=hsa) with gear
 integration, reltol 1e-3 and chgtol 1e-16, and takes the time of each step
-from the Liberty (2.2394 ns with the tt library of this build). It now passes
+from the Liberty (2.1357 ns with the tt library of this build). It now passes
 at tt with no ``step_ns`` set and no row on signoff/pending.
 
 The stall and its cause
@@ -22,11 +22,14 @@ kit's model took ``ad = as = pd = ps = 0``. The thick-oxide models use the
 BSIM4 body resistance network (``rbodymod = 1``), whose inner nodes then carry
 no junction capacitance and are held only by 50 ohm resistors and ``gbmin``.
 We gave every device of the macro the diffusion geometry that the kit's own
-schematic symbols compute for one finger (0.29 um of diffusion beside the
-gate):
+schematic symbols compute for ``nf`` fingers of total width ``W``, with 0.29 um
+of diffusion beside the gate:
 
-- ``ad = as = 0.29 W``
-- ``pd = ps = 2 (W + 0.29)``
+- ``ad = int((nf + 1) / 2) 0.29 W / nf`` and ``pd = 2 int((nf + 1) / 2) (W / nf + 0.29)``
+- ``as = int((nf + 2) / 2) 0.29 W / nf`` and ``ps = 2 int((nf + 2) / 2) (W / nf + 0.29)``
+
+The parallel output fingers became one device each with ``nf`` set, so the
+shared drains are counted once.
 
 This is a real property of the drawn devices and eases nothing. It moves the
 tables a little, because the output stage now drives its own junction
@@ -47,18 +50,18 @@ the project.
    * - step_ns
      - Result
      - Wall time (s)
-   * - default (2.2394)
+   * - default (2.1357)
      - 4 of 4 items passed
-     - 5
-   * - 2.2384 and 2.2404
+     - 4
+   * - 2.1347 and 2.1367
      - 4 of 4 items passed, each
-     - 6, 6
+     - 4, 4
    * - 2.0147, 2.0157 and 2.0167
      - 4 of 4 items passed, each
-     - 5, 5, 4
+     - 4, 4, 4
    * - 1.0 to 4.0 in steps of 0.15 (20 values), 1.5, 2.5 and 3.0
      - 4 of 4 items passed, each
-     - 4 to 6
+     - 3 to 5
 
 A run that passes at one step does not prove that a trap is gone, because the
 trap is narrow. With the old netlist, explicit steps of 1.5, 2.0147, 2.0157,
@@ -82,7 +85,7 @@ a 60 s limit:
    * - with diffusion geometry
      - 40 of 40
      - none
-     - 3.8 to 5.0
+     - 2.5 to 5.8
 
 IVEX builds only tt today, so tt is the only corner run. The slow and fast
 corners get the same runs when they are built.

@@ -9,7 +9,7 @@ import numpy as np
 
 from ivex import kit, measure
 from ivex.spice.cache import Cache
-from ivex.spice.deck import Point, Run, ngspice_version
+from ivex.spice.deck import Point, Run, ngspice_version, template
 from ivex.spice.runner import Stats, execute
 
 FRACTIONS = (0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99)
@@ -273,6 +273,8 @@ def input_digests(macro, header_digest, init):
         str(macro.yaml_path.resolve()): _file_digest(macro.yaml_path),
         "the model header of the corner": header_digest,
         "the kit's ngspice init file": hashlib.sha256(init.encode()).hexdigest(),
+        "the deck templates": hashlib.sha256((template("arc.sp") + template("arc.point")).encode()).hexdigest(),
+        "the ngspice version": ngspice_version(),
     }
 
 

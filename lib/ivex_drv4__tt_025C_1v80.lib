@@ -1,4 +1,4 @@
-/* Written by ivex emit from ivex_drv4.sp and macro.yaml with the kit's sky130_fd_sc_hd tt_025C_1v80 header; ngspice-45; run 05d7c50b9f8e. */
+/* Written by ivex emit from ivex_drv4.sp and macro.yaml with the kit's sky130_fd_sc_hd tt_025C_1v80 header; ngspice-45; run 5d7bdad8f5b9. */
 library ("ivex_drv4__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -34,25 +34,25 @@ library ("ivex_drv4__tt_025C_1v80") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-        index_2 ("0.0005, 0.0019034, 0.0072457, 0.027583, 0.105, 0.39971, 1.5216");
+        index_2 ("0.0005, 0.0019036, 0.0072478, 0.027594, 0.10506, 0.39999, 1.5229");
     }
     lu_table_template ("ivex_drv4__tt_025C_1v80_out1") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-        index_2 ("0.0005, 0.0018739, 0.0070227, 0.026319, 0.098637, 0.36966, 1.3854");
+        index_2 ("0.0005, 0.0018741, 0.0070247, 0.026331, 0.098694, 0.36993, 1.3866");
     }
     lu_table_template ("ivex_drv4__tt_025C_1v80_out2") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-        index_2 ("0.0005, 0.001823, 0.0066469, 0.024235, 0.088364, 0.32218, 1.1747");
+        index_2 ("0.0005, 0.0018232, 0.0066481, 0.024241, 0.088394, 0.32232, 1.1753");
     }
     lu_table_template ("ivex_drv4__tt_025C_1v80_out3") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-        index_2 ("0.0005, 0.0018137, 0.0065787, 0.023863, 0.086559, 0.31398, 1.1389");
+        index_2 ("0.0005, 0.0018159, 0.0065947, 0.02395, 0.086979, 0.31588, 1.1472");
     }
     cell ("ivex_drv4") {
         dont_use : true;
@@ -68,38 +68,38 @@ library ("ivex_drv4__tt_025C_1v80") {
             direction : "input";
             capacitance : 0.003781;
             rise_capacitance : 0.003783;
-            fall_capacitance : 0.003780;
+            fall_capacitance : 0.003779;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("in1") {
             direction : "input";
-            capacitance : 0.006123;
+            capacitance : 0.006121;
             rise_capacitance : 0.006128;
-            fall_capacitance : 0.006118;
+            fall_capacitance : 0.006114;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("in2") {
             direction : "input";
-            capacitance : 0.003639;
+            capacitance : 0.003638;
             rise_capacitance : 0.003640;
-            fall_capacitance : 0.003638;
+            fall_capacitance : 0.003637;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("in3") {
             direction : "input";
-            capacitance : 0.017992;
-            rise_capacitance : 0.017997;
-            fall_capacitance : 0.017987;
+            capacitance : 0.017988;
+            rise_capacitance : 0.017996;
+            fall_capacitance : 0.017980;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("out0") {
             direction : "output";
             function : "in0";
-            max_capacitance : 1.521600;
+            max_capacitance : 1.522900;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -108,54 +108,54 @@ library ("ivex_drv4__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("ivex_drv4__tt_025C_1v80_out0") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0019034, 0.0072457, 0.027583, 0.105, 0.39971, 1.5216");
-                    values ("0.059854, 0.061657, 0.067450, 0.084294, 0.137740, 0.334758, 1.082781", \
-                            "0.064569, 0.066372, 0.072164, 0.089002, 0.142447, 0.339474, 1.087497", \
-                            "0.075750, 0.077552, 0.083339, 0.100141, 0.153537, 0.350611, 1.098664", \
-                            "0.101140, 0.103029, 0.108962, 0.125783, 0.179053, 0.376194, 1.124340", \
-                            "0.139149, 0.141590, 0.149183, 0.168585, 0.222784, 0.419735, 1.167905", \
-                            "0.186382, 0.189441, 0.199252, 0.224155, 0.282124, 0.478873, 1.226871", \
-                            "0.238985, 0.242653, 0.254832, 0.287687, 0.357584, 0.555350, 1.303434");
+                    index_2 ("0.0005, 0.0019036, 0.0072478, 0.027594, 0.10506, 0.39999, 1.5229");
+                    values ("0.058131, 0.060104, 0.066228, 0.083372, 0.136939, 0.334109, 1.082813", \
+                            "0.062846, 0.064819, 0.070942, 0.088081, 0.141646, 0.338825, 1.087529", \
+                            "0.074028, 0.076001, 0.082119, 0.099222, 0.152736, 0.349963, 1.098696", \
+                            "0.099316, 0.101401, 0.107722, 0.124867, 0.178253, 0.375545, 1.124372", \
+                            "0.136793, 0.139480, 0.147621, 0.167595, 0.221984, 0.419086, 1.167937", \
+                            "0.183472, 0.186782, 0.197209, 0.222949, 0.281323, 0.478228, 1.226904", \
+                            "0.235530, 0.239443, 0.252238, 0.286080, 0.356725, 0.554709, 1.303467");
                 }
                 rise_transition ("ivex_drv4__tt_025C_1v80_out0") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0019034, 0.0072457, 0.027583, 0.105, 0.39971, 1.5216");
-                    values ("0.015316, 0.016632, 0.021340, 0.038977, 0.111804, 0.400039, 1.499264", \
-                            "0.015317, 0.016635, 0.021343, 0.038981, 0.111804, 0.400039, 1.499264", \
-                            "0.015318, 0.016636, 0.021351, 0.039004, 0.111810, 0.400040, 1.499264", \
-                            "0.016780, 0.018021, 0.022457, 0.039521, 0.111889, 0.400040, 1.499264", \
-                            "0.022943, 0.024480, 0.029299, 0.044799, 0.113324, 0.400071, 1.499267", \
-                            "0.031687, 0.033765, 0.040218, 0.056564, 0.118144, 0.400778, 1.499284", \
-                            "0.045000, 0.047567, 0.056160, 0.077825, 0.133737, 0.403078, 1.499957");
+                    index_2 ("0.0005, 0.0019036, 0.0072478, 0.027594, 0.10506, 0.39999, 1.5229");
+                    values ("0.013893, 0.015307, 0.020161, 0.037826, 0.110615, 0.399052, 1.499276", \
+                            "0.013894, 0.015308, 0.020165, 0.037830, 0.110616, 0.399052, 1.499276", \
+                            "0.013895, 0.015310, 0.020168, 0.037852, 0.110622, 0.399053, 1.499276", \
+                            "0.015397, 0.016747, 0.021329, 0.038387, 0.110704, 0.399055, 1.499277", \
+                            "0.021132, 0.022887, 0.028117, 0.043765, 0.112171, 0.399089, 1.499280", \
+                            "0.029289, 0.031610, 0.038659, 0.055590, 0.117065, 0.399789, 1.499296", \
+                            "0.042137, 0.044861, 0.054020, 0.076628, 0.132748, 0.402119, 1.499970");
                 }
                 cell_fall ("ivex_drv4__tt_025C_1v80_out0") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0019034, 0.0072457, 0.027583, 0.105, 0.39971, 1.5216");
-                    values ("0.072222, 0.074065, 0.080022, 0.096341, 0.139377, 0.279696, 0.807476", \
-                            "0.077064, 0.078906, 0.084858, 0.101171, 0.144214, 0.284538, 0.812320", \
-                            "0.088746, 0.090585, 0.096523, 0.112795, 0.155841, 0.296197, 0.823993", \
-                            "0.116666, 0.118495, 0.124402, 0.140618, 0.183708, 0.324173, 0.852028", \
-                            "0.166763, 0.168984, 0.176096, 0.194737, 0.240101, 0.380895, 0.908699", \
-                            "0.235617, 0.238400, 0.247396, 0.271328, 0.324170, 0.467966, 0.995530", \
-                            "0.328997, 0.332407, 0.343547, 0.373872, 0.441042, 0.593356, 1.120829");
+                    index_2 ("0.0005, 0.0019036, 0.0072478, 0.027594, 0.10506, 0.39999, 1.5229");
+                    values ("0.070141, 0.072167, 0.078531, 0.095342, 0.138671, 0.279136, 0.807396", \
+                            "0.074986, 0.077010, 0.083369, 0.100173, 0.143508, 0.283978, 0.812240", \
+                            "0.086672, 0.088693, 0.095038, 0.111800, 0.155135, 0.295637, 0.823913", \
+                            "0.114608, 0.116619, 0.122929, 0.139626, 0.183001, 0.323613, 0.851948", \
+                            "0.164279, 0.166723, 0.174344, 0.193641, 0.239379, 0.380335, 0.908619", \
+                            "0.232548, 0.235591, 0.245183, 0.269940, 0.323390, 0.467405, 0.995449", \
+                            "0.325303, 0.328997, 0.340816, 0.372093, 0.440111, 0.592794, 1.120748");
                 }
                 fall_transition ("ivex_drv4__tt_025C_1v80_out0") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0019034, 0.0072457, 0.027583, 0.105, 0.39971, 1.5216");
-                    values ("0.014601, 0.015889, 0.020099, 0.032844, 0.076699, 0.252824, 0.939868", \
-                            "0.014602, 0.015890, 0.020103, 0.032850, 0.076701, 0.252824, 0.939868", \
-                            "0.014604, 0.015895, 0.020114, 0.032884, 0.076719, 0.252825, 0.939868", \
-                            "0.014842, 0.016132, 0.020358, 0.033111, 0.076814, 0.252833, 0.939869", \
-                            "0.020317, 0.021723, 0.026219, 0.038608, 0.079804, 0.253115, 0.939874", \
-                            "0.029892, 0.031557, 0.037060, 0.051755, 0.090592, 0.256460, 0.939989", \
-                            "0.044420, 0.046312, 0.052797, 0.071336, 0.113464, 0.265014, 0.941884");
+                    index_2 ("0.0005, 0.0019036, 0.0072478, 0.027594, 0.10506, 0.39999, 1.5229");
+                    values ("0.013432, 0.014821, 0.019235, 0.032133, 0.076000, 0.252196, 0.939860", \
+                            "0.013433, 0.014823, 0.019238, 0.032140, 0.076002, 0.252196, 0.939860", \
+                            "0.013434, 0.014825, 0.019246, 0.032172, 0.076019, 0.252197, 0.939860", \
+                            "0.013674, 0.015062, 0.019489, 0.032403, 0.076117, 0.252206, 0.939861", \
+                            "0.019108, 0.020612, 0.025353, 0.037974, 0.079147, 0.252490, 0.939866", \
+                            "0.028560, 0.030297, 0.036013, 0.051093, 0.090007, 0.255853, 0.939982", \
+                            "0.043063, 0.044959, 0.051583, 0.070489, 0.112953, 0.264446, 0.941877");
                 }
             }
         }
         pin ("out1") {
             direction : "output";
             function : "in1";
-            max_capacitance : 1.385400;
+            max_capacitance : 1.386600;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -164,54 +164,54 @@ library ("ivex_drv4__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("ivex_drv4__tt_025C_1v80_out1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018739, 0.0070227, 0.026319, 0.098637, 0.36966, 1.3854");
-                    values ("0.066718, 0.068869, 0.075804, 0.095024, 0.150467, 0.345303, 1.072763", \
-                            "0.070476, 0.072627, 0.079561, 0.098779, 0.154219, 0.349065, 1.076523", \
-                            "0.079765, 0.081915, 0.088848, 0.108039, 0.163400, 0.358263, 1.085747", \
-                            "0.101577, 0.103767, 0.110783, 0.129934, 0.184913, 0.379552, 1.107055", \
-                            "0.133435, 0.135814, 0.143740, 0.165973, 0.222812, 0.416705, 1.143910", \
-                            "0.172521, 0.175188, 0.184005, 0.209984, 0.273790, 0.467831, 1.193979", \
-                            "0.213675, 0.216781, 0.226993, 0.256752, 0.333473, 0.534122, 1.260234");
+                    index_2 ("0.0005, 0.0018741, 0.0070247, 0.026331, 0.098694, 0.36993, 1.3866");
+                    values ("0.064656, 0.066964, 0.074279, 0.093946, 0.149595, 0.344595, 1.072721", \
+                            "0.068415, 0.070724, 0.078038, 0.097702, 0.153348, 0.348358, 1.076483", \
+                            "0.077705, 0.080013, 0.087326, 0.106966, 0.162530, 0.357558, 1.085708", \
+                            "0.099485, 0.101828, 0.109248, 0.128869, 0.184045, 0.378848, 1.107016", \
+                            "0.131164, 0.133699, 0.141967, 0.164780, 0.221952, 0.416004, 1.143873", \
+                            "0.169942, 0.172805, 0.182025, 0.208548, 0.272893, 0.467124, 1.193943", \
+                            "0.210655, 0.213984, 0.224702, 0.255073, 0.332447, 0.533415, 1.260198");
                 }
                 rise_transition ("ivex_drv4__tt_025C_1v80_out1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018739, 0.0070227, 0.026319, 0.098637, 0.36966, 1.3854");
-                    values ("0.019663, 0.021615, 0.027770, 0.046661, 0.119295, 0.408454, 1.498441", \
-                            "0.019665, 0.021618, 0.027772, 0.046664, 0.119296, 0.408454, 1.498441", \
-                            "0.019667, 0.021618, 0.027776, 0.046691, 0.119312, 0.408454, 1.498442", \
-                            "0.020800, 0.022764, 0.028920, 0.047529, 0.119552, 0.408458, 1.498442", \
-                            "0.024764, 0.026987, 0.034590, 0.054821, 0.122501, 0.408543, 1.498445", \
-                            "0.032561, 0.034624, 0.042386, 0.066860, 0.132687, 0.409949, 1.498460", \
-                            "0.047149, 0.049092, 0.056555, 0.083510, 0.155838, 0.419304, 1.500080");
+                    index_2 ("0.0005, 0.0018741, 0.0070247, 0.026331, 0.098694, 0.36993, 1.3866");
+                    values ("0.017488, 0.019658, 0.026268, 0.045417, 0.118015, 0.407368, 1.498353", \
+                            "0.017490, 0.019661, 0.026269, 0.045420, 0.118015, 0.407368, 1.498353", \
+                            "0.017490, 0.019659, 0.026275, 0.045443, 0.118032, 0.407368, 1.498353", \
+                            "0.018611, 0.020788, 0.027419, 0.046296, 0.118279, 0.407374, 1.498353", \
+                            "0.022460, 0.024726, 0.032706, 0.053600, 0.121278, 0.407452, 1.498356", \
+                            "0.030397, 0.032463, 0.040315, 0.065424, 0.131538, 0.408870, 1.498371", \
+                            "0.045071, 0.046964, 0.054488, 0.081733, 0.154723, 0.418245, 1.499990");
                 }
                 cell_fall ("ivex_drv4__tt_025C_1v80_out1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018739, 0.0070227, 0.026319, 0.098637, 0.36966, 1.3854");
-                    values ("0.118607, 0.120589, 0.127003, 0.144913, 0.188515, 0.306963, 0.727793", \
-                            "0.122355, 0.124335, 0.130745, 0.148655, 0.192265, 0.310722, 0.731556", \
-                            "0.131618, 0.133593, 0.139988, 0.157863, 0.201444, 0.319910, 0.740757", \
-                            "0.154447, 0.156419, 0.162802, 0.180612, 0.224094, 0.342597, 0.763497", \
-                            "0.204801, 0.206855, 0.213485, 0.231793, 0.275849, 0.394415, 0.815259", \
-                            "0.276913, 0.279266, 0.286884, 0.307914, 0.357693, 0.480820, 0.901907", \
-                            "0.380076, 0.382747, 0.391465, 0.415731, 0.473416, 0.604576, 1.026874");
+                    index_2 ("0.0005, 0.0018741, 0.0070247, 0.026331, 0.098694, 0.36993, 1.3866");
+                    values ("0.116415, 0.118574, 0.125369, 0.143776, 0.187811, 0.306468, 0.727687", \
+                            "0.120167, 0.122323, 0.129113, 0.147519, 0.191562, 0.310228, 0.731450", \
+                            "0.129437, 0.131587, 0.138360, 0.156730, 0.200741, 0.319416, 0.740651", \
+                            "0.152268, 0.154416, 0.161178, 0.179484, 0.223391, 0.342103, 0.763391", \
+                            "0.202537, 0.204780, 0.211813, 0.230645, 0.275146, 0.393921, 0.815153", \
+                            "0.274352, 0.276897, 0.284974, 0.306613, 0.356925, 0.480320, 0.901801", \
+                            "0.377215, 0.380089, 0.389289, 0.414235, 0.472541, 0.604070, 1.026769");
                 }
                 fall_transition ("ivex_drv4__tt_025C_1v80_out1") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018739, 0.0070227, 0.026319, 0.098637, 0.36966, 1.3854");
-                    values ("0.020409, 0.021934, 0.026735, 0.039551, 0.074296, 0.209663, 0.755745", \
-                            "0.020412, 0.021937, 0.026737, 0.039554, 0.074300, 0.209664, 0.755745", \
-                            "0.020411, 0.021937, 0.026739, 0.039566, 0.074321, 0.209667, 0.755746", \
-                            "0.020412, 0.021939, 0.026748, 0.039620, 0.074420, 0.209686, 0.755747", \
-                            "0.023863, 0.025418, 0.030291, 0.043118, 0.076643, 0.210092, 0.755758", \
-                            "0.033387, 0.035169, 0.040773, 0.055194, 0.089242, 0.216127, 0.756147", \
-                            "0.045955, 0.047980, 0.054497, 0.071482, 0.108569, 0.226580, 0.759708");
+                    index_2 ("0.0005, 0.0018741, 0.0070247, 0.026331, 0.098694, 0.36993, 1.3866");
+                    values ("0.018956, 0.020621, 0.025721, 0.038879, 0.073742, 0.209126, 0.755686", \
+                            "0.018959, 0.020625, 0.025724, 0.038882, 0.073745, 0.209127, 0.755686", \
+                            "0.018959, 0.020625, 0.025725, 0.038893, 0.073768, 0.209130, 0.755686", \
+                            "0.018960, 0.020627, 0.025731, 0.038944, 0.073861, 0.209147, 0.755688", \
+                            "0.022403, 0.024094, 0.029276, 0.042467, 0.076115, 0.209557, 0.755698", \
+                            "0.031766, 0.033684, 0.039625, 0.054484, 0.088748, 0.215616, 0.756087", \
+                            "0.044151, 0.046305, 0.053159, 0.070647, 0.108096, 0.226088, 0.759649");
                 }
             }
         }
         pin ("out2") {
             direction : "output";
             function : "in2";
-            max_capacitance : 1.174700;
+            max_capacitance : 1.175300;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -220,54 +220,54 @@ library ("ivex_drv4__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("ivex_drv4__tt_025C_1v80_out2") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.001823, 0.0066469, 0.024235, 0.088364, 0.32218, 1.1747");
-                    values ("0.064377, 0.066280, 0.072418, 0.090881, 0.150039, 0.359642, 1.121093", \
-                            "0.069160, 0.071062, 0.077200, 0.095655, 0.154810, 0.364428, 1.125879", \
-                            "0.080418, 0.082319, 0.088448, 0.106849, 0.165934, 0.375623, 1.137120", \
-                            "0.106134, 0.108057, 0.114206, 0.132547, 0.191514, 0.401341, 1.162993", \
-                            "0.145762, 0.148145, 0.155421, 0.175244, 0.234667, 0.444355, 1.206124", \
-                            "0.192506, 0.195718, 0.205371, 0.229299, 0.290644, 0.500155, 1.261774", \
-                            "0.229835, 0.234160, 0.247334, 0.279550, 0.348599, 0.557526, 1.319227");
+                    index_2 ("0.0005, 0.0018232, 0.0066481, 0.024241, 0.088394, 0.32232, 1.1753");
+                    values ("0.062543, 0.064582, 0.070991, 0.089721, 0.149015, 0.358844, 1.121135", \
+                            "0.067326, 0.069365, 0.075773, 0.094496, 0.153786, 0.363630, 1.125922", \
+                            "0.078585, 0.080623, 0.087023, 0.105694, 0.164910, 0.374825, 1.137163", \
+                            "0.104263, 0.106340, 0.112780, 0.131396, 0.190493, 0.400543, 1.163037", \
+                            "0.143385, 0.146013, 0.153774, 0.174047, 0.233646, 0.443558, 1.206168", \
+                            "0.189287, 0.192839, 0.203218, 0.227954, 0.289627, 0.499360, 1.261820", \
+                            "0.225538, 0.230271, 0.244387, 0.277811, 0.347559, 0.556735, 1.319278");
                 }
                 rise_transition ("ivex_drv4__tt_025C_1v80_out2") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.001823, 0.0066469, 0.024235, 0.088364, 0.32218, 1.1747");
-                    values ("0.016521, 0.018105, 0.023746, 0.044321, 0.123556, 0.419421, 1.499222", \
-                            "0.016524, 0.018107, 0.023749, 0.044324, 0.123557, 0.419421, 1.499222", \
-                            "0.016526, 0.018110, 0.023757, 0.044343, 0.123561, 0.419422, 1.499222", \
-                            "0.017447, 0.018950, 0.024382, 0.044626, 0.123604, 0.419424, 1.499223", \
-                            "0.023288, 0.024730, 0.029714, 0.048224, 0.124582, 0.419442, 1.499226", \
-                            "0.033552, 0.035290, 0.040688, 0.057374, 0.127925, 0.420165, 1.499246", \
-                            "0.049531, 0.051940, 0.059177, 0.077414, 0.138530, 0.421656, 1.499985");
+                    index_2 ("0.0005, 0.0018232, 0.0066481, 0.024241, 0.088394, 0.32232, 1.1753");
+                    values ("0.014842, 0.016483, 0.022218, 0.042813, 0.122053, 0.418208, 1.499177", \
+                            "0.014843, 0.016486, 0.022220, 0.042816, 0.122053, 0.418208, 1.499177", \
+                            "0.014846, 0.016488, 0.022227, 0.042837, 0.122058, 0.418208, 1.499177", \
+                            "0.015842, 0.017393, 0.022894, 0.043132, 0.122103, 0.418210, 1.499178", \
+                            "0.021610, 0.023170, 0.028313, 0.046813, 0.123102, 0.418224, 1.499180", \
+                            "0.031387, 0.033361, 0.039190, 0.056102, 0.126483, 0.418948, 1.499201", \
+                            "0.046524, 0.049248, 0.057194, 0.076153, 0.137222, 0.420450, 1.499940");
                 }
                 cell_fall ("ivex_drv4__tt_025C_1v80_out2") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.001823, 0.0066469, 0.024235, 0.088364, 0.32218, 1.1747");
-                    values ("0.089918, 0.091813, 0.097679, 0.113066, 0.151182, 0.264133, 0.665278", \
-                            "0.095604, 0.097497, 0.103360, 0.118745, 0.156868, 0.269823, 0.670969", \
-                            "0.109221, 0.111112, 0.116967, 0.132327, 0.170445, 0.283414, 0.684565", \
-                            "0.141626, 0.143513, 0.149346, 0.164653, 0.202765, 0.315793, 0.716979", \
-                            "0.213381, 0.215458, 0.221809, 0.237961, 0.276610, 0.389813, 0.791040", \
-                            "0.335663, 0.338372, 0.346675, 0.367474, 0.412105, 0.527945, 0.928873", \
-                            "0.535436, 0.538971, 0.549908, 0.577652, 0.635084, 0.759149, 1.160173");
+                    index_2 ("0.0005, 0.0018232, 0.0066481, 0.024241, 0.088394, 0.32232, 1.1753");
+                    values ("0.087692, 0.089787, 0.096086, 0.111999, 0.150438, 0.263514, 0.664877", \
+                            "0.093381, 0.095473, 0.101768, 0.117678, 0.156125, 0.269205, 0.670568", \
+                            "0.107001, 0.109091, 0.115378, 0.131262, 0.169702, 0.282795, 0.684164", \
+                            "0.139413, 0.141498, 0.147765, 0.163591, 0.202021, 0.315174, 0.716577", \
+                            "0.210944, 0.213251, 0.220105, 0.236864, 0.275862, 0.389196, 0.790638", \
+                            "0.332510, 0.335507, 0.344457, 0.366099, 0.411294, 0.527321, 0.928466", \
+                            "0.531376, 0.535256, 0.546987, 0.575819, 0.634100, 0.758509, 1.159758");
                 }
                 fall_transition ("ivex_drv4__tt_025C_1v80_out2") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.001823, 0.0066469, 0.024235, 0.088364, 0.32218, 1.1747");
-                    values ("0.017840, 0.019011, 0.022699, 0.033631, 0.069684, 0.206981, 0.728049", \
-                            "0.017842, 0.019012, 0.022702, 0.033634, 0.069684, 0.206981, 0.728049", \
-                            "0.017841, 0.019013, 0.022704, 0.033649, 0.069697, 0.206982, 0.728049", \
-                            "0.017857, 0.019033, 0.022745, 0.033726, 0.069746, 0.206990, 0.728050", \
-                            "0.021094, 0.022265, 0.025865, 0.036112, 0.070720, 0.207134, 0.728055", \
-                            "0.031167, 0.032642, 0.037136, 0.048518, 0.080329, 0.210176, 0.728122", \
-                            "0.047774, 0.049605, 0.055361, 0.070007, 0.102819, 0.219975, 0.729972");
+                    index_2 ("0.0005, 0.0018232, 0.0066481, 0.024241, 0.088394, 0.32232, 1.1753");
+                    values ("0.016783, 0.018045, 0.021902, 0.032943, 0.068999, 0.206292, 0.727627", \
+                            "0.016784, 0.018046, 0.021904, 0.032946, 0.068999, 0.206292, 0.727627", \
+                            "0.016784, 0.018047, 0.021906, 0.032963, 0.069012, 0.206293, 0.727627", \
+                            "0.016794, 0.018061, 0.021939, 0.033037, 0.069059, 0.206301, 0.727629", \
+                            "0.020070, 0.021337, 0.025126, 0.035489, 0.070055, 0.206430, 0.727631", \
+                            "0.029939, 0.031519, 0.036262, 0.047931, 0.079748, 0.209508, 0.727706", \
+                            "0.046381, 0.048280, 0.054266, 0.069301, 0.102327, 0.219354, 0.729551");
                 }
             }
         }
         pin ("out3") {
             direction : "output";
             function : "in3";
-            max_capacitance : 1.138900;
+            max_capacitance : 1.147200;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -276,47 +276,47 @@ library ("ivex_drv4__tt_025C_1v80") {
                 timing_type : "combinational";
                 cell_rise ("ivex_drv4__tt_025C_1v80_out3") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018137, 0.0065787, 0.023863, 0.086559, 0.31398, 1.1389");
-                    values ("0.329281, 0.331743, 0.340245, 0.367190, 0.443718, 0.666761, 1.424651", \
-                            "0.334838, 0.337300, 0.345803, 0.372751, 0.449293, 0.672384, 1.430272", \
-                            "0.347722, 0.350184, 0.358687, 0.385633, 0.462178, 0.685337, 1.443243", \
-                            "0.377662, 0.380124, 0.388624, 0.415563, 0.492063, 0.715214, 1.473228", \
-                            "0.447547, 0.450007, 0.458500, 0.485394, 0.561617, 0.784409, 1.542803", \
-                            "0.609444, 0.611887, 0.620317, 0.647014, 0.722812, 0.945238, 1.704365", \
-                            "0.901541, 0.904488, 0.914585, 0.945764, 1.029168, 1.256364, 2.014808");
+                    index_2 ("0.0005, 0.0018159, 0.0065947, 0.02395, 0.086979, 0.31588, 1.1472");
+                    values ("0.312430, 0.315366, 0.325285, 0.355201, 0.435143, 0.660869, 1.424746", \
+                            "0.317976, 0.320912, 0.330830, 0.360749, 0.440704, 0.666478, 1.430354", \
+                            "0.330863, 0.333797, 0.343715, 0.373631, 0.453588, 0.679430, 1.443324", \
+                            "0.360807, 0.363741, 0.373656, 0.403565, 0.483480, 0.709306, 1.473310", \
+                            "0.430699, 0.433632, 0.443543, 0.473422, 0.553070, 0.778503, 1.542887", \
+                            "0.592713, 0.595627, 0.605471, 0.635129, 0.714304, 0.939329, 1.704449", \
+                            "0.881047, 0.884653, 0.896720, 0.932029, 1.020094, 1.250432, 2.014893");
                 }
                 rise_transition ("ivex_drv4__tt_025C_1v80_out3") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018137, 0.0065787, 0.023863, 0.086559, 0.31398, 1.1389");
-                    values ("0.081212, 0.082947, 0.089131, 0.110635, 0.184981, 0.460911, 1.499630", \
-                            "0.081215, 0.082949, 0.089133, 0.110637, 0.184979, 0.460908, 1.499630", \
-                            "0.081217, 0.082951, 0.089134, 0.110638, 0.184982, 0.460904, 1.499630", \
-                            "0.081227, 0.082962, 0.089140, 0.110659, 0.185002, 0.460909, 1.499630", \
-                            "0.081225, 0.082969, 0.089156, 0.110675, 0.185125, 0.460970, 1.499633", \
-                            "0.082676, 0.084392, 0.090517, 0.111904, 0.185972, 0.461209, 1.499652", \
-                            "0.110819, 0.112456, 0.118266, 0.138241, 0.206829, 0.469288, 1.499921");
+                    index_2 ("0.0005, 0.0018159, 0.0065947, 0.02395, 0.086979, 0.31588, 1.1472");
+                    values ("0.069418, 0.071301, 0.077929, 0.100337, 0.175580, 0.452919, 1.499578", \
+                            "0.069420, 0.071303, 0.077930, 0.100338, 0.175578, 0.452915, 1.499578", \
+                            "0.069425, 0.071305, 0.077935, 0.100342, 0.175581, 0.452911, 1.499578", \
+                            "0.069426, 0.071312, 0.077942, 0.100344, 0.175600, 0.452918, 1.499578", \
+                            "0.069431, 0.071313, 0.077947, 0.100364, 0.175704, 0.452982, 1.499581", \
+                            "0.071059, 0.072903, 0.079425, 0.101647, 0.176617, 0.453246, 1.499600", \
+                            "0.099342, 0.101167, 0.107534, 0.128608, 0.198074, 0.461524, 1.499869");
                 }
                 cell_fall ("ivex_drv4__tt_025C_1v80_out3") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018137, 0.0065787, 0.023863, 0.086559, 0.31398, 1.1389");
-                    values ("0.440685, 0.442984, 0.450890, 0.475542, 0.541362, 0.705058, 1.182416", \
-                            "0.446870, 0.449170, 0.457080, 0.481748, 0.547605, 0.711341, 1.188704", \
-                            "0.461378, 0.463677, 0.471588, 0.496261, 0.562149, 0.725945, 1.203319", \
-                            "0.495559, 0.497857, 0.505758, 0.530410, 0.596275, 0.760115, 1.237520", \
-                            "0.576273, 0.578569, 0.586465, 0.611092, 0.676847, 0.840604, 1.318106", \
-                            "0.766357, 0.768648, 0.776525, 0.801071, 0.866529, 1.030078, 1.507916", \
-                            "1.197440, 1.199881, 1.208240, 1.234017, 1.301135, 1.465700, 1.944306");
+                    index_2 ("0.0005, 0.0018159, 0.0065947, 0.02395, 0.086979, 0.31588, 1.1472");
+                    values ("0.423801, 0.426592, 0.435991, 0.463892, 0.533787, 0.700705, 1.182144", \
+                            "0.429978, 0.432771, 0.442175, 0.470095, 0.540028, 0.706989, 1.188434", \
+                            "0.444489, 0.447281, 0.456682, 0.484604, 0.554566, 0.721591, 1.203048", \
+                            "0.478693, 0.481482, 0.490871, 0.518764, 0.588694, 0.755762, 1.237249", \
+                            "0.559420, 0.562207, 0.571592, 0.599461, 0.669281, 0.836249, 1.317836", \
+                            "0.749533, 0.752317, 0.761687, 0.789488, 0.858999, 1.025722, 1.507645", \
+                            "1.179470, 1.182465, 1.192508, 1.221932, 1.293511, 1.461329, 1.944034");
                 }
                 fall_transition ("ivex_drv4__tt_025C_1v80_out3") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2 ("0.0005, 0.0018137, 0.0065787, 0.023863, 0.086559, 0.31398, 1.1389");
-                    values ("0.091765, 0.093073, 0.097656, 0.112823, 0.160516, 0.318372, 0.909021", \
-                            "0.091766, 0.093074, 0.097657, 0.112824, 0.160513, 0.318365, 0.909021", \
-                            "0.091769, 0.093077, 0.097660, 0.112827, 0.160512, 0.318354, 0.909019", \
-                            "0.091775, 0.093083, 0.097664, 0.112838, 0.160526, 0.318352, 0.909019", \
-                            "0.091776, 0.093081, 0.097669, 0.112846, 0.160593, 0.318423, 0.909027", \
-                            "0.091812, 0.093126, 0.097726, 0.112960, 0.160905, 0.318686, 0.909082", \
-                            "0.104630, 0.105831, 0.110061, 0.123920, 0.168398, 0.321689, 0.909501");
+                    index_2 ("0.0005, 0.0018159, 0.0065947, 0.02395, 0.086979, 0.31588, 1.1472");
+                    values ("0.083942, 0.085382, 0.090370, 0.106405, 0.155068, 0.314036, 0.909026", \
+                            "0.083942, 0.085382, 0.090369, 0.106404, 0.155066, 0.314029, 0.909025", \
+                            "0.083946, 0.085385, 0.090374, 0.106408, 0.155066, 0.314018, 0.909024", \
+                            "0.083952, 0.085389, 0.090375, 0.106416, 0.155076, 0.314015, 0.909023", \
+                            "0.083945, 0.085391, 0.090381, 0.106424, 0.155123, 0.314090, 0.909032", \
+                            "0.083964, 0.085403, 0.090404, 0.106501, 0.155439, 0.314372, 0.909086", \
+                            "0.097692, 0.099006, 0.103545, 0.118190, 0.163292, 0.317427, 0.909481");
                 }
             }
         }

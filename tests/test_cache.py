@@ -34,8 +34,8 @@ def test_one_port_edit_reruns_only_that_port(tmp_path):
 
     netlist = tmp_path / "macro" / "ivex_drv4.sp"
     text = netlist.read_text()
-    edited = text.replace("XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=4",
-                          "XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2")
+    edited = text.replace("XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=8",
+                          "XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=4")
     assert edited != text
     netlist.write_text(edited)
     design = macro.load(tmp_path / "macro" / "macro.yaml")

@@ -49,7 +49,7 @@ def test_jobs_below_one_fail_in_one_line(tmp_path, capsys, jobs):
 def test_nf_zero_fails_in_one_line(tmp_path, capsys):
     yaml_path = copy_macro(tmp_path / "macro")
     netlist = tmp_path / "macro" / "ivex_drv4.sp"
-    netlist.write_text(netlist.read_text().replace("w=4 l=0.5", "w=4 l=0.5 nf=0", 1))
+    netlist.write_text(netlist.read_text().replace("w=4 l=0.5 nf=1", "w=4 l=0.5 nf=0", 1))
     status = cli.main(["sweep", str(yaml_path), "--build", str(tmp_path / "build")])
     assert status == 1
     error = capsys.readouterr().err.strip().splitlines()
@@ -78,8 +78,8 @@ def test_emit_after_one_port_edit_names_the_netlist(tmp_path, capsys):
     fake_sweep(tmp_path, yaml_path)
     netlist = tmp_path / "macro" / "ivex_drv4.sp"
     text = netlist.read_text()
-    edited = text.replace("XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=4",
-                          "XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2")
+    edited = text.replace("XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=8",
+                          "XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=4")
     assert edited != text
     netlist.write_text(edited)
 
@@ -107,3 +107,11 @@ def test_sweep_without_its_inputs_is_refused(tmp_path):
     yaml_path = copy_macro(tmp_path / "macro")
     with pytest.raises(liberty.LibertyError, match="does not record its inputs"):
         liberty.check_inputs({"macro": "ivex_drv4"}, macro.load(yaml_path), "tt", tmp_path / "build")
+
+
+def test_another_ngspice_is_named(tmp_path):
+    yaml_path = copy_macro(tmp_path / "macro")
+    result = fake_sweep(tmp_path, yaml_path)
+    result["inputs"]["the ngspice version"] = "ngspice-44"
+    with pytest.raises(liberty.LibertyError, match="the ngspice version changed since the sweep"):
+        liberty.check_inputs(result, macro.load(yaml_path), "tt", tmp_path / "build")

@@ -20,8 +20,8 @@ def test_ports_and_output_devices():
     assert design.port("out2").input == "in2"
 
     devices = design.output_devices("out2")
-    assert sorted(d.model for d in devices) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt",
-                                                "sky130_fd_pr__pfet_01v8_hvt"]
+    assert sorted(d.model for d in devices) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
+    assert [d.nf for d in devices if "pfet" in d.model] == [2]
     assert sum(d.w for d in devices if "pfet" in d.model) == pytest.approx(8.0)
     assert {d.l for d in design.output_devices("out1") if "pfet" in d.model} == {0.35}
     thick = design.output_devices("out3")
@@ -91,11 +91,25 @@ def test_device_without_diffusion_geometry_fails(tmp_path):
     path = copy_macro(tmp_path)
     netlist = tmp_path / "ivex_drv4.sp"
     netlist.write_text(netlist.read_text().replace(" ad=1.16 as=1.16 pd=8.58 ps=8.58", " pd=8.58", 1))
-    with pytest.raises(macro.MacroError, match=r"ivex_drv4.sp:\d+: device XP2 has no ad, as, ps"):
+    with pytest.raises(macro.MacroError, match=r"ivex_drv4.sp:\d+: device XN2 has no ad, as, ps"):
         macro.load(path)
 
 
 def test_diffusion_geometry_is_read():
     design = macro.load(ROOT / "macro" / "macro.yaml")
     device = [d for d in design.output_devices("out3") if d.name == "XN2"][0]
-    assert (device.ad, device.as_, device.pd, device.ps) == (1.16, 1.16, 8.58, 8.58)
+    # four fingers of 4 um: two drains and three sources, 0.29 um deep
+    assert device.nf == 4
+    assert (device.ad, device.as_, device.pd, device.ps) == (2.32, 3.48, 17.16, 25.74)
+
+
+def test_every_device_has_the_symbol_geometry():
+    # the kit's schematic symbols: int((nf + 1) / 2) drains and int((nf + 2) / 2) sources of W / nf by 0.29 um
+    design = macro.load(ROOT / "macro" / "macro.yaml")
+    for subckt in design.subckts.values():
+        for device in subckt.devices:
+            finger = device.w / device.nf
+            drains, sources = (device.nf + 1) // 2, (device.nf + 2) // 2
+            expected = (drains * finger * 0.29, sources * finger * 0.29,
+                        2 * drains * (finger + 0.29), 2 * sources * (finger + 0.29))
+            assert (device.ad, device.as_, device.pd, device.ps) == pytest.approx(expected, abs=5e-4), device.name

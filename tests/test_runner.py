@@ -2,6 +2,7 @@ import os
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -10,7 +11,8 @@ import pytest
 from ivex import kit, macro, sweep
 from ivex.spice.cache import Cache
 from ivex.spice.deck import Point
-from ivex.spice.runner import RunError, execute
+from ivex.spice import runner
+from ivex.spice.runner import RunError, Stopped, execute, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -160,3 +162,71 @@ def test_sigterm_ends_everything_and_the_rerun_uses_the_cache(tmp_path):
     after = entries(build / "cache")
     assert {path: after[path] for path in before} == before
     assert len(after) > len(before)
+
+
+def test_small_limit_does_not_carry_over_to_the_next_point(setting):
+    short = with_params(healthy(setting, "short_first", 0.0014), "short_first")
+    long = with_params(sweep.arc_point(setting, "long_second", "rise", 0.1, 0.0014, 5e-12, 2.4e-9), "long_second")
+    assert short.get("limit") < long.get("limit") / 2
+    run = sweep.port_run(setting, "out1", "carry", [short, long])
+    assert execute([run], setting.cache_root, setting.work, jobs=1).transients == 2
+    assert Cache(setting.cache_root).get(run.key(long))["time"].size > short.get("limit")
+
+
+# FAILED POINTS
+
+# The second point's alter fails, and its write then files the first point's plot again
+# under the second point's name, complete and with the same stop time.
+FAILING_DECK = """* three points, the second of which fails to set up
+V1 in 0 PWL(0 0 1n 0 1.01n 1)
+R1 in out 1k
+C1 out 0 1p
+.control
+set filetype=binary
+echo ivex-point p1
+tran 1p 2n 0 10p
+write p1.raw v(in) v(out)
+echo ivex-point p2
+alter @r9[resistance] = 2k
+write p2.raw v(in) v(out)
+echo ivex-point p3
+alter @r1[resistance] = 2k
+tran 1p 2n 0 10p
+write p3.raw v(in) v(out)
+quit
+.endc
+.end
+"""
+
+
+def test_error_in_one_point_keeps_only_the_points_before_it(tmp_path):
+    points = [(name, name * 32, 2e-9) for name in ("p1", "p2", "p3")]
+    with pytest.raises(RunError, match=r"deck.sp: ngspice reported 'Error: no such device .*r9'; 1 points before it"):
+        simulate(tmp_path / "run", FAILING_DECK, points, tmp_path / "cache", ("time", "v(out)"))
+    assert (tmp_path / "run" / "p2.raw").exists()
+    cache = Cache(tmp_path / "cache")
+    assert [cache.has(key) for _, key, _ in points] == [True, False, False]
+
+
+def test_ngspice_ended_by_sigint_is_a_stop(tmp_path):
+    deck = ("* long run\nV1 a 0 SIN(0 1 1g)\nR1 a b 1k\nC1 b 0 1p\n.control\nset filetype=binary\n"
+            "echo ivex-point p\ntran 0.1p 1u 0 0.1p\nwrite p.raw v(a) v(b)\nquit\n.endc\n.end\n")
+    outcome = {}
+
+    def run():
+        try:
+            simulate(tmp_path / "run", deck, [("p", "9" * 64, 1e-6)], tmp_path / "cache", ("time", "v(b)"))
+        except BaseException as error:
+            outcome["error"] = error
+
+    worker = threading.Thread(target=run)
+    worker.start()
+    deadline = time.monotonic() + 30
+    while not runner.LIVE.processes:
+        assert time.monotonic() < deadline, "ngspice never started"
+        time.sleep(0.01)
+    os.kill(next(iter(runner.LIVE.processes)).pid, signal.SIGINT)
+    worker.join(60)
+    assert isinstance(outcome.get("error"), Stopped)
+    assert outcome["error"].signal_name == "SIGINT"
+    assert not Cache(tmp_path / "cache").has("9" * 64)

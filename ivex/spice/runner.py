@@ -30,8 +30,12 @@ class Stopped(Exception):
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\bsimulation\(s\) aborted|.*timestep too small|.*doanalyses:)",
                         re.IGNORECASE)
 LIMIT_LINE = re.compile(r"^ivex-limit (\S+) (\d+)\s*$", re.MULTILINE)
+POINT_LINE = re.compile(r"^ivex-point (\S+)\s*$")
 LIMIT_EXIT = 3  # the exit status that the point template gives a transient stopped at its limit
 KILL_GRACE_S = 2.0
+
+# A Ctrl-C at the terminal reaches ngspice too, which then ends with one of these.
+SIGNAL_EXITS = {130: "SIGINT", 143: "SIGTERM", -signal.SIGINT: "SIGINT", -signal.SIGTERM: "SIGTERM"}
 
 
 @dataclass
@@ -149,44 +153,55 @@ def simulate(folder, deck_text, points, cache_root, vectors, init=None, modes=No
         settings.unlink(missing_ok=True)
 
     with open(log, "w") as stream:
-        process = LIVE.start(["ngspice", "-b", deck.name], folder, stream)
+        # line-buffered, so that an error lands in the log after the marker of the point that made it
+        process = LIVE.start(["stdbuf", "-oL", "ngspice", "-b", deck.name], folder, stream)
         try:
             status = process.wait()
         finally:
             LIVE.finish(process)
     text = log.read_text(errors="replace")
 
-    # file what finished, whatever came after
+    # a run in another simulator mode files nothing, because its keys claim the kit's mode
+    seen = modes_in_log(text)
+    wrong_mode = modes is not None and seen != modes
+
+    # file what finished ahead of the first error line, whose point may have left a stale plot behind
+    lines = text.splitlines()
+    errors = [number for number, line in enumerate(lines) if ERROR_LINE.match(line)]
+    failed = None
+    if errors:
+        started = [POINT_LINE.match(line) for line in lines[:errors[0]]]
+        started = [match.group(1) for match in started if match]
+        failed = started[-1] if started else ""
     cache = Cache(cache_root)
     filed = 0
     first_error = None
     for name, key, tstop in points:
         raw = folder / f"{name}.raw"
-        if not raw.exists():
+        if wrong_mode or name == failed or failed == "" or not raw.exists():
             break
         try:
             _file_point(raw, key, tstop, vectors, cache)
             filed += 1
         except (RunError, RawError) as error:
-            first_error = first_error or str(error)
+            first_error = str(error)
             break
 
     if LIVE.stopping.is_set():
         raise Stopped("stop")
+    if wrong_mode:
+        raise RunError(f"{deck}: ngspice ran in compatibility mode {seen!r}, not the kit's {modes!r}; see {log}")
+    if status in SIGNAL_EXITS:
+        raise Stopped(SIGNAL_EXITS[status])
     limit = LIMIT_LINE.search(text)
     if status == LIMIT_EXIT and limit:
         raise RunError(f"{deck}: point {limit.group(1)} reached its limit of {limit.group(2)} time points "
                        f"before its stop time; {filed} points before it are cached; see {log}")
     if status != 0:
         raise RunError(f"{deck}: ngspice exited {status}; {filed} points are cached; see {log}")
-    errors = [line for line in text.splitlines() if ERROR_LINE.match(line)]
     if errors:
-        raise RunError(f"{deck}: ngspice reported '{errors[0].strip()}'; see {log}")
-    if modes is not None:
-        seen = modes_in_log(text)
-        if seen != modes:
-            raise RunError(f"{deck}: ngspice ran in compatibility mode {seen!r}, not the kit's {modes!r}; "
-                           f"see {log}")
+        raise RunError(f"{deck}: ngspice reported '{lines[errors[0]].strip()}'; {filed} points before it are "
+                       f"cached; see {log}")
     if first_error:
         raise RunError(f"{deck}: {first_error}")
     if filed != len(points):
