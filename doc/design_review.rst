@@ -270,8 +270,9 @@ plan and a note of the changes, and who worked cases in ngspice.
    * - 24
      - An error in one point of a deck (a failed ``alter``) lets its ``write``
        file the previous point's plot under its own name, complete and with the
-       same stop time. A Ctrl-C also reaches ngspice, which exits 130 and can
-       be reported as a failed deck.
+       same stop time. A signal that reaches ngspice itself (a Ctrl-C at the
+       terminal reaches it too) can end it with status 130, which was reported
+       as a failed deck.
      - low
      - Each point echoes a marker, ngspice runs line-buffered, and only points
        ahead of the first error line are filed. An ngspice ended by SIGINT or

@@ -208,7 +208,7 @@ def test_error_in_one_point_keeps_only_the_points_before_it(tmp_path):
     assert [cache.has(key) for _, key, _ in points] == [True, False, False]
 
 
-def test_ngspice_ended_by_sigint_is_a_stop(tmp_path):
+def test_ngspice_ended_by_sigterm_is_a_stop(tmp_path):
     deck = ("* long run\nV1 a 0 SIN(0 1 1g)\nR1 a b 1k\nC1 b 0 1p\n.control\nset filetype=binary\n"
             "echo ivex-point p\ntran 0.1p 1u 0 0.1p\nwrite p.raw v(a) v(b)\nquit\n.endc\n.end\n")
     outcome = {}
@@ -225,8 +225,10 @@ def test_ngspice_ended_by_sigint_is_a_stop(tmp_path):
     while not runner.LIVE.processes:
         assert time.monotonic() < deadline, "ngspice never started"
         time.sleep(0.01)
-    os.kill(next(iter(runner.LIVE.processes)).pid, signal.SIGINT)
+    # ngspice 45 in batch mode has been seen to run on after a SIGINT, so SIGTERM is sent
+    os.kill(next(iter(runner.LIVE.processes)).pid, signal.SIGTERM)
     worker.join(60)
+    assert not worker.is_alive()
     assert isinstance(outcome.get("error"), Stopped)
-    assert outcome["error"].signal_name == "SIGINT"
+    assert outcome["error"].signal_name == "SIGTERM"
     assert not Cache(tmp_path / "cache").has("9" * 64)

@@ -34,7 +34,7 @@ POINT_LINE = re.compile(r"^ivex-point (\S+)\s*$")
 LIMIT_EXIT = 3  # the exit status that the point template gives a transient stopped at its limit
 KILL_GRACE_S = 2.0
 
-# A Ctrl-C at the terminal reaches ngspice too, which then ends with one of these.
+# ngspice ended by SIGINT or SIGTERM (a Ctrl-C at the terminal reaches it too) counts as a stop
 SIGNAL_EXITS = {130: "SIGINT", 143: "SIGTERM", -signal.SIGINT: "SIGINT", -signal.SIGTERM: "SIGTERM"}
 
 
