@@ -131,7 +131,7 @@ def load_result(build, corner, macro_name):
 
 
 def check_inputs(result, macro, corner_name, build):
-    """Refuse a sweep whose netlist, macro description, model header or simulator mode has changed since."""
+    """Refuse a sweep whose recorded inputs (netlist, macro.yaml, header, mode, templates, ngspice) have changed."""
     where = Path(build) / "sweep" / corner_name / f"{macro.name}.json"
     stored = result.get("inputs")
     if not isinstance(stored, dict) or not stored:

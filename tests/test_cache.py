@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from macro_copy import copy_macro, narrow_port2_pfet
 
 from ivex import macro, sweep
 from ivex.spice.cache import Cache, CacheError
@@ -19,13 +20,6 @@ def quick_runs(setting):
     return runs
 
 
-def copy_macro(folder):
-    folder.mkdir()
-    for name in ("macro.yaml", "ivex_drv4.sp"):
-        shutil.copy(ROOT / "macro" / name, folder / name)
-    return folder / "macro.yaml"
-
-
 def test_one_port_edit_reruns_only_that_port(tmp_path):
     design = macro.load(copy_macro(tmp_path / "macro"))
     setting = sweep.make_setting(design, "tt", tmp_path / "build", jobs=2)
@@ -33,11 +27,7 @@ def test_one_port_edit_reruns_only_that_port(tmp_path):
     assert (first.processes, first.transients, first.hits) == (4, 4, 0)
 
     netlist = tmp_path / "macro" / "ivex_drv4.sp"
-    text = netlist.read_text()
-    edited = text.replace("XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=8",
-                          "XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=4")
-    assert edited != text
-    netlist.write_text(edited)
+    narrow_port2_pfet(netlist)
     design = macro.load(tmp_path / "macro" / "macro.yaml")
     setting = sweep.make_setting(design, "tt", tmp_path / "build", jobs=2, header=setting.header_path)
     runs = quick_runs(setting)

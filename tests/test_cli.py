@@ -1,8 +1,8 @@
 import json
-import shutil
 from pathlib import Path
 
 import pytest
+from macro_copy import copy_macro, narrow_port2_pfet
 
 from ivex import cli, liberty, macro, sweep
 
@@ -29,13 +29,6 @@ def test_pending_list_reads(capsys):
 
 
 # BAD INPUT
-
-def copy_macro(folder):
-    folder.mkdir()
-    for name in ("macro.yaml", "ivex_drv4.sp"):
-        shutil.copy(ROOT / "macro" / name, folder / name)
-    return folder / "macro.yaml"
-
 
 @pytest.mark.parametrize("jobs", ["-1", "0"])
 def test_jobs_below_one_fail_in_one_line(tmp_path, capsys, jobs):
@@ -77,11 +70,7 @@ def test_emit_after_one_port_edit_names_the_netlist(tmp_path, capsys):
     yaml_path = copy_macro(tmp_path / "macro")
     fake_sweep(tmp_path, yaml_path)
     netlist = tmp_path / "macro" / "ivex_drv4.sp"
-    text = netlist.read_text()
-    edited = text.replace("XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=8",
-                          "XP2 out mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=4")
-    assert edited != text
-    netlist.write_text(edited)
+    narrow_port2_pfet(netlist)
 
     status = cli.main(["emit", "--liberty", "--macro", str(yaml_path), "--build", str(tmp_path / "build")])
     assert status == 1

@@ -1,7 +1,4 @@
 import hashlib
-import os
-import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -9,7 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from ivex import kit, measure
-from ivex.spice.raw import read_raw
+from ivex.spice import runner
+from ivex.spice.cache import Cache
+from ivex.spice.deck import ngspice_version
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
@@ -31,7 +30,7 @@ RECORDS = (  # subcircuit, edge, stop time, samples kept past the input's 50 % p
     ("ivex_port2", "fall", 0.4e-9, 150e-12),
 )
 FRACTIONS = (0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99)
-ERROR_LINE = re.compile(r"^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small)", re.IGNORECASE)
+VECTORS = ("time", "v(in)", "v(out)")
 
 
 class GenerateError(RuntimeError):
@@ -40,41 +39,19 @@ class GenerateError(RuntimeError):
 
 # SIMULATION
 
-def simulate(folder, header, corner, subckt, edge, tstop, modes):
+def simulate(folder, header, corner, subckt, edge, tstop, init, modes):
+    """One edge through IVEX's own runner, which checks the log, the mode and the stop time."""
     name = f"{subckt.removeprefix('ivex_')}_{edge}"
     low, high = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    raw = folder / f"{name}.raw"
-    deck.write_text((HERE / "edge.sp").read_text().format(
+    deck = (HERE / "edge.sp").read_text().format(
         subckt=subckt, corner=corner.name, edge=edge, header=header, netlist=ROOT / NETLIST,
         vdd=f"{corner.vdd:g}", low=f"{low:g}", high=f"{high:g}", ramp_start=f"{RAMP_START:.6g}",
         ramp_end=f"{RAMP_START + RAMP:.6g}", load=f"{LOAD:.6g}", tmax=f"{TMAX:.6g}", tstop=f"{tstop:.6g}",
-        raw=raw.name))
-
-    # HOME points at the work folder so that only the kit's .spiceinit beside the deck is read.
-    environment = dict(os.environ, HOME=str(folder))
-    with open(log, "w") as stream:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if status != 0:
-        raise GenerateError(f"{deck}: ngspice exited {status}; see {log}")
-    errors = [line for line in text.splitlines() if ERROR_LINE.match(line)]
-    if errors:
-        raise GenerateError(f"{deck}: ngspice reported '{errors[0].strip()}'; see {log}")
-    seen = kit.modes_in_log(text)
-    if seen != modes:
-        raise GenerateError(f"{deck}: ngspice ran in compatibility mode {seen!r}, not the kit's {modes!r}")
-
-    plots = read_raw(raw)
-    if len(plots) != 1:
-        raise GenerateError(f"{raw}: expected one plot, found {len(plots)}")
-    plot = plots[0]
-    time = np.real(plot.vector("time"))
-    if abs(time[-1] - tstop) > 1e-6 * tstop:
-        raise GenerateError(f"{raw}: ends at {time[-1]:.6g} s, before the stop time {tstop:.6g} s")
-    return name, time, np.real(plot.vector("v(in)")), np.real(plot.vector("v(out)"))
+        raw=f"{name}.raw")
+    key = hashlib.sha256(deck.encode()).hexdigest()
+    runner.simulate(folder / name, deck, [(name, key, tstop)], folder / "cache", VECTORS, init, modes)
+    vectors = Cache(folder / "cache").get(key)
+    return name, vectors["time"], vectors["v(in)"], vectors["v(out)"]
 
 
 # RECORD
@@ -104,19 +81,17 @@ def summary(name, time, vin, vout, vdd, edge):
 
 def main():
     corner = kit.corner(CORNER)
-    _, modes = kit.spice_init()
+    init, modes = kit.spice_init()
     if not modes:
         raise GenerateError("the kit's ngspice init file sets no ngbehavior")
     digest = hashlib.sha256((ROOT / NETLIST).read_bytes()).hexdigest()[:12]
-    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    version = next((word for word in version.split() if word.startswith("ngspice-")), "ngspice")
+    version = ngspice_version()
 
     with tempfile.TemporaryDirectory(prefix="feedthrough_") as scratch:
         folder = Path(scratch)
         header = kit.write_model_header(corner, folder / "models.spice")
-        kit.write_spice_init(folder)
         for subckt, edge, tstop, window in RECORDS:
-            name, time, vin, vout = simulate(folder, header, corner, subckt, edge, tstop, modes)
+            name, time, vin, vout = simulate(folder, header, corner, subckt, edge, tstop, init, modes)
             t_in = measure.first_crossing(time, vin, 0.5 * corner.vdd, edge == "rise")
             kept = time <= t_in + window
             thinned = time > RAMP_START + RAMP + 20e-12
