@@ -1,13 +1,14 @@
 import argparse
 import sys
+from pathlib import Path
 
-from ivex import kit, liberty, macro as macro_module, pending, sweep
+from ivex import bench, ecsm, kit, liberty, macro as macro_module, pending, sweep
 from ivex.spice.cache import CacheError
 from ivex.spice.deck import DeckError
 from ivex.spice.runner import RunError, Stopped, restore_signals, stop_on_signals
 
 ERRORS = (macro_module.MacroError, kit.KitError, sweep.SweepError, liberty.LibertyError, RunError, DeckError,
-          CacheError)
+          CacheError, ecsm.EcsmError, bench.BenchError)
 
 
 def _sweep(args):
@@ -27,6 +28,46 @@ def _emit(args):
     design = macro_module.load(args.macro)
     path = liberty.write(design, args.corner or design.corner, build=args.build)
     print(path)
+    return 0
+
+
+def _ecsm(args):
+    design = macro_module.load(args.macro)
+    corner = kit.corner(args.corner or design.corner)
+    path = Path(args.build) / "lib" / corner.name / f"{liberty.library_name(design.name, corner.liberty_corner)}.lib"
+    if not path.is_file():
+        raise ecsm.EcsmError(f"{path}: no Liberty; run 'ivex emit --liberty --corner {corner.name}' first")
+    pins = ecsm.read_liberty(path)
+    if args.port not in pins:
+        raise ecsm.EcsmError(f"{path}: no waveforms for {args.port}; ports are {', '.join(pins)}")
+    tables = pins[args.port]
+    first = tables["rise"]
+    if args.grid:
+        print(f"{args.port} at {corner.name}, from {path}")
+        print("position  slew (ns)  load (pF)")
+        for position in range(max(len(first.slews_ns), len(first.loads_pf))):
+            slew = f"{first.slews_ns[position]:.7g}" if position < len(first.slews_ns) else ""
+            load = f"{first.loads_pf[position]:.7g}" if position < len(first.loads_pf) else ""
+            print(f"{position + 1:>8}  {slew:>9}  {load:>9}")
+        return 0
+    if args.slew is None or args.load is None:
+        raise ecsm.EcsmError("give --slew and --load, or --grid")
+    slew = ecsm.grid_value(args.slew, "slew", first.slews_ns)
+    load = ecsm.grid_value(args.load, "load", first.loads_pf)
+    vdd = kit.read_kit_liberty(corner).nom_voltage
+    for edge in ([args.edge] if args.edge else ["rise", "fall"]):
+        times = tables[edge].at(slew, load)
+        print(f"{args.port} {edge} at slew {slew:g} ns, load {load:g} pF ({corner.name}); "
+              "time from the input's 50 % crossing")
+        print("fraction  voltage (V)  time (ns)")
+        for fraction, volts, time in zip(ecsm.FRACTIONS, ecsm.voltages(ecsm.FRACTIONS, vdd, edge), times):
+            print(f"{fraction:>8g}  {volts:>11.4f}  {time:>9.6f}")
+    return 0
+
+
+def _bench(args):
+    worst, _ = bench.run_ecsm(args.macro, corner=args.corner, build=args.build, header=args.header,
+                              netlist=args.netlist, work=args.work, jobs=args.jobs)
     return 0
 
 
@@ -51,6 +92,29 @@ def main(argv=None):
     command.add_argument("--macro", default="macro/macro.yaml")
     command.add_argument("--build", default="build")
     command.set_defaults(run=_emit)
+
+    command = commands.add_parser("ecsm", help="print the output waveform of a port at a slew and load")
+    command.add_argument("port")
+    command.add_argument("--slew", help="1-based grid position or a value with its unit (0.12ns, 120ps)")
+    command.add_argument("--load", help="1-based grid position or a value with its unit (35ff, 0.035pf)")
+    command.add_argument("--edge", choices=["rise", "fall"])
+    command.add_argument("--corner")
+    command.add_argument("--grid", action="store_true", help="print the grid with its positions")
+    command.add_argument("--macro", default="macro/macro.yaml")
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=_ecsm)
+
+    command = commands.add_parser("bench", help="a signoff bench: ecsm plays each waveform back against "
+                                                "the transistors at the check points")
+    command.add_argument("name", choices=["ecsm"])
+    command.add_argument("--corner", help="default: $SIGNOFF_CORNER")
+    command.add_argument("--header", help="model header; default: $SIGNOFF_HEADER")
+    command.add_argument("--netlist", help="default: $SIGNOFF_NETLIST, else the netlist of macro.yaml")
+    command.add_argument("--work", help="default: $SIGNOFF_DIR")
+    command.add_argument("--jobs", type=int)
+    command.add_argument("--macro", default="macro/macro.yaml")
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=_bench)
 
     command = commands.add_parser("pending", help="print the pending list and refuse a parked accuracy gate")
     command.add_argument("path", nargs="?", default="signoff/pending")

@@ -139,6 +139,7 @@ def write_model_header(corner_or_name, path):
         else:
             _kit_file(value)
             lines.append(f'.include "{value}"')
+    lines.append(".option seed=1")
     lines.append(f".temp {_number(chosen.temp)}")
     lines.append(f".param vdd={_number(chosen.vdd)}")
 
@@ -265,13 +266,32 @@ def _model_digest(path, chain):
 
 
 def header_digest(path):
+    """Digest of a model header by its statements and the content of every file it includes.
+
+    Comment and blank lines, spacing and the quotes around an included path are left out, so the
+    header that signoff writes for a corner and the one that ivex writes share their cache keys."""
     # The header itself is not cached because it can be rewritten within one mtime tick.
     path = Path(os.path.realpath(path))
     if not path.is_file():
         raise KitError(f"model header {path} does not exist")
-    pieces, targets = _split_includes(path.read_bytes().decode("latin-1"), path.parent, path)
-    chain = frozenset({path})
-    return _assemble(pieces, [_model_digest(target, chain) for target in targets])
+    statements = []
+    for number, line in enumerate(path.read_bytes().decode("latin-1").split("\n"), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        target = _include_target(line)
+        if target is None:
+            statements.append(" ".join(line.split()))
+            continue
+        start, end, name = target
+        resolved = Path(os.path.realpath(path.parent / name))
+        if not resolved.is_file():
+            raise KitError(f"{path}:{number}: included file {name} ({resolved}) does not exist")
+        pieces = [" ".join(line[:start].split()).replace("'", "").replace('"', ""),
+                  _model_digest(resolved, frozenset({path})),
+                  " ".join(line[end:].split()).replace("'", "").replace('"', "")]
+        statements.append(" ".join(piece for piece in pieces if piece))
+    return hashlib.sha256("\n".join(statements).encode("latin-1")).hexdigest()
 
 
 # KIT LIBERTY

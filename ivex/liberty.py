@@ -3,7 +3,7 @@ import os
 import tempfile
 from pathlib import Path
 
-from ivex import kit, sweep
+from ivex import ecsm, kit, sweep
 
 
 class LibertyError(ValueError):
@@ -18,14 +18,32 @@ def _index(values):
     return ", ".join(f"{value:.7g}" for value in values)
 
 
-def _table(name, template, slews, loads, rows, indent):
+def _table(name, template, slews, loads, rows, indent, waveforms=None):
     pad = " " * indent
     lines = [f'{pad}{name} ("{template}") {{',
              f'{pad}    index_1 ("{_index(slews)}");',
              f'{pad}    index_2 ("{_index(loads)}");']
     body = [f'"{_list(row)}"' for row in rows]
     lines.append(f"{pad}    values ({body[0]}" + "".join(f", \\\n{pad}            {row}" for row in body[1:]) + ");")
+    if waveforms is not None:
+        lines += _waveforms(waveforms, indent + 4)
     lines.append(f"{pad}}}")
+    return lines
+
+
+def _waveforms(times, indent):
+    """ecsm_waveform groups, numbered in row-major order of (slew, load)."""
+    pad = " " * indent
+    fractions = _index(ecsm.FRACTIONS)
+    lines = []
+    number = 0
+    for row in times:
+        for point in row:
+            lines += [f"{pad}ecsm_waveform ({number}) {{",
+                      f'{pad}    index_1 ("{fractions}");',
+                      f'{pad}    values ("{_list(point)}");',
+                      f"{pad}}}"]
+            number += 1
     return lines
 
 
@@ -112,9 +130,11 @@ def render(result, library, macro):
                 '                timing_sense : "positive_unate";',
                 '                timing_type : "combinational";']
         out += _table("cell_rise", template, slews, loads, tables["rise"]["delay_ns"], 16)
-        out += _table("rise_transition", template, slews, loads, tables["rise"]["slew_ns"], 16)
+        out += _table("rise_transition", template, slews, loads, tables["rise"]["slew_ns"], 16,
+                      tables["rise"]["times_ns"])
         out += _table("cell_fall", template, slews, loads, tables["fall"]["delay_ns"], 16)
-        out += _table("fall_transition", template, slews, loads, tables["fall"]["slew_ns"], 16)
+        out += _table("fall_transition", template, slews, loads, tables["fall"]["slew_ns"], 16,
+                      tables["fall"]["times_ns"])
         out += ["            }", "        }"]
     out += ["    }", "}"]
     return "\n".join(out) + "\n"
@@ -138,7 +158,9 @@ def check_inputs(result, macro, corner_name, build):
         raise LibertyError(f"{where}: the sweep does not record its inputs; run 'ivex sweep' again")
     with tempfile.TemporaryDirectory() as folder:
         current = sweep.current_digests(macro, corner_name, folder)
-    changed = [name for name in current if stored.get(name) != current[name]]
+    paths = {"the netlist": f"the netlist {macro.netlist_path}",
+             "the macro description": f"the macro description {macro.yaml_path.resolve()}"}
+    changed = [paths.get(name, name) for name in current if stored.get(name) != current[name]]
     if changed:
         raise LibertyError(f"{where}: {', '.join(changed)} changed since the sweep; run 'ivex sweep' again")
 

@@ -120,8 +120,10 @@ def _count(params, key, name, path, number):
     return value
 
 
-def parse_netlist(path):
+def parse_netlist(path, chain=frozenset()):
     path = Path(path)
+    if path.resolve() in chain:
+        raise MacroError(f"{path}: include loop")
     try:
         text = path.read_text()
     except OSError as error:
@@ -137,11 +139,22 @@ def parse_netlist(path):
                 body.append(line)
             continue
         head = words[0].lower()
+        if head in (".include", ".inc") and current is None:
+            if len(words) != 2:
+                raise MacroError(f"{path}:{number}: .include needs one file name")
+            included = path.parent / words[1].strip("\"'")
+            for name, subckt in parse_netlist(included, chain | {path.resolve()}).items():
+                if name in subckts:
+                    raise MacroError(f"{path}:{number}: subcircuit {name} is defined twice")
+                subckts[name] = subckt
+            continue
         if head == ".subckt":
             if current is not None:
                 raise MacroError(f"{path}:{number}: .subckt inside {current.name}")
             if len(words) < 2:
                 raise MacroError(f"{path}:{number}: .subckt without a name")
+            if words[1] in subckts:
+                raise MacroError(f"{path}:{number}: subcircuit {words[1]} is defined twice")
             current = Subckt(words[1], [w for w in words[2:] if "=" not in w], line=number)
             body = [line]
         elif head == ".ends":
@@ -251,7 +264,8 @@ def _check_keys(mapping, allowed, where):
         raise MacroError(f"{where}: unknown key {unknown[0]!r}")
 
 
-def load(path="macro/macro.yaml"):
+def load(path="macro/macro.yaml", netlist=None):
+    """The macro of a macro.yaml; netlist, when given, replaces the file that the yaml names (signoff's copy)."""
     path = Path(path)
     try:
         data = yaml.safe_load(path.read_text())
@@ -264,7 +278,7 @@ def load(path="macro/macro.yaml"):
         if key not in data:
             raise MacroError(f"{path}: missing key {key!r}")
 
-    netlist_path = (path.parent / data["netlist"]).resolve()
+    netlist_path = (path.parent / data["netlist"]).resolve() if netlist is None else Path(netlist).resolve()
     subckts = parse_netlist(netlist_path)
     top_name = data["macro"]
     if top_name not in subckts:

@@ -7,12 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from ivex import kit, measure
+from ivex import ecsm, kit, measure
 from ivex.spice.cache import Cache
 from ivex.spice.deck import Point, Run, ngspice_version, template
 from ivex.spice.runner import Stats, execute
 
-FRACTIONS = (0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99)
+FRACTIONS = ecsm.FRACTIONS
 EDGES = ("rise", "fall")
 T_START = 20e-12  # quiet time before the input ramp
 COARSE_LOADS_PF = (0.0005, 0.005, 0.05, 0.5, 5.0)
@@ -247,11 +247,129 @@ def grid_runs(setting, ports, slews, loads, guesses):
     for port in ports:
         points = []
         for edge in EDGES:
-            for i, slew in enumerate(slews):
+            for i, slew in enumerate(slews[port]):
                 for j, load in enumerate(loads[port]):
                     points.append(fine_point(setting, guesses[port], f"{edge}_s{i:02d}_l{j:02d}", edge, slew, load))
         runs[port] = port_run(setting, port, "grid", points)
     return runs
+
+
+def spot_runs(setting, kind, spots, guesses):
+    """Runs of both edges at each (slew, load) of every port, named by position in the list."""
+    runs = {}
+    for port, places in spots.items():
+        points = [fine_point(setting, guesses[port], f"{kind}_{n:03d}_{edge}", edge, slew, load)
+                  for n, (slew, load) in enumerate(places) for edge in EDGES]
+        if points:
+            runs[port] = port_run(setting, port, kind, points)
+    return runs
+
+
+def measure_grid(setting, run, slews, loads):
+    shape = (len(slews), len(loads))
+    tables = {edge: {"delay_ns": np.zeros(shape), "slew_ns": np.zeros(shape),
+                     "times_ns": np.zeros(shape + (len(FRACTIONS),)),
+                     "dip_v": np.zeros(shape), "overshoot_v": np.zeros(shape),
+                     "glitch_v": np.zeros(shape)} for edge in EDGES}
+    capacitance = {}
+    for point in run.points:
+        edge = point.get("edge")
+        i = slews.index(point.get("slew_ns"))
+        j = loads.index(point.get("load_pf"))
+        values = measure_point(setting, run, point)
+        table = tables[edge]
+        table["delay_ns"][i, j] = values["delay"] * 1e9
+        table["slew_ns"][i, j] = values["slew"] * 1e9
+        table["times_ns"][i, j] = values["times"] * 1e9
+        table["dip_v"][i, j] = values["dip"]
+        table["overshoot_v"][i, j] = values["overshoot"]
+        table["glitch_v"][i, j] = values["glitch"]
+        if i == 0 and j == 0:
+            capacitance[edge] = values["input_capacitance"] * 1e12
+    return tables, capacitance
+
+
+def playback_error_mv(setting, run, point, model_ns):
+    """Worst distance in mV of the transistor output from the model waveform at the model's own times."""
+    vectors = Cache(setting.cache_root).get(run.key(point))
+    if vectors is None:
+        raise SweepError(f"point {run.name}/{point.name} is not in the cache after its run")
+    edge = point.get("edge")
+    in_pct, _ = delay_thresholds(setting.library, edge)
+    try:
+        t_in = measure.first_crossing(vectors["time"], vectors["v(in)"], setting.vdd * in_pct / 100.0,
+                                      edge == "rise")
+        error = ecsm.waveform_error(vectors["time"], vectors["v(out)"], t_in + np.asarray(model_ns) * 1e-9,
+                                    ecsm.voltages(FRACTIONS, setting.vdd, edge))
+    except (measure.MeasureError, ecsm.EcsmError) as problem:
+        raise SweepError(f"{setting.work / run.name / 'deck.sp'} point {point.name}: {problem}") from None
+    return float(np.max(np.abs(error))) * 1e3
+
+
+# REFINEMENT
+
+def refine(setting, ports, slews, loads, guesses, stats, progress):
+    """Grid runs, then probes at the cell midpoints around every check point. A probe that misses the
+    waveform bound adds its slew and its load to the port's indices, up to INDEX_LIMIT points each."""
+    slews = {port: list(slews) for port in ports}
+    loads = {port: list(loads[port]) for port in ports}
+    checks = {port: ecsm.check_points(slews[port], loads[port]) for port in ports}
+    history = {port: [] for port in ports}
+    step = 0
+    while True:
+        step += 1
+        grid = grid_runs(setting, ports, slews, loads, guesses)
+        _add(stats, execute(grid.values(), setting.cache_root, setting.work, setting.jobs, progress,
+                            stage=f"{setting.corner.name} grid {step}"))
+        measured = {port: measure_grid(setting, grid[port], slews[port], loads[port]) for port in ports}
+
+        spots = {port: sorted({ecsm.probe_for(point, slews[port], loads[port]) for point in checks[port]})
+                 for port in ports}
+        probes = spot_runs(setting, f"probe{step}", spots, guesses)
+        _add(stats, execute(probes.values(), setting.cache_root, setting.work, setting.jobs, progress,
+                            stage=f"{setting.corner.name} probes {step}"))
+
+        grown = False
+        for port in ports:
+            tables = measured[port][0]
+            misses = []
+            worst = 0.0
+            for point in probes[port].points:
+                slew, load = point.get("slew_ns"), point.get("load_pf")
+                model = _interpolated(tables[point.get("edge")]["times_ns"], slews[port], loads[port], slew, load,
+                                      port)
+                error = playback_error_mv(setting, probes[port], point, model)
+                worst = max(worst, error)
+                if error > ecsm.BOUND_MV:
+                    misses.append((slew, load))
+            added = _grow(slews[port], loads[port], misses)
+            history[port].append({"probes": len(probes[port].points), "misses": len(misses),
+                                  "worst_mv": round(worst, 2), "added_slews_ns": added[0],
+                                  "added_loads_pf": added[1]})
+            faults = ecsm.placement_faults(checks[port], slews[port], loads[port])
+            if faults:
+                raise SweepError(f"{port}: {faults[0]}")
+            grown = grown or any(added)
+        if not grown:
+            return grid, measured, slews, loads, checks, history
+
+
+def _interpolated(times, slews, loads, slew, load, port):
+    try:
+        return ecsm.interpolate(slews, loads, times, slew, load)
+    except ecsm.EcsmError as error:
+        raise SweepError(f"{port}: {error}") from None
+
+
+def _grow(slews, loads, misses):
+    added = ([], [])
+    for slew, load in sorted(set(misses)):
+        for index, value, new in ((slews, slew, added[0]), (loads, load, added[1])):
+            if value not in index and len(index) < ecsm.INDEX_LIMIT:
+                index.append(value)
+                index.sort()
+                new.append(value)
+    return sorted(added[0]), sorted(added[1])
 
 
 def _add(total, part):
@@ -267,10 +385,12 @@ def _file_digest(path):
 
 
 def input_digests(macro, header_digest, init):
-    """What a sweep's numbers depend on besides the decks, each under the name that a refusal gives."""
+    """What a sweep's numbers depend on besides the decks, each under the name that a refusal gives.
+
+    Files are named by their role, never their path, so a copy of the project elsewhere keeps its sweep."""
     return {
-        str(macro.netlist_path): _file_digest(macro.netlist_path),
-        str(macro.yaml_path.resolve()): _file_digest(macro.yaml_path),
+        "the netlist": _file_digest(macro.netlist_path),
+        "the macro description": _file_digest(macro.yaml_path),
         "the model header of the corner": header_digest,
         "the kit's ngspice init file": hashlib.sha256(init.encode()).hexdigest(),
         "the deck templates": hashlib.sha256((template("arc.sp") + template("arc.point")).encode()).hexdigest(),
@@ -333,10 +453,16 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=_say):
 
     max_caps, history = max_capacitance(setting, ports, slews, guesses, stats, progress)
     loads = {port: geometric(macro.smallest_load_pf, max_caps[port], macro.load_points) for port in ports}
+    first_loads = dict(loads)
 
-    grid = grid_runs(setting, ports, slews, loads, guesses)
-    _add(stats, execute(grid.values(), setting.cache_root, setting.work, setting.jobs, progress,
-                        stage=f"{corner.name} grid"))
+    grid, measured, slews, loads, checks, refinement = refine(setting, ports, slews, loads, guesses, stats,
+                                                              progress)
+
+    # check points are simulated here so that the bench ecsm finds them cached
+    spots = {port: [(point.slew_ns, point.load_pf) for point in checks[port]] for port in ports}
+    check_runs = spot_runs(setting, "check", spots, guesses)
+    _add(stats, execute(check_runs.values(), setting.cache_root, setting.work, setting.jobs, progress,
+                        stage=f"{corner.name} check points"))
 
     result = {"macro": macro.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
               "liberty_corner": corner.liberty_corner, "fractions": list(FRACTIONS), "ports": {},
@@ -344,35 +470,20 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=_say):
     keys = []
     for port in ports:
         run = grid[port]
-        shape = (len(slews), len(loads[port]))
-        tables = {edge: {"delay_ns": np.zeros(shape), "slew_ns": np.zeros(shape),
-                         "times_ns": np.zeros(shape + (len(FRACTIONS),)),
-                         "dip_v": np.zeros(shape), "overshoot_v": np.zeros(shape),
-                         "glitch_v": np.zeros(shape)} for edge in EDGES}
-        capacitance = {}
-        for point in run.points:
-            keys.append(run.key(point))
-            edge = point.get("edge")
-            i = slews.index(point.get("slew_ns"))
-            j = loads[port].index(point.get("load_pf"))
-            values = measure_point(setting, run, point)
-            table = tables[edge]
-            table["delay_ns"][i, j] = values["delay"] * 1e9
-            table["slew_ns"][i, j] = values["slew"] * 1e9
-            table["times_ns"][i, j] = values["times"] * 1e9
-            table["dip_v"][i, j] = values["dip"]
-            table["overshoot_v"][i, j] = values["overshoot"]
-            table["glitch_v"][i, j] = values["glitch"]
-            if i == 0 and j == 0:
-                capacitance[edge] = values["input_capacitance"] * 1e12
+        keys += [run.key(point) for point in run.points]
+        tables, capacitance = measured[port]
         port_info = macro.port(port)
         result["ports"][port] = {
             "input": port_info.input, "subckt": port_info.subckt,
-            "slews_ns": slews, "loads_pf": loads[port], "max_capacitance_pf": max_caps[port],
+            "slews_ns": slews[port], "loads_pf": loads[port], "max_capacitance_pf": max_caps[port],
             "max_capacitance_search": history[port],
             "rise_capacitance_pf": capacitance["rise"], "fall_capacitance_pf": capacitance["fall"],
             "tables": {edge: {name: values.tolist() for name, values in table.items()}
                        for edge, table in tables.items()},
+            "refinement": refinement[port],
+            "check_points": [{"name": point.name, "edge": point.get("edge"), "slew_ns": point.get("slew_ns"),
+                              "load_pf": point.get("load_pf"), "params": [list(pair) for pair in point.params]}
+                             for point in check_runs[port].points],
         }
     result["run"] = hashlib.sha256("".join(sorted(keys)).encode()).hexdigest()[:12]
     result["ngspice"] = ngspice_version()
@@ -382,6 +493,8 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=_say):
     for port, entry in result["ports"].items():
         for slew in added_points(entry["slews_ns"], library.slew_index):
             result["added_index_points"].append(f"{port} slew {slew:g} ns")
+        for load in added_points(entry["loads_pf"], first_loads[port]):
+            result["added_index_points"].append(f"{port} load {load:g} pF")
 
     path = folder / f"{macro.name}.json"
     temporary = path.with_suffix(".json.part")
@@ -398,12 +511,14 @@ def write_report(path, result):
              f"cache hits: {result['stats']['cache_hits']}, grid points: {result['stats']['grid_points']}",
              "added index points: " + (", ".join(result["added_index_points"]) or "none"),
              "",
-             "port  max_capacitance (pF)  rise / fall input capacitance (fF)  worst dip / overshoot / glitch (mV)"]
+             "port  max_capacitance (pF)  rise / fall input capacitance (fF)  worst dip / overshoot / glitch (mV)  "
+             "grid  probe rounds  last probes' worst (mV)"]
     for port, entry in result["ports"].items():
         dip = max(max(max(row) for row in entry["tables"][edge]["dip_v"]) for edge in EDGES)
         over = max(max(max(row) for row in entry["tables"][edge]["overshoot_v"]) for edge in EDGES)
         glitch = max(max(max(row) for row in entry["tables"][edge]["glitch_v"]) for edge in EDGES)
         lines.append(f"{port}  {entry['max_capacitance_pf']:.5g}  {entry['rise_capacitance_pf'] * 1e3:.3f} / "
                      f"{entry['fall_capacitance_pf'] * 1e3:.3f}  {dip * 1e3:.1f} / {over * 1e3:.1f} / "
-                     f"{glitch * 1e3:.1f}")
+                     f"{glitch * 1e3:.1f}  {len(entry['slews_ns'])} x {len(entry['loads_pf'])}  "
+                     f"{len(entry['refinement'])}  {entry['refinement'][-1]['worst_mv']:.1f}")
     path.write_text("\n".join(lines) + "\n")

@@ -92,6 +92,13 @@ def test_macro_description_and_header_changes_are_named(tmp_path):
     assert "ivex_drv4.sp" not in message
 
 
+def test_copy_of_the_project_elsewhere_keeps_its_sweep(tmp_path):
+    yaml_path = copy_macro(tmp_path / "macro")
+    result = fake_sweep(tmp_path, yaml_path)
+    moved = copy_macro(tmp_path / "elsewhere")
+    liberty.check_inputs(result, macro.load(moved), "tt", tmp_path / "build")
+
+
 def test_sweep_without_its_inputs_is_refused(tmp_path):
     yaml_path = copy_macro(tmp_path / "macro")
     with pytest.raises(liberty.LibertyError, match="does not record its inputs"):

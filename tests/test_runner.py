@@ -1,4 +1,5 @@
 import os
+import re
 import signal
 import subprocess
 import sys
@@ -232,3 +233,95 @@ def test_ngspice_ended_by_sigterm_is_a_stop(tmp_path):
     assert isinstance(outcome.get("error"), Stopped)
     assert outcome["error"].signal_name == "SIGTERM"
     assert not Cache(tmp_path / "cache").has("9" * 64)
+
+
+# FAILED FINAL TIME STEP
+
+FINAL_STEP_DECK = ROOT / "tests" / "cases" / "final_step" / "rc_final_step.sp"
+REPORT = 'doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = {step}: trouble with node "v1#branch"'
+LOG_POINTS = [("final", "f" * 64, 4.936e-9), ("after", "a" * 64, 0.6e-9)]
+
+
+def final_step_log(time="4.936e-09", step="2.5625e-24"):
+    return ["ivex-point final", "No. of Data Rows : 2424", REPORT.format(time=time, step=step), "", "",
+            "tran simulation(s) aborted", 'binary raw file "final.raw"', "ivex-point after",
+            "No. of Data Rows : 134", 'binary raw file "after.raw"']
+
+
+def test_real_final_step_failure_is_filed_with_the_point_after_it(setting):
+    final = sweep.arc_point(setting, "final", "fall", 1.5, 0.00346054, 2.05e-12, 4.936e-9)
+    after = healthy(setting, "after", 0.0015)
+    run = sweep.port_run(setting, "out3", "final", [final, after])
+    assert execute([run], setting.cache_root, setting.work, jobs=1).transients == 2
+
+    log = (setting.work / "out3_final" / "deck.log").read_text()
+    assert "Timestep too small; time = 4.936e-09, timestep = " in log
+    assert "tran simulation(s) aborted" in log
+    time = Cache(setting.cache_root).get(run.key(final))["time"]
+    assert time[-1] == pytest.approx(4.936e-9, rel=1e-6)
+    assert cached(setting, run, after)
+
+
+# 4.936e-18 s is the largest step and 4.936e-12 s the largest distance from the stop time
+@pytest.mark.parametrize("time, step, exempt", [
+    ("4.936e-09", "2.5625e-24", True),
+    ("4.936e-09", "4.935e-18", True),
+    ("4.9405e-09", "2.5625e-24", True),
+    ("4.9315e-09", "2.5625e-24", True),
+    ("2.468e-09", "2.5625e-24", False),
+    ("4.936e-09", "4.937e-18", False),
+    ("4.9410e-09", "2.5625e-24", False),
+    ("4.9310e-09", "2.5625e-24", False),
+])
+def test_final_step_is_exempt_only_at_the_stop_time(time, step, exempt):
+    assert runner._final_steps(final_step_log(time, step), LOG_POINTS) == ({2, 5} if exempt else set())
+
+
+def test_abort_is_exempt_only_right_after_an_exempt_report():
+    lines = final_step_log()
+    lines.insert(3, "Warning: singular matrix")
+    assert runner._final_steps(lines, LOG_POINTS) == {2}
+
+    lines = ["ivex-point final", "", "tran simulation(s) aborted"]
+    assert runner._final_steps(lines, LOG_POINTS) == set()
+
+
+def test_report_before_any_point_is_never_exempt():
+    lines = final_step_log()
+    lines = lines[2:6] + lines[:2] + lines[6:]
+    assert runner._final_steps(lines, LOG_POINTS) == set()
+
+
+def final_step_points(stops=(2e-9, 2e-9)):
+    return [(name, name * 32, tstop) for name, tstop in zip(("p1", "p2"), stops)]
+
+
+def run_final_step(folder, points, time, step):
+    deck = FINAL_STEP_DECK.read_text().format(time=time, step=step)
+    return simulate(folder / "run", deck, points, folder / "cache", ("time", "v(out)"))
+
+
+def test_exempt_report_files_both_points(tmp_path):
+    points = final_step_points()
+    assert run_final_step(tmp_path, points, "2e-09", "2.5625e-24") == 2
+    cache = Cache(tmp_path / "cache")
+    assert [cache.get(key)["time"][-1] for _, key, _ in points] == pytest.approx([2e-9, 2e-9], rel=1e-6)
+
+
+@pytest.mark.parametrize("time, step", [("1e-09", "2.5625e-24"), ("2e-09", "2.02e-18"), ("2.0021e-09", "2.5625e-24")])
+def test_report_outside_the_limits_fails_the_point(tmp_path, time, step):
+    points = final_step_points()
+    report = REPORT.format(time=time, step=step)
+    with pytest.raises(RunError, match=re.escape(f"ngspice reported '{report}'; 0 points before it are cached")):
+        run_final_step(tmp_path, points, time, step)
+    cache = Cache(tmp_path / "cache")
+    assert not any(cache.has(key) for _, key, _ in points)
+
+
+# the report stays exempt for the declared 2.001 ns, but the raw file stops at the simulated 2 ns
+def test_exempt_report_with_an_early_raw_end_fails(tmp_path):
+    points = final_step_points(stops=(2.001e-9, 2e-9))
+    with pytest.raises(RunError, match=r"p1.raw: ends at 2e-09 s, before the stop time 2.001e-09 s"):
+        run_final_step(tmp_path, points, "2e-09", "2.5625e-24")
+    cache = Cache(tmp_path / "cache")
+    assert not any(cache.has(key) for _, key, _ in points)

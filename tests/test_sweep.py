@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from ivex import kit, liberty, macro, sweep
+from ivex import ecsm, kit, liberty, macro, sweep
 from ivex.spice.cache import Cache
 from ivex.spice.runner import RunError, simulate
 
@@ -125,11 +125,13 @@ def test_sample_header_matches_kit(sample):
     assert [g.args[0] for g in sample.get_groups("operating_conditions")] == ["tt_025C_1v80"]
 
 
-def test_sample_slew_index_is_kit_index(sample):
+def test_sample_slew_index_holds_kit_index(sample):
     library = kit.read_kit_liberty("tt")
     for template in sample.get_groups("lu_table_template"):
-        index = template.get_array("index_1")[0]
-        assert index == pytest.approx(library.slew_index, rel=1e-6)
+        index = list(template.get_array("index_1")[0])
+        assert len(index) <= ecsm.INDEX_LIMIT
+        for slew in library.slew_index:
+            assert any(abs(value / slew - 1.0) < 1e-6 for value in index), slew
 
 
 def test_max_capacitance_reaches_max_transition(sample):

@@ -29,6 +29,8 @@ class Stopped(Exception):
 
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\bsimulation\(s\) aborted|.*timestep too small|.*doanalyses:)",
                         re.IGNORECASE)
+FINAL_STEP = re.compile(r"timestep too small; time = (\S+), timestep = (\S+):", re.IGNORECASE)
+ABORTED = re.compile(r"^\s*tran simulation\(s\) aborted\s*$", re.IGNORECASE)
 LIMIT_LINE = re.compile(r"^ivex-limit (\S+) (\d+)\s*$", re.MULTILINE)
 POINT_LINE = re.compile(r"^ivex-point (\S+)\s*$")
 LIMIT_EXIT = 3  # the exit status that the point template gives a transient stopped at its limit
@@ -133,6 +135,36 @@ def _file_point(raw, key, tstop, vectors, cache):
     raw.unlink()
 
 
+def _final_steps(lines, points):
+    """Lines of a 'Timestep too small' failure at a point's own stop time, and the abort line after it.
+
+    In the kit's hsa mode ngspice 45 can place the last time point but one a few ulps short of the
+    stop time and then fail the remaining step of about 1e-24 s (port 3, falling, 1.5 ns input,
+    3.46 fF, stop time 4.936 ns). Every sample up to the stop time is then written, so the point is
+    filed after _file_point has checked that its raw file ends at the stop time."""
+    stops = {name: tstop for name, _, tstop in points}
+    current = None
+    skipped = set()
+    for number, line in enumerate(lines):
+        marker = POINT_LINE.match(line)
+        if marker:
+            current = marker.group(1)
+            continue
+        match = FINAL_STEP.search(line)
+        if match and current in stops:
+            try:
+                time, step = float(match.group(1)), float(match.group(2))
+            except ValueError:
+                continue
+            tstop = stops[current]
+            if abs(time - tstop) <= 1e-3 * tstop and step <= 1e-9 * tstop:
+                skipped.add(number)
+                following = next((n for n in range(number + 1, len(lines)) if lines[n].strip()), None)
+                if following is not None and ABORTED.match(lines[following]):
+                    skipped.add(following)
+    return skipped
+
+
 def simulate(folder, deck_text, points, cache_root, vectors, init=None, modes=None):
     """Run one deck in its own folder and file the vectors of every finished point in the cache.
 
@@ -167,7 +199,8 @@ def simulate(folder, deck_text, points, cache_root, vectors, init=None, modes=No
 
     # file what finished ahead of the first error line, whose point may have left a stale plot behind
     lines = text.splitlines()
-    errors = [number for number, line in enumerate(lines) if ERROR_LINE.match(line)]
+    errors = [number for number, line in enumerate(lines)
+              if ERROR_LINE.match(line) and number not in _final_steps(lines, points)]
     failed = None
     if errors:
         started = [POINT_LINE.match(line) for line in lines[:errors[0]]]

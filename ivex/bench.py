@@ -1,0 +1,154 @@
+import math
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ivex import ecsm, liberty, macro as macro_module, measure, sweep
+from ivex.spice.cache import Cache
+from ivex.spice.deck import Point, Run
+from ivex.spice.runner import execute
+
+PLAYBACK_STEPS = 400  # time points of a playback run between its start and stop
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Miss:
+    port: str
+    edge: str
+    slew_ns: float
+    load_pf: float
+    fraction: float
+    error_mv: float
+
+
+def _env(name, given):
+    value = given or os.environ.get(name)
+    if not value:
+        raise BenchError(f"no {name.lower().replace('signoff_', '')} given and {name} is not set")
+    return value
+
+
+def check_points(result, port, waveforms):
+    """The sweep's check points of a port, refused where one lies on or near the Liberty's grid."""
+    entry = result["ports"].get(port)
+    if entry is None or not entry.get("check_points"):
+        raise BenchError(f"the sweep records no check points for {port}; run 'ivex sweep' again")
+    points = [Point(item["name"], tuple(tuple(pair) for pair in item["params"])) for item in entry["check_points"]]
+    for edge, table in waveforms.items():
+        placed = [ecsm.CheckPoint(point.get("slew_ns"), point.get("load_pf"), -1, -1)
+                  for point in points if point.get("edge") == edge]
+        faults = ecsm.placement_faults(placed, table.slews_ns, table.loads_pf)
+        if faults:
+            raise BenchError(f"{port} {edge}: {faults[0]}")
+    return points
+
+
+def playback_point(point, model_s, volts, start_volts):
+    """A PWL source that plays the model waveform into the check point's load."""
+    if model_s[0] <= 0.0:
+        raise BenchError(f"point {point.name}: the model waveform starts at {model_s[0]:.4g} s, before the run")
+    tstop = float(point.get("tstop_s"))
+    if model_s[-1] >= tstop:
+        tstop = float(f"{1.1 * model_s[-1]:.4g}")
+    corners = [f"0 {start_volts:.6g}"] + [f"{t:.9e} {v:.6g}" for t, v in zip(model_s, volts)]
+    tmax = float(f"{tstop / PLAYBACK_STEPS:.3g}")
+    params = {"pwl": " ".join(corners), "load_f": point.get("load_f"), "tstep": f"{tmax:.3g}",
+              "tmax": f"{tmax:.3g}", "tstop": f"{tstop:.4g}", "tstop_s": tstop,
+              "tstop_least": f"{tstop * (1.0 - 1e-6):.8g}",
+              "limit": math.ceil(round(sweep.LIMIT_FACTOR * tstop / tmax, 6)) + 4 * len(corners)}
+    return Point(point.name, tuple(sorted(params.items())))
+
+
+def playback_run(setting, port, points):
+    values = {"port": port, "corner": setting.corner.name}
+    return Run(name=f"{port}_playback", deck="playback.sp", point_template="playback.point", values=values,
+               header_path="", header_digest="", netlist="", points=points, vectors=("time", "v(model)"),
+               init=setting.init, modes=setting.modes)
+
+
+def run_ecsm(macro_path="macro/macro.yaml", corner=None, build="build", header=None, netlist=None, work=None,
+             jobs=None, say=print):
+    corner = _env("SIGNOFF_CORNER", corner)
+    header = _env("SIGNOFF_HEADER", header)
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    work = Path(work or os.environ.get("SIGNOFF_DIR") or Path(build) / "bench" / corner)
+    design = macro_module.load(macro_path, netlist=netlist)
+    setting = sweep.make_setting(design, corner, build, jobs, header=header)
+    setting.work = work / "run"
+
+    result = liberty.load_result(build, setting.corner.name, design.name)
+    path = Path(build) / "lib" / setting.corner.name / \
+        f"{liberty.library_name(design.name, setting.corner.liberty_corner)}.lib"
+    waveforms = ecsm.read_liberty(path)
+
+    # transistor runs at the check points, cached by the sweep
+    transistor = {}
+    for port in design.ports:
+        if port not in waveforms or set(waveforms[port]) != set(sweep.EDGES):
+            raise BenchError(f"{path}: pin {port} lacks the ecsm_waveform groups of both edges")
+        transistor[port] = sweep.port_run(setting, port, "check", check_points(result, port, waveforms[port]))
+    execute(transistor.values(), setting.cache_root, setting.work, setting.jobs, stage=f"{corner} check points")
+
+    # model waveforms from the Liberty, played back into the same loads
+    cache = Cache(setting.cache_root)
+    playback = {}
+    models = {}
+    for port, run in transistor.items():
+        points = []
+        for point in run.points:
+            edge = point.get("edge")
+            vectors = cache.get(run.key(point))
+            if vectors is None:
+                raise BenchError(f"point {run.name}/{point.name} is not in the cache after its run")
+            in_pct, _ = sweep.delay_thresholds(setting.library, edge)
+            try:
+                t_in = measure.first_crossing(vectors["time"], vectors["v(in)"], setting.vdd * in_pct / 100.0,
+                                              edge == "rise")
+                times = waveforms[port][edge].at(point.get("slew_ns"), point.get("load_pf"))
+            except (measure.MeasureError, ecsm.EcsmError) as error:
+                raise BenchError(f"{port} {edge} point {point.name}: {error}") from None
+            model_s = t_in + times * 1e-9
+            volts = ecsm.voltages(ecsm.FRACTIONS, setting.vdd, edge)
+            start = 0.0 if edge == "rise" else setting.vdd
+            points.append(playback_point(point, model_s, volts, start))
+            models[(port, point.name)] = model_s
+        playback[port] = playback_run(setting, port, points)
+    execute(playback.values(), setting.cache_root, setting.work, setting.jobs, stage=f"{corner} playback")
+
+    # transistor output against the played-back model at the model's own times
+    worst = {}
+    misses = []
+    for port, run in transistor.items():
+        worst[port] = 0.0
+        for point, played in zip(run.points, playback[port].points):
+            vectors = cache.get(run.key(point))
+            model = cache.get(playback[port].key(played))
+            if model is None:
+                raise BenchError(f"playback point {port}/{played.name} is not in the cache after its run")
+            model_s = models[(port, point.name)]
+            try:
+                expected = np.interp(model_s, model["time"], model["v(model)"])
+                error = np.abs(ecsm.waveform_error(vectors["time"], vectors["v(out)"], model_s, expected)) * 1e3
+            except ecsm.EcsmError as problem:
+                raise BenchError(f"{port} point {point.name}: {problem}") from None
+            k = int(np.argmax(error))
+            worst[port] = max(worst[port], float(error[k]))
+            if error[k] > ecsm.BOUND_MV:
+                misses.append(Miss(port, point.get("edge"), point.get("slew_ns"), point.get("load_pf"),
+                                   ecsm.FRACTIONS[k], float(error[k])))
+
+    for miss in misses:
+        say(f"miss: {miss.port} {miss.edge} slew {miss.slew_ns:g} ns load {miss.load_pf:g} pF, "
+            f"fraction {miss.fraction:g} off by {miss.error_mv:.2f} mV")
+    for port in design.ports:
+        count = len(transistor[port].points)
+        say(f"{port}: {count} check points over both edges")
+    for port in design.ports:
+        say(f"{port}_dv_mv = {worst[port]:.3f}")
+    return worst, misses
