@@ -53,8 +53,11 @@ A sweep runs three stages, each as one ngspice process per port:
 - A coarse run at three input slews (first, middle and last of the index) and five loads from 0.5 fF to 5 pF, with a loose time step. It gives the expected delay and output slew of every point.
 - A search for max_capacitance. This is the load at which the slower edge's output slew reaches the header's default_max_transition (1.5 ns) at the largest input slew. It starts from the coarse run and corrects the load by the local slope until the slew is within 0.2 % of 1.5 ns, for five runs at most. It is taken at tt until the slow corner is chosen.
 - The grid: every slew of the index by seven loads, geometric from 0.5 fF to max_capacitance, both edges.
+- Refinement and check points. Probes around the ECSM check points add grid slews and loads where the interpolated waveform misses 20 mV, and the check points are simulated for the bench ``ecsm`` (doc/ecsm.rst).
 
 Every point's maximum time step is a fiftieth of the faster of its input slew and its expected output slew, with reltol 1e-4. Its stop time covers the ramp, one and a half times the expected delay and six expected output slews. A run whose raw file ends before the stop time, a point with a missing crossing, and crossings out of order stop the sweep with the deck's path.
+
+One ngspice error is set aside. In the kit's hsa mode ngspice 45 can place the last time point but one a few ulps short of the stop time and then fail the remaining step of about 1e-24 s with "Timestep too small". Port 3 falling at 1.5 ns and 3.46 fF with a stop time of 4.936 ns does this, alone in its deck as well as after other points, and the same point passes with a stop time 1e-17 s longer or without the kit's mode. Every sample up to the stop time is written, so the runner files such a point when the reported time lies within 1e-3 of the point's stop time, the step is at most 1e-9 of it, and the raw file ends at the stop time within 1e-6. Any other error still stops the sweep.
 
 Each transient may take at most four times its stop time over its maximum step in time points (``stop after`` in the control loop). Healthy runs at tt take 1.000 to 1.037 times that ratio, so the limit only ends a transient whose step has collapsed. Such a run quits, fails the sweep with its deck and log, and leaves the points before it cached.
 
@@ -65,7 +68,7 @@ Input capacitance is the charge drawn from the input source over the whole run, 
 Results at tt
 -------------
 
-These figures come from the sweep of run ``5d7bdad8f5b9`` (``ivex sweep macro/macro.yaml --corner tt``), which ran 16 ngspice processes and 520 transients. Of these, 392 are grid points, 120 are coarse points and 8 are max_capacitance runs that are not grid points.
+These figures come from the sweep of run ``5d7bdad8f5b9`` (``ivex sweep macro/macro.yaml --corner tt``), which ran 16 ngspice processes and 520 transients. Of these, 392 are grid points, 120 are coarse points and 8 are max_capacitance runs that are not grid points. The refined sweep of run ``3377965c06df`` (doc/ecsm.rst) holds the same grid corners and gave the same figures in this table.
 
 .. list-table::
    :header-rows: 1
@@ -103,4 +106,6 @@ These figures come from the sweep of run ``5d7bdad8f5b9`` (``ivex sweep macro/ma
 
 No overshoot was seen. The glitch exceeds 1 % of the swing (18 mV) on the falls of out1 and out3 and on the rise of out3, so their 1 % times come from the new rule, which moved the 1 % time at 21 of the 392 grid points (by up to 379 ps, out3 fall at 87 fF). Against the previous build (run ``cad51aa93c3f``, with no diffusion geometry and no simulator mode), the smallest delays grew by about 6 ps (out0 rise at 0.01 ns and 0.5 fF, 52.5 to 58.1 ps) and max_capacitance fell by 0.1 to 0.4 %. The input capacitance of in0 agrees with ngspice's own integral of the input current at the fourth slew (0.122 ns) to better than 2 % (tests/test_sweep.py).
 
-With this library, ``signoff run signoff/ivex_drv4.toml`` ended in SIGNOFF PASS at tt with its lock, rebuilt, liberty, arcs and logic checks passed and no index point added. The arcs check compared 36 items: input capacitance, and delay and slew at one grid point and one point between grid points per arc and edge. The largest difference between points was 3.8 % (out2 rise delay, 238.3 ps in the table against 247.6 ps in ngspice at 1.075 ns and 15.44 fF), against the specification's 5 %.
+With the library of run ``5d7bdad8f5b9``, ``signoff run signoff/ivex_drv4.toml`` ended in SIGNOFF PASS at tt with its lock, rebuilt, liberty, arcs and logic checks passed and no index point added. The arcs check compared 36 items: input capacitance, and delay and slew at one grid point and one point between grid points per arc and edge. The largest difference between points was 3.8 % (out2 rise delay, 238.3 ps in the table against 247.6 ps in ngspice at 1.075 ns and 15.44 fF), against the specification's 5 %.
+
+On the refined library of run ``3377965c06df`` the same signoff run passed the same 36 arcs items. The largest difference between points fell to 1.2 % (out2 rise slew, 64.78 ps in the table against 65.57 ps in ngspice at 1.244 ns and 18.47 fF).

@@ -44,9 +44,9 @@ whose part is not built yet stands on signoff/pending under
      - PCHIP interpolation in log slew and log load, refinement by probe
        points at interval midpoints, check points at one-third positions and
        a test that none lies within 1 % of a grid point.
-     - The bench ``ecsm`` and the interpolation and placement tests, which
-       arrive with the ECSM waveforms. Stands on signoff/pending under
-       ``plan:review:finding2``.
+     - The bench ``ecsm`` (rows ``ecsm_out0`` to ``ecsm_out3``, worst 13.2 mV
+       at tt after refinement, doc/ecsm.rst); tests/test_ecsm.py
+       (interpolation worked by hand, placement).
    * - 3
      - The ss_100C_1v60 delay tables run from 0.01 to 5.0 ns, and the
        ff_n40C_1v95 header index holds 20 entries with near-duplicates, so the
@@ -138,8 +138,9 @@ whose part is not built yet stands on signoff/pending under
      - ``ivex ecsm`` and the bench read waveforms, indices and edges from the
        emitted Liberty, and the hvt swap fault is planted in the Liberty
        writer.
-     - The bench ``ecsm`` and its [[fault]] entry, which arrive with the ECSM
-       waveforms. Stands on signoff/pending under ``plan:review:finding12``.
+     - The bench ``ecsm`` and the [[fault]] entry ``ecsm_swap_hvt``, which
+       fails ``ecsm_out2`` at 1807 mV; tests/test_ecsm.py (row-major
+       numbering read back).
    * - 13
      - A slow input between two slew points at 0.5 fF, where short-circuit
        current dominates. An interpolated internal_power 12 % off the

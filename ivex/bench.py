@@ -123,6 +123,7 @@ def run_ecsm(macro_path="macro/macro.yaml", corner=None, build="build", header=N
 
     # transistor output against the played-back model at the model's own times
     worst = {}
+    where = {}
     misses = []
     for port, run in transistor.items():
         worst[port] = 0.0
@@ -138,17 +139,21 @@ def run_ecsm(macro_path="macro/macro.yaml", corner=None, build="build", header=N
             except ecsm.EcsmError as problem:
                 raise BenchError(f"{port} point {point.name}: {problem}") from None
             k = int(np.argmax(error))
-            worst[port] = max(worst[port], float(error[k]))
-            if error[k] > ecsm.BOUND_MV:
-                misses.append(Miss(port, point.get("edge"), point.get("slew_ns"), point.get("load_pf"),
-                                   ecsm.FRACTIONS[k], float(error[k])))
+            found = Miss(port, point.get("edge"), point.get("slew_ns"), point.get("load_pf"), ecsm.FRACTIONS[k],
+                         float(error[k]))
+            if found.error_mv >= worst[port]:
+                worst[port] = found.error_mv
+                where[port] = found
+            if found.error_mv > ecsm.BOUND_MV:
+                misses.append(found)
 
     for miss in misses:
         say(f"miss: {miss.port} {miss.edge} slew {miss.slew_ns:g} ns load {miss.load_pf:g} pF, "
             f"fraction {miss.fraction:g} off by {miss.error_mv:.2f} mV")
     for port in design.ports:
-        count = len(transistor[port].points)
-        say(f"{port}: {count} check points over both edges")
+        top = where[port]
+        say(f"{port}: {len(transistor[port].points)} check points over both edges, worst {top.edge} at slew "
+            f"{top.slew_ns:g} ns load {top.load_pf:g} pF, fraction {top.fraction:g}")
     for port in design.ports:
         say(f"{port}_dv_mv = {worst[port]:.3f}")
     return worst, misses

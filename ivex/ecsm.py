@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -240,7 +241,7 @@ def grid_value(text, name, index):
     """A 1-based grid position or a value with its unit, as the value in ns or pF."""
     unit = "ns" if name == "slew" else "pF"
     word = text.strip().lower()
-    if word.isdigit():
+    if re.fullmatch(r"[0-9]+", word):
         position = int(word)
         if not 1 <= position <= len(index):
             raise EcsmError(f"{name} position {position} is outside the grid; {_grid_text(name, index, unit)}")

@@ -1,10 +1,11 @@
 import json
+import shutil
 from pathlib import Path
 
 import pytest
 from macro_copy import copy_macro, narrow_port2_pfet
 
-from ivex import cli, liberty, macro, sweep
+from ivex import cli, ecsm, liberty, macro, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -111,3 +112,84 @@ def test_another_ngspice_is_named(tmp_path):
     result["inputs"]["the ngspice version"] = "ngspice-44"
     with pytest.raises(liberty.LibertyError, match="the ngspice version changed since the sweep"):
         liberty.check_inputs(result, macro.load(yaml_path), "tt", tmp_path / "build")
+
+
+# ECSM WAVEFORMS
+
+BENCH_CASES = ROOT / "tests" / "cases" / "bench"
+
+
+def ecsm_build(tmp_path):
+    path = tmp_path / "build" / "lib" / "tt" / "ivex_drv4__tt_025C_1v80.lib"
+    path.parent.mkdir(parents=True)
+    shutil.copy(BENCH_CASES / "ivex_drv4.lib", path)
+    return tmp_path / "build"
+
+
+def run_ecsm(build, *words):
+    return cli.main(["ecsm", *words, "--macro", str(ROOT / "macro" / "macro.yaml"), "--build", str(build)])
+
+
+def test_ecsm_without_liberty_names_emit(tmp_path, capsys):
+    assert run_ecsm(tmp_path / "build", "out0") == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "no Liberty; run 'ivex emit --liberty --corner tt' first" in error[0]
+
+
+def test_ecsm_grid(tmp_path, capsys):
+    assert run_ecsm(ecsm_build(tmp_path), "out0", "--grid") == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()[2:]]
+    assert rows == [["1", "0.01", "0.002"], ["2", "0.05", "0.01"], ["3", "0.2"]]
+
+
+def test_ecsm_at_a_grid_point(tmp_path, capsys):
+    assert run_ecsm(ecsm_build(tmp_path), "out0", "--slew", "2", "--load", "1", "--edge", "rise") == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("out0 rise at slew 0.05 ns, load 0.002 pF (tt)")
+    rows = [[float(word) for word in line.split()] for line in lines[2:]]
+    assert [row[0] for row in rows] == list(ecsm.FRACTIONS)
+    assert [row[2] for row in rows] == pytest.approx([3 + 0.0625 * k for k in range(13)])
+
+
+@pytest.mark.parametrize("words, message", [
+    (["--slew", "0.5", "--load", "1"], "the slew grid has 3 points, 1 to 3"),
+    (["--slew", "4", "--load", "1"], "slew position 4 is outside the grid; the slew grid has 3 points"),
+    (["--slew", "1", "--load", "3"], "load position 3 is outside the grid; the load grid has 2 points"),
+    (["--slew", "1", "--load", "20ff"], "load 20ff lies outside the grid"),
+    (["--slew", "1ns", "--load", "1"], "slew 1ns lies outside the grid"),
+])
+def test_ecsm_value_off_the_grid(tmp_path, capsys, words, message):
+    assert run_ecsm(ecsm_build(tmp_path), "out0", *words) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and message in error[0]
+
+
+def test_ecsm_unknown_port_lists_ports(tmp_path, capsys):
+    assert run_ecsm(ecsm_build(tmp_path), "out7", "--grid") == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and error[0].endswith("no waveforms for out7; ports are out0, out1")
+
+
+def test_ecsm_superscript_digit_fails_in_one_line(tmp_path, capsys):
+    assert run_ecsm(ecsm_build(tmp_path), "out0", "--slew", "2²", "--load", "1") == 1
+    assert "the slew grid has 3 points" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, same", [("120ps", "0.12ns"), ("120PS", "0.12ns"), ("0.12Ns", "120ps")])
+def test_grid_value_slew_units(text, same):
+    index = [0.01, 0.05, 0.2]
+    assert ecsm.grid_value(text, "slew", index) == pytest.approx(ecsm.grid_value(same, "slew", index))
+    assert ecsm.grid_value(text, "slew", index) == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("text, same", [("35ff", "0.035pf"), ("35FF", "0.035pF"), ("35fF", "0.035PF")])
+def test_grid_value_load_units(text, same):
+    index = [0.002, 0.01, 0.05]
+    assert ecsm.grid_value(text, "load", index) == pytest.approx(ecsm.grid_value(same, "load", index))
+    assert ecsm.grid_value(text, "load", index) == pytest.approx(0.035)
+
+
+@pytest.mark.parametrize("text", ["3x", "ns", "3 ns ps", "0.1pf"])
+def test_grid_value_garbled(text):
+    with pytest.raises(ecsm.EcsmError, match="neither a grid position nor a value in ns or ps"):
+        ecsm.grid_value(text, "slew", [0.01, 0.05, 0.2])

@@ -260,6 +260,44 @@ def test_digest_missing_header(tmp_path):
         kit.header_digest(tmp_path / "gone.spice")
 
 
+def _signoff_header(path, temp="25", seed=".option seed=1 ", swap=None, padded=False):
+    """A tt header as signoff writes it: a title comment, bare include paths and its own last lines."""
+    lines = ["* tt"]
+    for kind, value in kit.library_section("tt"):
+        if kind == "param":
+            lines.append(value)
+        elif swap is not None and value.name == swap[0]:
+            lines.append(f".include {swap[1]}")
+        else:
+            lines.append(f".include {value}")
+    lines += [line for line in (seed, f".temp {temp}", ".param vdd=1.8") if line is not None]
+    if padded:
+        lines = [f"  {'   '.join(line.split())}  " for line in lines]
+        lines[3:3] = ["", "* models", "   "]
+        lines.append("*")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_signoff_header_shares_the_digest(tmp_path):
+    own = kit.header_digest(kit.write_model_header("tt", tmp_path / "own.spice"))
+    assert kit.header_digest(_signoff_header(tmp_path / "header.spice")) == own
+    assert kit.header_digest(_signoff_header(tmp_path / "padded.spice", padded=True)) == own
+
+
+def test_signoff_header_changes_the_digest(tmp_path):
+    own = kit.header_digest(kit.write_model_header("tt", tmp_path / "own.spice"))
+    other = tmp_path / "models_bjt.spice"
+    other.write_text("* no bipolar models\n")
+    headers = [_signoff_header(tmp_path / "hot.spice", temp="27"),
+               _signoff_header(tmp_path / "unseeded.spice", seed=None),
+               _signoff_header(tmp_path / "swapped.spice", swap=("models_bjt.spice", other))]
+    digests = [kit.header_digest(header) for header in headers]
+    assert own not in digests
+    assert len(set(digests)) == 3
+    assert str(other) in headers[2].read_text()
+
+
 # KIT LIBERTY
 
 def test_tt_liberty():

@@ -113,3 +113,42 @@ def test_every_device_has_the_symbol_geometry():
             expected = (drains * finger * 0.29, sources * finger * 0.29,
                         2 * drains * (finger + 0.29), 2 * sources * (finger + 0.29))
             assert (device.ad, device.as_, device.pd, device.ps) == pytest.approx(expected, abs=5e-4), device.name
+
+
+# INCLUDED NETLISTS
+
+def test_netlist_of_one_include_reads_like_the_file(tmp_path):
+    path = copy_macro(tmp_path)
+    shutil.copy(tmp_path / "ivex_drv4.sp", tmp_path / "copy.sp")
+    cells = tmp_path / "cells.spice"
+    cells.write_text('* cells of the bench\n.include "copy.sp"')
+    own = macro.load(path)
+    included = macro.load(path, netlist=cells)
+    assert included.netlist_path == cells.resolve()
+    assert {name: subckt.text for name, subckt in included.subckts.items()} == \
+        {name: subckt.text for name, subckt in own.subckts.items()}
+    assert list(included.ports) == list(own.ports)
+
+
+def test_include_loop_fails(tmp_path):
+    (tmp_path / "a.sp").write_text(".include b.sp\n")
+    (tmp_path / "b.sp").write_text(".include 'a.sp'\n")
+    with pytest.raises(macro.MacroError, match=r"a.sp: include loop"):
+        macro.parse_netlist(tmp_path / "a.sp")
+
+
+def test_subckt_in_two_includes_fails(tmp_path):
+    cell = ".subckt half a y\nXA a y ivex_leaf\n.ends half\n"
+    (tmp_path / "one.sp").write_text(cell)
+    (tmp_path / "two.sp").write_text(cell)
+    (tmp_path / "cells.sp").write_text('.include "one.sp"\n.include "two.sp"\n')
+    with pytest.raises(macro.MacroError, match=r"cells.sp:2: subcircuit half is defined twice"):
+        macro.parse_netlist(tmp_path / "cells.sp")
+
+
+def test_missing_include_fails(tmp_path):
+    path = copy_macro(tmp_path)
+    cells = tmp_path / "cells.spice"
+    cells.write_text('.include "gone.sp"\n')
+    with pytest.raises(macro.MacroError, match=r"gone.sp: cannot read the netlist"):
+        macro.load(path, netlist=cells)

@@ -132,15 +132,10 @@ def entries(cache_root):
     return {path: path.stat().st_mtime_ns for path in Path(cache_root).rglob("*.npz")}
 
 
-def test_sigterm_ends_everything_and_the_rerun_uses_the_cache(tmp_path):
-    yaml_path = one_port_macro(tmp_path / "macro")
-    build = tmp_path / "build"
-    command = [sys.executable, "-m", "ivex.cli", "sweep", str(yaml_path), "--corner", "tt", "--build", str(build),
-               "--jobs", "1"]
+def _sweep_until_grid(command, grid):
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=ROOT)
 
     # stop once the grid deck has written its first points
-    grid = build / "run" / "tt" / "out0_grid"
     deadline = time.monotonic() + 300
     while not list(grid.glob("*.raw")):
         assert process.poll() is None, process.communicate()
@@ -148,8 +143,18 @@ def test_sigterm_ends_everything_and_the_rerun_uses_the_cache(tmp_path):
         time.sleep(0.05)
     process.send_signal(signal.SIGTERM)
     out, err = process.communicate(timeout=60)
+    return process.returncode, out, err
 
-    assert process.returncode == 130, err
+
+def test_sigterm_ends_everything_and_the_rerun_uses_the_cache(tmp_path):
+    yaml_path = one_port_macro(tmp_path / "macro")
+    build = tmp_path / "build"
+    command = [sys.executable, "-m", "ivex.cli", "sweep", str(yaml_path), "--corner", "tt", "--build", str(build),
+               "--jobs", "1"]
+    grid = build / "run" / "tt" / "out0_grid"
+    status, out, err = _sweep_until_grid(command, grid)
+
+    assert status == 130, err
     assert err.strip().splitlines() == [
         "ivex sweep: stopped by SIGTERM; every point simulated before it stays cached"]
     assert "tt coarse: 1 of 1 decks (out0_coarse)" in out.splitlines()
@@ -158,8 +163,12 @@ def test_sigterm_ends_everything_and_the_rerun_uses_the_cache(tmp_path):
     before = entries(build / "cache")
     assert before
 
-    again = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    assert again.returncode == 0, again.stderr
+    # the rerun finds the coarse and max_capacitance points cached, and is stopped in its grid too
+    for raw in grid.glob("*.raw"):
+        raw.unlink()
+    status, out, err = _sweep_until_grid(command, grid)
+    assert status == 130, err
+    assert not [line for line in out.splitlines() if "coarse" in line or "max_capacitance" in line]
     after = entries(build / "cache")
     assert {path: after[path] for path in before} == before
     assert len(after) > len(before)

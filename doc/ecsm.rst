@@ -1,0 +1,88 @@
+ECSM waveforms
+==============
+
+Every timing arc of the macro Liberty carries the output voltage waveform of each grid point. It sits in the transition table of its edge as an ``ecsm_waveform`` group. The group's ``index_1`` holds the swing fractions 0.01, 0.05, 0.1, 0.2 to 0.9 in steps of 0.1, 0.95 and 0.99, and its ``values`` hold the times in ns from the input's 50 % crossing to the output's crossing of each fraction. A fraction is the share of the swing travelled, so it reads the same on both edges. The groups are numbered in row-major order of (slew, load), so group ``n`` belongs to slew ``n // loads`` and load ``n % loads`` of the table's own index. The fractions hold the delay and slew thresholds, so delay and slew follow from the waveform exactly.
+
+OpenSTA and Yosys read the groups without a warning and time with the NLDM tables alone. We checked that OpenSTA's delay and slew for an out0 path are unchanged when a group with times of 9 to 10 ns is placed inside rise_transition. IVEX reads the groups back with liberty-parser, and ``ivex ecsm`` and the bench ``ecsm`` take waveforms, indices and edges from the written Liberty only.
+
+Interpolation
+-------------
+
+``ivex ecsm PORT --slew S --load L`` interpolates each fraction's time by monotone cubic (PCHIP) in log slew, then in log load. An index of two points is linear in log. The interpolated times must be strictly increasing, and a point outside the grid is an error that names the grid. S and L are 1-based grid positions, as ``--grid`` prints them, or values with a unit (``0.12ns``, ``120ps``, ``35ff``, ``0.035pf``).
+
+Linear interpolation of the times is too coarse for the bound. At port 2, 0.5 fF and tt it is off by 9 ps at the middle of the 0.65 to 1.5 ns interval, where the output moves 31 mV/ps.
+
+Check points and probes
+-----------------------
+
+Check points are set per port from the first grid (the kit's seven slews and seven geometric loads), one third of the way through an interval in log slew and log load. They cover every slew interval at the two load intervals between the three smallest loads and at the last load interval, and the last slew interval at every load interval. That gives 21 cells a port, each simulated on both edges. Check points never enter a table.
+
+Refinement works on separate probes. Each probe is the midpoint in log slew and log load of the current grid cell that holds a check point. The waveform interpolated from the current tables is compared with the transistor run at the probe by the same measure as the playback check below. A probe that misses 20 mV adds its slew and its load to the port's indices. An index that holds 15 points takes no more. The new rows and columns are simulated, the probes are placed again in the smaller cells, and this repeats until no probe misses or no index can grow. Midpoints of midpoints are dyadic positions and never fall on one third. The sweep and the bench both fail if a check point lies within 1 % of a grid slew or grid load.
+
+Playback check
+--------------
+
+The bench ``ecsm`` (``python -m ivex.cli bench ecsm`` in signoff/ivex_drv4.toml) runs at each corner with signoff's model header and netlist.
+
+- The transistor run at each check point goes through the cache, so it finds the runs that ``ivex sweep`` made. The model header enters the cache key by its statements and the content of the files it includes, so signoff's header and IVEX's own give the same keys.
+- The waveform interpolated from the Liberty is played back as a PWL source into the check point's load, in a deck with no device models. The source holds the start level from 0 s and then passes through the 13 points of the waveform, placed after the input's 50 % crossing of the transistor run.
+- At each of the 13 model times, the transistor output is compared with the played-back voltage. Both are interpolated linearly between the runs' samples. A model time after the end of the transistor run sees its last sample, because the run stops six expected output slews after the expected delay.
+- The bench prints ``out0_dv_mv`` to ``out3_dv_mv``, the worst difference over edges, check points and fractions. It also prints the place of each port's worst and every point over 20 mV by port, edge, slew and load. The spec rows ``ecsm_out0`` to ``ecsm_out3`` hold each to 20 mV.
+
+A port that still misses after refinement keeps its NLDM arc, loses its ECSM groups in the written Liberty and stands on signoff/pending by name with its error. No port misses at tt.
+
+Results at tt
+-------------
+
+The sweep of run ``3377965c06df`` started from an empty cache with six workers. It ran 34 ngspice processes and 1802 transients, and wrote 1324 grid points, against 392 on the kit's index alone. In the first round 22 to 27 of the 42 probes of each port missed, by up to 69 mV. The largest misses lay at the last load interval (about 0.4 to 1.5 pF) and in the upper slew intervals at small loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Grid (slews x loads)
+     - Rounds until no probe missed
+     - First round misses, worst (mV)
+     - Last probes' worst (mV)
+     - Check points
+     - Bench worst (mV)
+     - Worst at
+   * - out0
+     - 14 x 12
+     - 3
+     - 24, 68.5
+     - 16.0
+     - 42
+     - 10.61
+     - fall, 0.860 ns, 11.3 fF, fraction 0.8
+   * - out1
+     - 13 x 12
+     - 2
+     - 22, 69.2
+     - 17.1
+     - 42
+     - 13.18
+     - fall, 0.162 ns, 0.78 fF, fraction 0.5
+   * - out2
+     - 13 x 13
+     - 2
+     - 27, 65.9
+     - 8.2
+     - 42
+     - 11.77
+     - fall, 0.162 ns, 0.77 fF, fraction 0.5
+   * - out3
+     - 13 x 13
+     - 2
+     - 23, 66.7
+     - 10.5
+     - 42
+     - 12.50
+     - fall, 0.860 ns, 0.77 fF, fraction 0.2
+
+The bench figures are those of ``signoff run signoff/ivex_drv4.toml`` on this build, which ended in SIGNOFF PASS. With the planted fault tests/faults/ecsm_swap_hvt.patch, which writes port 2's falling waveforms under rise_transition and its rising ones under fall_transition, the same bench gave 1807 mV on out2 and signoff's faults check caught it on ``ecsm_out2``.
+
+Second method
+-------------
+
+tests/test_ecsm_meas.py compares the 50 % time of the interpolated waveform at out0's first check point (0.0132 ns, 0.78 fF) with the delay that ngspice's own ``.meas`` gives there, within 1 ps. On the committed sample the waveform gave 59.687 ps rising and 71.728 ps falling, and ``.meas`` gave 59.695 and 71.735 ps. The two edges differ by 12 ps, so a swapped edge fails the test.

@@ -1,0 +1,132 @@
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ivex import bench, ecsm, kit, liberty, sweep
+from ivex.bench import BenchError
+from ivex.spice.deck import Point
+
+ROOT = Path(__file__).resolve().parents[1]
+MACRO = ROOT / "macro" / "macro.yaml"
+
+SLEWS = [0.01, 0.05, 0.2]
+LOADS = [0.002, 0.01]
+
+
+def _waveforms():
+    times = np.arange(1.0, 1.0 + len(SLEWS) * len(LOADS)).reshape(len(SLEWS), len(LOADS), 1) + \
+        np.linspace(0.0, 0.75, len(ecsm.FRACTIONS))
+    table = ecsm.Waveforms(np.array(SLEWS), np.array(LOADS), ecsm.FRACTIONS, times)
+    return {"rise": table, "fall": table}
+
+
+def _recorded(name, edge, slew_ns, load_pf):
+    params = {"edge": edge, "slew_ns": slew_ns, "load_pf": load_pf, "load_f": f"{load_pf * 1e-12:.6g}",
+              "tstop_s": 5e-9}
+    return {"name": name, "edge": edge, "slew_ns": slew_ns, "load_pf": load_pf,
+            "params": [[key, value] for key, value in sorted(params.items())]}
+
+
+def _result(*points):
+    return {"ports": {"out0": {"check_points": list(points)}}}
+
+
+# CHECK POINTS
+
+@pytest.mark.parametrize("result", [
+    {"ports": {}},
+    {"ports": {"out0": {}}},
+    _result(),
+])
+def test_port_without_check_points(result):
+    with pytest.raises(BenchError, match=r"out0.*'ivex sweep'"):
+        bench.check_points(result, "out0", _waveforms())
+
+
+@pytest.mark.parametrize("slew, load", [
+    (0.05 * 1.006, 0.004),
+    (0.02, 0.01 * 0.994),
+])
+def test_check_point_near_the_grid(slew, load):
+    result = _result(_recorded("c0", "rise", 0.02, 0.004), _recorded("c1", "fall", slew, load))
+    with pytest.raises(BenchError, match=r"^out0 fall: check point .* within 1% of the grid"):
+        bench.check_points(result, "out0", _waveforms())
+
+
+def test_check_points_just_clear_of_the_grid():
+    result = _result(_recorded("c0", "rise", 0.05 * 1.012, 0.004), _recorded("c1", "fall", 0.02, 0.01 * 0.988))
+    points = bench.check_points(result, "out0", _waveforms())
+    assert [point.name for point in points] == ["c0", "c1"]
+    assert points[1].get("load_pf") == pytest.approx(0.00988)
+
+
+# PLAYBACK POINT
+
+def _check_point(tstop_s=5e-9):
+    params = {"edge": "fall", "slew_ns": 0.02, "load_pf": 0.004, "load_f": "4e-15", "tstop_s": tstop_s}
+    return Point("c0", tuple(sorted(params.items())))
+
+
+@pytest.mark.parametrize("first", [0.0, -1e-12])
+def test_model_starting_before_the_run(first):
+    model_s = first + np.linspace(0.0, 1e-9, len(ecsm.FRACTIONS))
+    volts = ecsm.voltages(ecsm.FRACTIONS, 1.8, "fall")
+    with pytest.raises(BenchError, match="c0: the model waveform starts at"):
+        bench.playback_point(_check_point(), model_s, volts, 1.8)
+
+
+def test_model_ending_after_the_stop_time():
+    model_s = np.linspace(1.2e-9, 6.123456e-9, len(ecsm.FRACTIONS))
+    volts = ecsm.voltages(ecsm.FRACTIONS, 1.8, "fall")
+    played = bench.playback_point(_check_point(), model_s, volts, 1.8)
+
+    tstop = played.get("tstop_s")
+    assert tstop == float(f"{1.1 * 6.123456e-9:.4g}") == 6.736e-9
+    assert played.get("tstop") == "6.736e-09"
+    assert played.get("limit") >= sweep.LIMIT_FACTOR * tstop / float(played.get("tmax"))
+    assert played.get("load_f") == "4e-15"
+
+    words = played.get("pwl").split()
+    times = [float(word) for word in words[0::2]]
+    levels = [float(word) for word in words[1::2]]
+    assert (times[0], levels[0]) == (0.0, 1.8)
+    assert len(times) == 1 + len(ecsm.FRACTIONS)
+    assert times[1:] == pytest.approx(model_s, rel=1e-9)
+    assert times == sorted(times)
+    assert levels[1:] == pytest.approx(volts)
+
+
+# RUN
+
+@pytest.fixture
+def signoff_unset(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+
+
+def test_run_without_corner(tmp_path, signoff_unset):
+    with pytest.raises(BenchError, match="SIGNOFF_CORNER is not set"):
+        bench.run_ecsm(MACRO, build=tmp_path / "build", header=tmp_path / "header.spice")
+
+
+def test_run_without_sweep_result(tmp_path, signoff_unset):
+    header = kit.write_model_header("tt", tmp_path / "header.spice")
+    build = tmp_path / "build"
+    expected = build / "sweep" / "tt" / "ivex_drv4.json"
+    with pytest.raises(liberty.LibertyError, match=re.escape(f"{expected}: no sweep result")):
+        bench.run_ecsm(MACRO, corner="tt", build=build, header=header)
+
+
+def test_run_without_liberty(tmp_path, signoff_unset):
+    header = kit.write_model_header("tt", tmp_path / "header.spice")
+    build = tmp_path / "build"
+    result = build / "sweep" / "tt" / "ivex_drv4.json"
+    result.parent.mkdir(parents=True)
+    result.write_text(json.dumps({"macro": "ivex_drv4", "ports": {}}))
+    missing = build / "lib" / "tt" / "ivex_drv4__tt_025C_1v80.lib"
+    with pytest.raises(ecsm.EcsmError, match=re.escape(f"{missing}: cannot read")):
+        bench.run_ecsm(MACRO, corner="tt", build=build, header=header)
+

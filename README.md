@@ -21,7 +21,7 @@ On a fresh machine with ngspice, OpenSTA, Yosys, Icarus Verilog, Magic, `signoff
 
     bash .ci/run
 
-The first command sweeps the four ports at tt and writes `build/lib/tt/ivex_drv4__tt_025C_1v80.lib`. The second builds a fresh environment and runs the test command, `bash scripts/test.sh`, which runs pytest, sweeps and writes the tt Liberty from an empty cache, runs `signoff run signoff/ivex_drv4.toml` and prints the pending list.
+The first command sweeps the four ports at tt, refines each port's grid where its ECSM waveforms need it, and writes `build/lib/tt/ivex_drv4__tt_025C_1v80.lib`. The second builds a fresh environment and runs the test command, `bash scripts/test.sh`, which runs pytest, sweeps and writes the tt Liberty from an empty cache, runs `signoff run signoff/ivex_drv4.toml` and prints the pending list.
 
 ## Commands
 
@@ -29,17 +29,19 @@ The first command sweeps the four ports at tt and writes `build/lib/tt/ivex_drv4
 |---|---|
 | `ivex sweep [macro.yaml] --corner tt [--jobs N]` | runs every characterisation deck of the corner in batch ngspice, one process per port and stage |
 | `ivex emit --liberty --corner tt` | writes the macro Liberty of the corner from the sweep |
+| `ivex ecsm out2 --slew 3 --load 4 [--edge rise] [--grid]` | prints the output waveform of a port from the written Liberty: the time from the input's 50 % crossing at each fraction of the swing, interpolated between grid points (positions are 1-based, values take a unit: `0.12ns`, `35ff`) |
+| `ivex bench ecsm` | signoff's bench `ecsm`: plays each interpolated waveform back in ngspice against the transistor run at the check points and prints `out0_dv_mv` to `out3_dv_mv` |
 | `ivex pending` | prints signoff/pending and fails when a row parks an accuracy gate |
 
 Simulated points are cached under `build/cache`, keyed by content. A second sweep with nothing changed runs no ngspice.
 
 Every deck runs in the simulator mode that the kit's ngspice init file sets (`ngbehavior=hsa`), which IVEX writes beside the deck as `.spiceinit`, so a user's own `~/.spiceinit` is not read. Each transient stops at four times its stop time over its maximum step in time points, and a run that reaches that limit fails, naming its deck and log.
 
-Ctrl-C or SIGTERM during a sweep ends the running ngspice processes, prints one line and exits with status 130. Every point simulated before the stop stays cached, so the next sweep continues from there. `ivex emit` refuses a sweep whose netlist, `macro.yaml`, model header or simulator mode has changed since, and names what changed.
+Ctrl-C or SIGTERM during a sweep ends the running ngspice processes, prints one line and exits with status 130. Every point simulated before the stop stays cached, so the next sweep continues from there. `ivex emit` refuses a sweep whose netlist, `macro.yaml`, model header, simulator mode, deck templates or ngspice version has changed since, and names what changed.
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `signoff run signoff/ivex_drv4.toml` reads the Liberty with OpenSTA and Yosys, simulates the macro netlist again and compares it with the tables, and compares the committed sample `lib/ivex_drv4__tt_025C_1v80.lib` with the fresh build. Only a last line of `SIGNOFF PASS` is signed off.
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `signoff run signoff/ivex_drv4.toml` reads the Liberty with OpenSTA and Yosys, simulates the macro netlist again and compares it with the tables, compares the committed sample `lib/ivex_drv4__tt_025C_1v80.lib` with the fresh build, runs the bench `ecsm` against its rows `ecsm_out0` to `ecsm_out3` (20 mV), and plants the fault tests/faults/ecsm_swap_hvt.patch in a copy to see that `ecsm_out2` fails. The method and its figures are in doc/ecsm.rst. Only a last line of `SIGNOFF PASS` is signed off.
 
 `signoff/pending` lists every figure, part, cell and fault of the requirements that is not met or not built yet, with its reason. No release is cut while it holds a row.
 
