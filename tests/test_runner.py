@@ -132,12 +132,12 @@ def entries(cache_root):
     return {path: path.stat().st_mtime_ns for path in Path(cache_root).rglob("*.npz")}
 
 
-def _sweep_until_grid(command, grid):
+def _sweep_until_grid(command, grid, raw_files):
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, cwd=ROOT)
 
-    # stop once the grid deck has written its first points
+    # stop once the grid deck has written raw_files points
     deadline = time.monotonic() + 300
-    while not list(grid.glob("*.raw")):
+    while len(list(grid.glob("*.raw"))) < raw_files:
         assert process.poll() is None, process.communicate()
         assert time.monotonic() < deadline, "the grid deck never started"
         time.sleep(0.05)
@@ -152,7 +152,7 @@ def test_sigterm_ends_everything_and_the_rerun_uses_the_cache(tmp_path):
     command = [sys.executable, "-m", "ivex.cli", "sweep", str(yaml_path), "--corner", "tt", "--build", str(build),
                "--jobs", "1"]
     grid = build / "run" / "tt" / "out0_grid"
-    status, out, err = _sweep_until_grid(command, grid)
+    status, out, err = _sweep_until_grid(command, grid, 1)
 
     assert status == 130, err
     assert err.strip().splitlines() == [
@@ -163,10 +163,11 @@ def test_sigterm_ends_everything_and_the_rerun_uses_the_cache(tmp_path):
     before = entries(build / "cache")
     assert before
 
-    # the rerun finds the coarse and max_capacitance points cached, and is stopped in its grid too
+    # the rerun finds the coarse and max_capacitance points cached, and is stopped in its grid too,
+    # once a second raw file shows that the first is complete and will be filed
     for raw in grid.glob("*.raw"):
         raw.unlink()
-    status, out, err = _sweep_until_grid(command, grid)
+    status, out, err = _sweep_until_grid(command, grid, 2)
     assert status == 130, err
     assert not [line for line in out.splitlines() if "coarse" in line or "max_capacitance" in line]
     after = entries(build / "cache")
