@@ -9,7 +9,8 @@ the faults that they could show with a failing case. We fixed the plan for
 every finding, and no requirement was eased. Findings 12 to 14 came from a
 second reading of the plan without simulation, findings 15 to 19 from a review
 of the changed plan worked in ngspice, and finding 20 from a measurement made
-after that review.
+after that review. Later changes went through the same kind of review
+(findings 21 to 31, below).
 
 The table keeps each finding with what covers it in the project. A finding
 whose part is not built yet stands on signoff/pending under
@@ -279,3 +280,83 @@ plan and a note of the changes, and who worked cases in ngspice.
        ahead of the first error line are filed. An ngspice ended by SIGINT or
        SIGTERM counts as a stop.
      - tests/test_runner.py
+
+Review of the ECSM changes
+--------------------------
+
+The ECSM build changed the plan in three places: the model header's cache
+digest, the runner's handling of a failed last time step together with the
+sweep's record of its inputs, and the rules for check points, probes and the
+bench ``ecsm``. One more reviewer had only the requirements and the changed
+plan. It worked cases by hand and in ngspice, with a stand-in buffer like
+port 2 for the waveform figures, and reported seven faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 25
+     - ngspice runs a header line that starts with ``*#`` as a command. A
+       header with ``*# option temp=125`` moved a diode at 1 mA from 0.655
+       to 0.478 V, yet gave the same digest once comments were dropped.
+     - low
+     - Only ``*`` lines that do not start with ``*#`` count as comments.
+     - tests/test_kit.py
+   * - 26
+     - A digest that looks one level into the header misses an edit in a
+       nested include, such as the ``.option scale`` in the corner's files.
+     - low
+     - None needed. Every included file is hashed by content, down through
+       nested includes and ``.lib`` calls.
+     - tests/test_kit.py (nested model edit)
+   * - 27
+     - A real step failure 2.5 ps before a 4.936 ns stop time passes the
+       time window (1e-3 of the stop time) and the step limit, because ngspice
+       sets its least step far below 1e-9 of the stop time.
+     - low
+     - None needed in the code. The raw file must end at the stop time within
+       1e-6 of it, which rejects this case. The step limit never decides.
+     - tests/test_runner.py (early raw end)
+   * - 28
+     - The sweep's recorded inputs left out the kit's Liberty header, whose
+       thresholds, units and slew index the measurements use and which
+       ``ivex emit`` reads again.
+     - low
+     - The header's parsed fields are a recorded input, and ``ivex emit``
+       names them when they change.
+     - tests/test_cli.py
+   * - 29
+     - A missed probe adds its slew and its load even where only one axis
+       needs it. On the stand-in, probes in the last slew interval missed by
+       54 to 69 mV while PCHIP in log load alone erred by at most 4.3 mV, so
+       the grid grows by load columns that nothing needs. The reviewer put a
+       sweep at about 17 minutes a corner.
+     - medium
+     - Not changed, and the alternative was not tried. Attributing a miss to
+       one axis needs more probe runs in every missed cell (four over both
+       edges, about 96 a port in the first round at tt), against 26 runs for
+       each load column saved. The measured cost is below the estimate: the
+       refined tt sweep ran 1802 transients in 177 s on two cores
+       (doc/timing.rst).
+     - doc/ecsm.rst (grid sizes); doc/timing.rst
+   * - 30
+     - Refinement toward a check point puts its fifth added slew 0.87 % from
+       the check point, so the 1 % placement check would fail the sweep under
+       legitimate refinement.
+     - low
+     - An index takes no point within 1 % of a check point, and the placement
+       check stays. No interval of the tt grid was split more than twice.
+     - tests/test_ecsm.py
+   * - 31
+     - A port left out of the Liberty after a miss has no figure, because the
+       bench reads waveforms only from the written Liberty.
+     - medium
+     - Leaving a port out is not built, because no port misses at tt (worst
+       13.2 mV). The swap fault is planted in the Liberty writer, after the
+       probes, so it fails ``ecsm_out2`` on the value it moves.
+     - signoff/pending under ``plan:ecsm:exclusion``

@@ -268,8 +268,8 @@ def _model_digest(path, chain):
 def header_digest(path):
     """Digest of a model header by its statements and the content of every file it includes.
 
-    Comment and blank lines, spacing and the quotes around an included path are left out, so the
-    header that signoff writes for a corner and the one that ivex writes share their cache keys."""
+    Comment and blank lines, runs of spaces and the quotes around an included path are left out, so
+    the header that signoff writes for a corner and the one that ivex writes share their cache keys."""
     # The header itself is not cached because it can be rewritten within one mtime tick.
     path = Path(os.path.realpath(path))
     if not path.is_file():
@@ -277,7 +277,9 @@ def header_digest(path):
     statements = []
     for number, line in enumerate(path.read_bytes().decode("latin-1").split("\n"), 1):
         line = line.strip()
-        if not line or line.startswith("*"):
+
+        # ngspice runs a line that starts with *# as a command, so only other * lines are comments
+        if not line or (line.startswith("*") and not line.startswith("*#")):
             continue
         target = _include_target(line)
         if target is None:

@@ -1,3 +1,4 @@
+import dataclasses
 import hashlib
 import json
 import math
@@ -342,7 +343,7 @@ def refine(setting, ports, slews, loads, guesses, stats, progress):
                 worst = max(worst, error)
                 if error > ecsm.BOUND_MV:
                     misses.append((slew, load))
-            added = _grow(slews[port], loads[port], misses)
+            added = _grow(slews[port], loads[port], misses, checks[port])
             history[port].append({"probes": len(probes[port].points), "misses": len(misses),
                                   "worst_mv": round(worst, 2), "added_slews_ns": added[0],
                                   "added_loads_pf": added[1]})
@@ -361,14 +362,17 @@ def _interpolated(times, slews, loads, slew, load, port):
         raise SweepError(f"{port}: {error}") from None
 
 
-def _grow(slews, loads, misses):
+def _grow(slews, loads, misses, checks=()):
+    """Add each missed probe's slew and load, except past INDEX_LIMIT or next to a check point."""
     added = ([], [])
+    near = ([point.slew_ns for point in checks], [point.load_pf for point in checks])
     for slew, load in sorted(set(misses)):
-        for index, value, new in ((slews, slew, added[0]), (loads, load, added[1])):
-            if value not in index and len(index) < ecsm.INDEX_LIMIT:
-                index.append(value)
-                index.sort()
-                new.append(value)
+        for index, value, new, guarded in ((slews, slew, added[0], near[0]), (loads, load, added[1], near[1])):
+            if value in index or len(index) >= ecsm.INDEX_LIMIT or any(ecsm.too_close(c, [value]) for c in guarded):
+                continue
+            index.append(value)
+            index.sort()
+            new.append(value)
     return sorted(added[0]), sorted(added[1])
 
 
@@ -384,7 +388,13 @@ def _file_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def input_digests(macro, header_digest, init):
+def _library_digest(library):
+    fields = dataclasses.asdict(library)
+    fields.pop("path")
+    return hashlib.sha256(json.dumps(fields, sort_keys=True, default=str).encode()).hexdigest()
+
+
+def input_digests(macro, header_digest, init, library):
     """What a sweep's numbers depend on besides the decks, each under the name that a refusal gives.
 
     Files are named by their role, never their path, so a copy of the project elsewhere keeps its sweep."""
@@ -392,6 +402,7 @@ def input_digests(macro, header_digest, init):
         "the netlist": _file_digest(macro.netlist_path),
         "the macro description": _file_digest(macro.yaml_path),
         "the model header of the corner": header_digest,
+        "the kit's Liberty header (thresholds, units, slew index)": _library_digest(library),
         "the kit's ngspice init file": hashlib.sha256(init.encode()).hexdigest(),
         "the deck templates": hashlib.sha256((template("arc.sp") + template("arc.point")).encode()).hexdigest(),
         "the ngspice version": ngspice_version(),
@@ -403,7 +414,7 @@ def current_digests(macro, corner_name, folder):
     corner = kit.corner(corner_name)
     header = kit.write_model_header(corner, Path(folder) / "header.spice")
     init, _ = kit.spice_init()
-    return input_digests(macro, kit.header_digest(header), init)
+    return input_digests(macro, kit.header_digest(header), init, kit.read_kit_liberty(corner))
 
 
 def added_points(written, base):
@@ -466,7 +477,7 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=_say):
 
     result = {"macro": macro.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
               "liberty_corner": corner.liberty_corner, "fractions": list(FRACTIONS), "ports": {},
-              "inputs": input_digests(macro, setting.header_digest, setting.init)}
+              "inputs": input_digests(macro, setting.header_digest, setting.init, library)}
     keys = []
     for port in ports:
         run = grid[port]

@@ -100,6 +100,16 @@ def test_copy_of_the_project_elsewhere_keeps_its_sweep(tmp_path):
     liberty.check_inputs(result, macro.load(moved), "tt", tmp_path / "build")
 
 
+def test_kit_liberty_header_change_is_named(tmp_path):
+    yaml_path = copy_macro(tmp_path / "macro")
+    result = fake_sweep(tmp_path, yaml_path)
+    name = "the kit's Liberty header (thresholds, units, slew index)"
+    assert name in result["inputs"]
+    result["inputs"][name] = "0" * 64
+    with pytest.raises(liberty.LibertyError, match=r"the kit's Liberty header .* changed since the sweep"):
+        liberty.check_inputs(result, macro.load(yaml_path), "tt", tmp_path / "build")
+
+
 def test_sweep_without_its_inputs_is_refused(tmp_path):
     yaml_path = copy_macro(tmp_path / "macro")
     with pytest.raises(liberty.LibertyError, match="does not record its inputs"):

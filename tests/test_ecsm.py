@@ -379,3 +379,12 @@ def test_grow_ignores_the_order_of_misses():
         added = _grow(slews, loads, order)
         results.append((added, slews, loads))
     assert results[0] == results[1]
+
+
+def test_grow_keeps_clear_of_check_points():
+    check = ecsm.CheckPoint(0.2, 0.02, 0, 0)
+    slews, loads = [0.1, 0.4], [0.01, 0.04]
+    added = _grow(slews, loads, [(0.2 * 1.0099, 0.02 / 1.0099)], [check])
+    assert added == ([], [])
+    added = _grow(slews, loads, [(0.2 * 1.0102, 0.02 / 1.0102)], [check])
+    assert added == ([0.2 * 1.0102], [0.02 / 1.0102])

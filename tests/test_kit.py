@@ -285,6 +285,17 @@ def test_signoff_header_shares_the_digest(tmp_path):
     assert kit.header_digest(_signoff_header(tmp_path / "padded.spice", padded=True)) == own
 
 
+def test_command_line_in_a_header_changes_the_digest(tmp_path):
+    header = kit.write_model_header("tt", tmp_path / "models.spice")
+    before = kit.header_digest(header)
+    header.write_text(header.read_text() + "* a comment\n")
+    assert kit.header_digest(header) == before
+
+    # ngspice runs a *# line as a command
+    header.write_text(header.read_text() + "*# option temp=125\n")
+    assert kit.header_digest(header) != before
+
+
 def test_signoff_header_changes_the_digest(tmp_path):
     own = kit.header_digest(kit.write_model_header("tt", tmp_path / "own.spice"))
     other = tmp_path / "models_bjt.spice"
