@@ -106,10 +106,8 @@ def run_ecsm(macro_path="macro/macro.yaml", corner=None, build="build", header=N
             vectors = cache.get(run.key(point))
             if vectors is None:
                 raise BenchError(f"point {run.name}/{point.name} is not in the cache after its run")
-            in_pct, _ = sweep.delay_thresholds(setting.library, edge)
             try:
-                t_in = measure.first_crossing(vectors["time"], vectors["v(in)"], setting.vdd * in_pct / 100.0,
-                                              edge == "rise")
+                t_in = sweep.input_crossing(setting, vectors, edge)
                 times = waveforms[port][edge].at(point.get("slew_ns"), point.get("load_pf"))
             except (measure.MeasureError, ecsm.EcsmError) as error:
                 raise BenchError(f"{port} {edge} point {point.name}: {error}") from None

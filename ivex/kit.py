@@ -211,6 +211,13 @@ def _read_model(path):
     return path.read_bytes()
 
 
+def _resolve_include(folder, name, source, number):
+    resolved = Path(os.path.realpath(folder / name))
+    if not resolved.is_file():
+        raise KitError(f"{source}:{number}: included file {name} ({resolved}) does not exist")
+    return resolved
+
+
 def _split_includes(text, folder, source):
     pieces = []
     targets = []
@@ -226,10 +233,7 @@ def _split_includes(text, folder, source):
         rest.append(line[:start])
         pieces.append("".join(rest))
         rest = [line[end:]]
-        resolved = Path(os.path.realpath(folder / name))
-        if not resolved.is_file():
-            raise KitError(f"{source}:{number + 1}: included file {name} ({resolved}) does not exist")
-        targets.append(resolved)
+        targets.append(_resolve_include(folder, name, source, number + 1))
     pieces.append("".join(rest))
     return pieces, targets
 
@@ -286,9 +290,7 @@ def header_digest(path):
             statements.append(" ".join(line.split()))
             continue
         start, end, name = target
-        resolved = Path(os.path.realpath(path.parent / name))
-        if not resolved.is_file():
-            raise KitError(f"{path}:{number}: included file {name} ({resolved}) does not exist")
+        resolved = _resolve_include(path.parent, name, path, number)
         pieces = [" ".join(line[:start].split()).replace("'", "").replace('"', ""),
                   _model_digest(resolved, frozenset({path})),
                   " ".join(line[end:].split()).replace("'", "").replace('"', "")]

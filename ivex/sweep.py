@@ -105,6 +105,12 @@ def port_run(setting, port, kind, points):
 
 # MEASUREMENT
 
+def input_crossing(setting, vectors, edge):
+    """Time of the input's delay-threshold crossing, the origin of the waveform times."""
+    in_pct, _ = delay_thresholds(setting.library, edge)
+    return measure.first_crossing(vectors["time"], vectors["v(in)"], setting.vdd * in_pct / 100.0, edge == "rise")
+
+
 def measure_point(setting, run, point):
     vectors = Cache(setting.cache_root).get(run.key(point))
     if vectors is None:
@@ -120,7 +126,7 @@ def measure_point(setting, run, point):
         delay = measure.delay(time, vin, vout, vdd, rising, rising, in_pct, out_pct)
         slew = measure.slew(time, vout, vdd, rising, lower, upper)
         start, end = (0.0, vdd) if rising else (vdd, 0.0)
-        t_in = measure.first_crossing(time, vin, vdd * in_pct / 100.0, rising)
+        t_in = input_crossing(setting, vectors, edge)
         times = measure.fraction_times(time, vout, start, end, FRACTIONS) - t_in
         dip, overshoot = measure.dip_overshoot(time, vout, start, end)
         glitch = measure.feedthrough_glitch(time, vout, start, end)
@@ -266,7 +272,9 @@ def spot_runs(setting, kind, spots, guesses):
     return runs
 
 
-def measure_grid(setting, run, slews, loads):
+def measure_grid(setting, run, slews, loads, known=None):
+    """Tables of a grid run; known maps a point's key to its measurements, filled as points are measured."""
+    known = {} if known is None else known
     shape = (len(slews), len(loads))
     tables = {edge: {"delay_ns": np.zeros(shape), "slew_ns": np.zeros(shape),
                      "times_ns": np.zeros(shape + (len(FRACTIONS),)),
@@ -277,7 +285,10 @@ def measure_grid(setting, run, slews, loads):
         edge = point.get("edge")
         i = slews.index(point.get("slew_ns"))
         j = loads.index(point.get("load_pf"))
-        values = measure_point(setting, run, point)
+        key = run.key(point)
+        if key not in known:
+            known[key] = measure_point(setting, run, point)
+        values = known[key]
         table = tables[edge]
         table["delay_ns"][i, j] = values["delay"] * 1e9
         table["slew_ns"][i, j] = values["slew"] * 1e9
@@ -296,10 +307,8 @@ def playback_error_mv(setting, run, point, model_ns):
     if vectors is None:
         raise SweepError(f"point {run.name}/{point.name} is not in the cache after its run")
     edge = point.get("edge")
-    in_pct, _ = delay_thresholds(setting.library, edge)
     try:
-        t_in = measure.first_crossing(vectors["time"], vectors["v(in)"], setting.vdd * in_pct / 100.0,
-                                      edge == "rise")
+        t_in = input_crossing(setting, vectors, edge)
         error = ecsm.waveform_error(vectors["time"], vectors["v(out)"], t_in + np.asarray(model_ns) * 1e-9,
                                     ecsm.voltages(FRACTIONS, setting.vdd, edge))
     except (measure.MeasureError, ecsm.EcsmError) as problem:
@@ -316,13 +325,14 @@ def refine(setting, ports, slews, loads, guesses, stats, progress):
     loads = {port: list(loads[port]) for port in ports}
     checks = {port: ecsm.check_points(slews[port], loads[port]) for port in ports}
     history = {port: [] for port in ports}
+    known = {}
     step = 0
     while True:
         step += 1
         grid = grid_runs(setting, ports, slews, loads, guesses)
         _add(stats, execute(grid.values(), setting.cache_root, setting.work, setting.jobs, progress,
                             stage=f"{setting.corner.name} grid {step}"))
-        measured = {port: measure_grid(setting, grid[port], slews[port], loads[port]) for port in ports}
+        measured = {port: measure_grid(setting, grid[port], slews[port], loads[port], known) for port in ports}
 
         spots = {port: sorted({ecsm.probe_for(point, slews[port], loads[port]) for point in checks[port]})
                  for port in ports}

@@ -79,19 +79,15 @@ def test_missing_netlist_fails(tmp_path):
         macro.load(path)
 
 
-def test_garbled_netlist_line_names_line(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("w=4 l=0.5", "w=4x l=0.5", r"ivex_drv4.sp:\d+: size '4x' does not parse"),
+    (" ad=1.16 as=1.16 pd=8.58 ps=8.58", " pd=8.58", r"ivex_drv4.sp:\d+: device XN2 has no ad, as, ps"),
+])
+def test_bad_device_line_names_line(tmp_path, old, new, message):
     path = copy_macro(tmp_path)
     netlist = tmp_path / "ivex_drv4.sp"
-    netlist.write_text(netlist.read_text().replace("w=4 l=0.5", "w=4x l=0.5", 1))
-    with pytest.raises(macro.MacroError, match=r"ivex_drv4.sp:\d+: size '4x' does not parse"):
-        macro.load(path)
-
-
-def test_device_without_diffusion_geometry_fails(tmp_path):
-    path = copy_macro(tmp_path)
-    netlist = tmp_path / "ivex_drv4.sp"
-    netlist.write_text(netlist.read_text().replace(" ad=1.16 as=1.16 pd=8.58 ps=8.58", " pd=8.58", 1))
-    with pytest.raises(macro.MacroError, match=r"ivex_drv4.sp:\d+: device XN2 has no ad, as, ps"):
+    netlist.write_text(netlist.read_text().replace(old, new, 1))
+    with pytest.raises(macro.MacroError, match=message):
         macro.load(path)
 
 

@@ -10,6 +10,7 @@ class DeckError(ValueError):
     pass
 
 
+@lru_cache(maxsize=None)
 def template(name):
     try:
         return resources.files("ivex.decks").joinpath(name).read_text()
