@@ -127,9 +127,11 @@ whose part is not built yet stands on signoff/pending under
      - medium
      - Separate Id-Vd and Id-Vg sweeps for Idsat and Vt. Line resistance from
        the extract style's sheet resistance over the tech LEF width.
-     - The device and wire tests against hand values, which arrive with the
-       device data and wire values. Stands on signoff/pending under
-       ``plan:review:finding11``.
+     - tests/test_device_checks.py holds port 0's nfet resistance against
+       Vds / Id at 5 mV, its Idsat against an operating point and its Vt
+       against BSIM4's own threshold. tests/test_wires.py holds met2's R
+       against 0.125 ohm/sq over 0.14 um and its coupling against the tech
+       file's sidewall rule. Figures in doc/crosstalk_inputs.rst.
    * - 12
      - The Liberty writer puts port 2's fall times under rise_transition, or
        numbers the ``ecsm_waveform`` groups by load first. A playback bench

@@ -3,12 +3,14 @@ import sys
 from pathlib import Path
 
 from ivex import bench, ecsm, kit, liberty, macro as macro_module, pending, sweep
+from ivex.xtalk import devices, wires
 from ivex.spice.cache import CacheError
 from ivex.spice.deck import DeckError
 from ivex.spice.runner import RunError, Stopped, restore_signals, stop_on_signals
 
 ERRORS = (macro_module.MacroError, kit.KitError, sweep.SweepError, liberty.LibertyError, RunError, DeckError,
-          CacheError, ecsm.EcsmError, bench.BenchError)
+          CacheError, ecsm.EcsmError, bench.BenchError, devices.DeviceError,
+          wires.WireError)
 
 
 def _sweep(args):
@@ -65,6 +67,49 @@ def _ecsm(args):
     return 0
 
 
+def _device(args):
+    design = macro_module.load(args.macro)
+    design.port(args.port)
+    ports, receiver, run = devices.device_data(args.macro, args.corner, build=args.build, jobs=args.jobs)
+    data = ports[args.port]
+    print(f"{args.port} output devices at {data.corner} (VDD {data.vdd:g} V), from {design.netlist_path.name}, "
+          f"run {run}")
+    print("device  model                          W (um)  L (um)  R0 (ohm)  R0 W (ohm um)  Idsat (mA)  "
+          "Idsat/W (uA/um)  |Vt| (V)")
+    for device in (data.nfet, data.pfet):
+        print(f"{device.name:<6}  {device.model:<29}  {device.width_um:>6g}  {device.length_um:>6g}  "
+              f"{device.resistance_ohm:>8.2f}  {device.resistance_ohm_um:>13.1f}  {device.idsat_a * 1e3:>10.4f}  "
+              f"{device.idsat_a_per_um * 1e6:>15.2f}  {device.vt_v:>8.4f}")
+    print()
+    print(f"output capacitance, charge over a 0 to {data.vdd:g} V swing, gates held at a rail, "
+          f"{data.width_um:g} um of output width:")
+    print("held  Cout (fF)  Cout/W (fF/um)")
+    for state, value in (("low", data.cout_low_f), ("high", data.cout_high_f)):
+        print(f"{state:<4}  {value * 1e15:>9.3f}  {value * 1e15 / data.width_um:>14.4f}")
+    print()
+    print(f"receiver {receiver.cell}, charge over swing at its input A, {receiver.width_um:g} um of gate width:")
+    print("edge  Cin (fF)  Cin/W (fF/um)")
+    for edge, value in (("rise", receiver.cin_rise_f), ("fall", receiver.cin_fall_f), ("mean", receiver.cin_f)):
+        print(f"{edge:<4}  {value * 1e15:>8.4f}  {value * 1e15 / receiver.width_um:>13.4f}")
+    return 0
+
+
+def _wire(args):
+    data = wires.wire_data(args.layer, args.spacing, args.corner or "tt", build=args.build)
+    print(f"{data.layer} at {data.corner}, Magic extract style {data.style}, run {data.run}")
+    print(f"width {data.width_um:g} um, spacing {data.spacing_um:g} um (pitch {data.pitch_um:g} um, "
+          f"minimum spacing {data.min_spacing_um:g} um)")
+    print(f"three parallel lines of {data.length_um:g} um, end effect {data.end_effect:.2%}")
+    print("quantity                      value  unit")
+    rows = (("R (sheet / width)", data.r_ohm_per_um, "ohm/um"),
+            ("ground C, middle line", data.c_ground_middle_af_per_um, "aF/um"),
+            ("ground C, outer lines", data.c_ground_outer_af_per_um, "aF/um"),
+            ("coupling C, middle to outer", data.c_coupling_af_per_um, "aF/um"))
+    for name, value, unit in rows:
+        print(f"{name:<27}  {value:>8.5g}  {unit}")
+    return 0
+
+
 def _bench(args):
     worst, _ = bench.run_ecsm(args.macro, corner=args.corner, build=args.build, header=args.header,
                               netlist=args.netlist, work=args.work, jobs=args.jobs)
@@ -103,6 +148,23 @@ def main(argv=None):
     command.add_argument("--macro", default="macro/macro.yaml")
     command.add_argument("--build", default="build")
     command.set_defaults(run=_ecsm)
+
+    command = commands.add_parser("device", help="print a port's output devices (driver resistance at the "
+                                                 "origin, Idsat, Vt, output capacitance) and the receiver's input "
+                                                 "capacitance")
+    command.add_argument("port")
+    command.add_argument("--corner")
+    command.add_argument("--jobs", type=int)
+    command.add_argument("--macro", default="macro/macro.yaml")
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=_device)
+
+    command = commands.add_parser("wire", help="print a routing layer's R and C per micron")
+    command.add_argument("layer")
+    command.add_argument("--spacing", type=float, help="edge-to-edge spacing in um; default: pitch less width")
+    command.add_argument("--corner")
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=_wire)
 
     command = commands.add_parser("bench", help="a signoff bench: ecsm plays each waveform back against "
                                                 "the transistors at the check points")

@@ -26,10 +26,12 @@ class Corner:
     vdd: float  # V
     temp: float  # C
     liberty_corner: str  # suffix of the kit's sky130_fd_sc_hd Liberty file
+    extract_style: str  # Magic extract style of the corner's wire R and C
+    tech_lef: str  # suffix of the kit's sky130_fd_sc_hd tech LEF
 
 
 CORNERS = {
-    "tt": Corner("tt", "tt", 1.80, 25.0, "tt_025C_1v80"),
+    "tt": Corner("tt", "tt", 1.80, 25.0, "tt_025C_1v80", "ngspice()", "nom"),
 }
 
 CANDIDATE_LIBERTY_CORNERS = {

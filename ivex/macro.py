@@ -33,6 +33,17 @@ class Device:
     as_: float = 0.0  # um2
     pd: float = 0.0  # um
     ps: float = 0.0  # um
+    params: tuple = ()  # (key, value) words of the instance line, in its order
+
+    @property
+    def flavour(self):
+        name = self.model.lower()
+        return "nfet" if "nfet" in name else "pfet" if "pfet" in name else None
+
+    @property
+    def width(self):
+        """Total drawn width in um over fingers and multiplier."""
+        return self.w * self.mult
 
 
 @dataclass
@@ -207,7 +218,8 @@ def _parse_instance(subckt, words, path, number):
             w=_value(params["w"], path, number), l=_value(params["l"], path, number),
             nf=_count(params, "nf", words[0], path, number),
             mult=_count(params, "mult" if "mult" in params else "m", words[0], path, number),
-            ad=geometry["ad"], as_=geometry["as"], pd=geometry["pd"], ps=geometry["ps"]))
+            ad=geometry["ad"], as_=geometry["as"], pd=geometry["pd"], ps=geometry["ps"],
+            params=tuple(tuple(word.split("=", 1)) for word in words[1:] if "=" in word)))
     else:
         subckt.instances.append((words[0], nodes, model))
 

@@ -203,3 +203,43 @@ def test_grid_value_load_units(text, same):
 def test_grid_value_garbled(text):
     with pytest.raises(ecsm.EcsmError, match="neither a grid position nor a value in ns or ps"):
         ecsm.grid_value(text, "slew", [0.01, 0.05, 0.2])
+
+
+# DEVICE DATA
+
+def test_device_unknown_port_lists_ports(tmp_path, capsys):
+    status = cli.main(["device", "out9", "--macro", str(ROOT / "macro" / "macro.yaml"), "--build", str(tmp_path)])
+    assert status == 1
+    assert "no port 'out9'; ports are out0, out1, out2, out3" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+def test_device_prints_both_output_devices_and_the_receiver(tmp_path, capsys):
+    assert cli.main(["device", "out3", "--macro", str(ROOT / "macro" / "macro.yaml"), "--build", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    rows = {line.split()[0]: line.split() for line in out.splitlines() if line.startswith(("XN2", "XP2"))}
+    assert rows["XN2"][1] == "sky130_fd_pr__nfet_g5v0d10v5" and rows["XP2"][1] == "sky130_fd_pr__pfet_g5v0d10v5"
+    assert float(rows["XN2"][2]) == 16 and float(rows["XP2"][2]) == 32
+    assert "receiver sky130_fd_sc_hd__inv_2" in out and "held  Cout (fF)" in out
+
+
+# WIRE DATA
+
+@pytest.mark.parametrize("words, message", [
+    (["met6"], "unknown layer 'met6' (layers: li1, met1, met2, met3, met4, met5)"),
+    (["met2", "--spacing", "0.135"], "spacing 0.135 um of layer met2 is below its minimum of 0.14 um"),
+])
+def test_wire_refusals_name_the_allowed_values(tmp_path, capsys, words, message):
+    assert cli.main(["wire", *words, "--build", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "wires").exists()
+
+
+def test_wire_prints_each_quantity_per_micron(tmp_path, capsys):
+    assert cli.main(["wire", "met2", "--build", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    values = {line[:27].strip(): float(line[27:].split()[0]) for line in out.splitlines()
+              if line.startswith(("R ", "ground", "coupling"))}
+    assert values["R (sheet / width)"] == pytest.approx(0.125 / 0.14, rel=1e-4)
+    assert values["ground C, middle line"] < values["ground C, outer lines"]
+    assert "spacing 0.32 um" in out

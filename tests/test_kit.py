@@ -46,7 +46,7 @@ def _tt_head(tmp_path, old=None, new=None, name="head.lib"):
 
 def test_tt_corner():
     tt = kit.corner("tt")
-    assert tt == Corner("tt", "tt", 1.8, 25.0, "tt_025C_1v80")
+    assert tt == Corner("tt", "tt", 1.8, 25.0, "tt_025C_1v80", "ngspice()", "nom")
     with pytest.raises(dataclasses.FrozenInstanceError):
         tt.vdd = 1.6
 
@@ -115,7 +115,7 @@ def test_header_follows_section(tmp_path):
 
 
 def test_header_unknown_section(tmp_path):
-    nokit = Corner("nokit", "nokit", 1.8, 25.0, "tt_025C_1v80")
+    nokit = Corner("nokit", "nokit", 1.8, 25.0, "tt_025C_1v80", "ngspice()", "nom")
     with pytest.raises(KitError, match="'nokit'"):
         kit.write_model_header(nokit, tmp_path / "models.spice")
 

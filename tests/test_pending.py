@@ -251,5 +251,5 @@ def test_committed_list_reads_with_no_accuracy_row():
 
 def test_committed_list_holds_open_findings():
     present = set(keys(read_pending(COMMITTED)))
-    for finding in (1, 6, 8, 9, 10, 11, 13, 14, 16, 19, 20):
+    for finding in (1, 6, 8, 9, 10, 13, 14, 16, 19, 20):
         assert f"plan:review:finding{finding}" in present

@@ -331,7 +331,38 @@ def test_report_outside_the_limits_fails_the_point(tmp_path, time, step):
 # the report stays exempt for the declared 2.001 ns, but the raw file stops at the simulated 2 ns
 def test_exempt_report_with_an_early_raw_end_fails(tmp_path):
     points = final_step_points(stops=(2.001e-9, 2e-9))
-    with pytest.raises(RunError, match=r"p1.raw: ends at 2e-09 s, before the stop time 2.001e-09 s"):
+    with pytest.raises(RunError, match=r"p1.raw: time ends at 2e-09, not at its stop value 2.001e-09"):
         run_final_step(tmp_path, points, "2e-09", "2.5625e-24")
     cache = Cache(tmp_path / "cache")
     assert not any(cache.has(key) for _, key, _ in points)
+
+
+# DC POINTS
+
+DC_DECK = """* dc sweep of a resistor
+V1 a 0 0
+R1 a 0 1k
+.control
+set filetype=binary
+echo ivex-point p
+dc v1 -0.02 {stop} 0.001
+write p.raw i(v1)
+quit
+.endc
+.end
+"""
+
+
+def test_dc_point_is_filed_with_its_sweep(tmp_path):
+    point = runner.Expected("p", "2" * 64, 0.02, "v(v-sweep)", ("i(v1)",))
+    simulate(tmp_path / "run", DC_DECK.format(stop=0.02), [point], tmp_path / "cache", ("time",))
+    vectors = Cache(tmp_path / "cache").get("2" * 64)
+    assert sorted(vectors) == ["i(v1)", "v(v-sweep)"]
+    assert vectors["i(v1)"][-1] == pytest.approx(-0.02 / 1000.0, rel=1e-6)
+
+
+def test_dc_point_that_stops_short_fails(tmp_path):
+    point = runner.Expected("p", "3" * 64, 0.02, "v(v-sweep)", ("i(v1)",))
+    with pytest.raises(RunError, match=r"v\(v-sweep\) ends at 0.01, not at its stop value 0.02"):
+        simulate(tmp_path / "run", DC_DECK.format(stop=0.01), [point], tmp_path / "cache", ("time",))
+    assert not Cache(tmp_path / "cache").has("3" * 64)

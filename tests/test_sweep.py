@@ -108,7 +108,7 @@ def test_ngspice_error_names_deck(tmp_path):
 def test_raw_ending_early_fails(tmp_path):
     deck = ("* short\nV1 a 0 PWL(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n.control\nset filetype=binary\n"
             "tran 10p 1n\nwrite p.raw v(a) v(b)\nquit\n.endc\n.end\n")
-    with pytest.raises(RunError, match="before the stop time"):
+    with pytest.raises(RunError, match="not at its stop value"):
         simulate(tmp_path / "run", deck, [("p", "1" * 64, 2e-9)], tmp_path / "cache", ("time", "v(a)", "v(b)"))
     simulate(tmp_path / "run", deck, [("p", "1" * 64, 1e-9)], tmp_path / "cache", ("time", "v(a)", "v(b)"))
     assert Cache(tmp_path / "cache").has("1" * 64)

@@ -32,12 +32,19 @@ def ngspice_version():
 
 @dataclass(frozen=True)
 class Point:
-    """One simulated point: its name in the run and the values its control lines need."""
+    """One simulated point: its name in the run and the values its control lines need.
+
+    Optional keys: circuit (the elements only this point uses, placed in the deck and in its key),
+    template (its own point template), vectors (what it writes, space-separated), and scale with
+    sweep_stop for a point that is not a transient."""
     name: str
     params: tuple  # sorted (key, value) pairs
 
-    def get(self, key):
-        return dict(self.params)[key]
+    def get(self, key, default=None):
+        params = dict(self.params)
+        if default is None:
+            return params[key]
+        return params.get(key, default)
 
 
 @dataclass
@@ -55,10 +62,25 @@ class Run:
     init: str = None  # the kit's ngspice init lines, written beside the deck as .spiceinit
     modes: str = None  # the compatibility modes that ngspice must report under init ('hsa')
 
+    def point_template_of(self, point):
+        return point.get("template", self.point_template)
+
+    def vectors_of(self, point):
+        written = point.get("vectors", "")
+        return tuple(written.split()) if written else self.vectors
+
+    def expected(self, point):
+        """(name, key, stop, scale, vectors) of a point, as the runner files it."""
+        if "tstop_s" in dict(point.params):
+            scale, stop = "time", float(point.get("tstop_s"))
+        else:
+            scale, stop = point.get("scale"), float(point.get("sweep_stop"))
+        return point.name, self.key(point), stop, scale, self.vectors_of(point)
+
     def key(self, point):
         blob = json.dumps({
             "deck": template(self.deck),
-            "point_template": template(self.point_template),
+            "point_template": template(self.point_template_of(point)),
             "values": self.values,
             "params": list(point.params),
             "netlist": self.netlist,
@@ -70,12 +92,15 @@ class Run:
 
     def text(self, points):
         lines = []
-        body = template(self.point_template)
+        circuits = [self.netlist.rstrip("\n")] if self.netlist.strip() else []
         for point in points:
             fields = dict(point.params)
             fields["raw"] = point.name + ".raw"
             fields["name"] = point.name
-            lines.append(body.format(**fields).rstrip("\n"))
+            lines.append(template(self.point_template_of(point)).format(**fields).rstrip("\n"))
+            circuit = fields.get("circuit", "").rstrip("\n")
+            if circuit and circuit not in circuits:
+                circuits.append(circuit)
         fields = dict(self.values)
-        fields.update(header=self.header_path, netlist=self.netlist.rstrip("\n"), points="\n".join(lines))
+        fields.update(header=self.header_path, netlist="\n".join(circuits), points="\n".join(lines))
         return template(self.deck).format(**fields)

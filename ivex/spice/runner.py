@@ -7,6 +7,7 @@ import time as clock
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -45,6 +46,15 @@ class Stats:
     processes: int = 0
     transients: int = 0
     hits: int = 0
+
+
+class Expected(NamedTuple):
+    """A point that a deck must file: its raw file's scale must end at stop."""
+    name: str
+    key: str
+    stop: float
+    scale: str = "time"
+    vectors: tuple = None  # None: the deck's own list
 
 
 def default_jobs():
@@ -120,18 +130,18 @@ def _vector_name(name):
     return f"v({name})"
 
 
-def _file_point(raw, key, tstop, vectors, cache):
+def _file_point(raw, key, stop, vectors, cache, scale="time"):
     plots = read_raw(raw)
     if len(plots) != 1:
         raise RunError(f"{raw}: expected one plot, found {len(plots)}")
     found = {_vector_name(vector): values for vector, values in plots[0].vectors.items()}
-    missing = [vector for vector in vectors if vector not in found]
+    missing = [vector for vector in (scale, *vectors) if vector not in found]
     if missing:
         raise RunError(f"{raw}: no vector {missing[0]} (has {', '.join(found)})")
-    time = found["time"]
-    if time.size < 2 or abs(time[-1] - tstop) > 1e-6 * tstop:
-        raise RunError(f"{raw}: ends at {time[-1]:.6g} s, before the stop time {tstop:.6g} s")
-    cache.put(key, {vector: np.real(found[vector]) for vector in vectors})
+    values = np.real(found[scale])
+    if values.size < 2 or abs(values[-1] - stop) > 1e-6 * abs(stop):
+        raise RunError(f"{raw}: {scale} ends at {values[-1]:.6g}, not at its stop value {stop:.6g}")
+    cache.put(key, {vector: np.real(found[vector]) for vector in dict.fromkeys((scale, *vectors))})
     raw.unlink()
 
 
@@ -142,7 +152,8 @@ def _final_steps(lines, points):
     stop time and then fail the remaining step of about 1e-24 s (port 3, falling, 1.5 ns input,
     3.46 fF, stop time 4.936 ns). Every sample up to the stop time is then written, so the point is
     filed after _file_point has checked that its raw file ends at the stop time."""
-    stops = {name: tstop for name, _, tstop in points}
+    points = [Expected(*point) for point in points]
+    stops = {point.name: point.stop for point in points if point.scale == "time"}
     current = None
     skipped = set()
     for number, line in enumerate(lines):
@@ -168,9 +179,11 @@ def _final_steps(lines, points):
 def simulate(folder, deck_text, points, cache_root, vectors, init=None, modes=None):
     """Run one deck in its own folder and file the vectors of every finished point in the cache.
 
-    init is the text of the .spiceinit placed beside the deck and modes the compatibility modes
-    that ngspice must then report ('hsa'). Points that finished before a failure stay cached.
+    points are Expected tuples, or (name, key, tstop) for a transient that writes vectors. init is
+    the text of the .spiceinit placed beside the deck and modes the compatibility modes that ngspice
+    must then report ('hsa'). Points that finished before a failure stay cached.
     """
+    points = [Expected(*point) for point in points]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.raw"):
@@ -209,12 +222,12 @@ def simulate(folder, deck_text, points, cache_root, vectors, init=None, modes=No
     cache = Cache(cache_root)
     filed = 0
     first_error = None
-    for name, key, tstop in points:
-        raw = folder / f"{name}.raw"
-        if wrong_mode or name == failed or failed == "" or not raw.exists():
+    for point in points:
+        raw = folder / f"{point.name}.raw"
+        if wrong_mode or point.name == failed or failed == "" or not raw.exists():
             break
         try:
-            _file_point(raw, key, tstop, vectors, cache)
+            _file_point(raw, point.key, point.stop, point.vectors or vectors, cache, point.scale)
             filed += 1
         except (RunError, RawError) as error:
             first_error = str(error)
@@ -267,7 +280,7 @@ def execute(runs, cache_root, work, jobs=None, progress=None, stage="run"):
     futures = {}
     try:
         for run, missing in pending:
-            points = [(point.name, run.key(point), float(point.get("tstop_s"))) for point in missing]
+            points = [run.expected(point) for point in missing]
             future = pool.submit(simulate, Path(work) / run.name, run.text(missing), points, str(cache_root),
                                  run.vectors, run.init, run.modes)
             futures[future] = run

@@ -31,9 +31,11 @@ The first command sweeps the four ports at tt, refines each port's grid where it
 | `ivex emit --liberty --corner tt` | writes the macro Liberty of the corner from the sweep |
 | `ivex ecsm out2 --slew 3 --load 4 [--edge rise] [--grid]` | prints the output waveform of a port from the written Liberty: the time from the input's 50 % crossing at each fraction of the swing, interpolated between grid points (positions are 1-based, values take a unit: `0.12ns`, `35ff`) |
 | `ivex bench ecsm` | signoff's bench `ecsm`: plays each interpolated waveform back in ngspice against the transistor run at the check points and prints `out0_dv_mv` to `out3_dv_mv` |
+| `ivex device out0 [--corner tt]` | prints the port's output nfet and pfet (resistance at the origin, Idsat, Vt, per device and per micron of width), its output capacitance held low and held high, and the input capacitance of the sky130_fd_sc_hd__inv_2 receiver |
+| `ivex wire met2 [--spacing 0.32] [--corner tt]` | prints the layer's R per micron and the ground and coupling capacitance per micron of three parallel lines extracted by Magic |
 | `ivex pending` | prints signoff/pending and fails when a row parks an accuracy gate |
 
-Simulated points are cached under `build/cache`, keyed by content. A second sweep with nothing changed runs no ngspice.
+Simulated points are cached under `build/cache`, keyed by content. A second sweep with nothing changed runs no ngspice. Magic extractions of `ivex wire` are cached under `build/cache/wires`, keyed by the content of the tech file and the Magic version.
 
 Every deck runs in the simulator mode that the kit's ngspice init file sets (`ngbehavior=hsa`), which IVEX writes beside the deck as `.spiceinit`, so a user's own `~/.spiceinit` is not read. Each transient stops at four times its stop time over its maximum step in time points, and a run that reaches that limit fails, naming its deck and log.
 
@@ -41,7 +43,7 @@ Ctrl-C or SIGTERM during a sweep ends the running ngspice processes, prints one 
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `signoff run signoff/ivex_drv4.toml` reads the Liberty with OpenSTA and Yosys, simulates the macro netlist again and compares it with the tables, compares the committed sample `lib/ivex_drv4__tt_025C_1v80.lib` with the fresh build, runs the bench `ecsm` against its rows `ecsm_out0` to `ecsm_out3` (20 mV), and plants the fault tests/faults/ecsm_swap_hvt.patch in a copy to see that `ecsm_out2` fails. The method and its figures are in doc/ecsm.rst. Only a last line of `SIGNOFF PASS` is signed off.
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `signoff run signoff/ivex_drv4.toml` reads the Liberty with OpenSTA and Yosys, simulates the macro netlist again and compares it with the tables, compares the committed sample `lib/ivex_drv4__tt_025C_1v80.lib` with the fresh build, runs the bench `ecsm` against its rows `ecsm_out0` to `ecsm_out3` (20 mV), and plants the fault tests/faults/ecsm_swap_hvt.patch in a copy to see that `ecsm_out2` fails. The method and its figures are in doc/ecsm.rst. It also plants tests/faults/rv_saturation.patch, which takes each driver resistance from the saturation region, and runs the hand checks of tests/test_device_checks.py, which must then fail. The device and wire data for the crosstalk model and their checks are in doc/crosstalk_inputs.rst. Only a last line of `SIGNOFF PASS` is signed off.
 
 `signoff/pending` lists every figure, part, cell and fault of the requirements that is not met or not built yet, with its reason. No release is cut while it holds a row.
 
