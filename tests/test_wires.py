@@ -149,6 +149,14 @@ def test_end_effect_limit():
         wires.end_effect(100.0, 100.0, 100.0)
 
 
+@pytest.mark.parametrize("middle_end, coupling_end, worst", [(-2.0, 1.0, -0.02), (1.0, -2.0, -0.02), (0.5, 1.5, 0.015)])
+def test_worst_end_effect_is_the_largest_either_way(middle_end, coupling_end, worst):
+    # 100 aF/um over 100 um, so an end of 100 e aF is an end effect of e %
+    short = {"ground_middle": 10000.0 + 100 * middle_end, "coupling": 10000.0 + 100 * coupling_end}
+    long = {"ground_middle": 20000.0 + 100 * middle_end, "coupling": 20000.0 + 100 * coupling_end}
+    assert wires.worst_end_effect(short, long, 100.0) == pytest.approx(worst)
+
+
 def fake_totals(end_af):
     def totals(length):
         return {"length_um": f"{length:g}",
