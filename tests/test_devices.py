@@ -61,12 +61,19 @@ def test_idsat_sweep_that_stops_short_fails():
 # THRESHOLD
 
 def test_vt_worked_by_hand():
-    # gm by central differences: 5, 17.5, 20 uA/V per 0.1 V at 0.1, 0.2, 0.3 V, and 15 at the end.
+    # gm by central differences: 5, 17.5 and 20 uA/V at 0.1, 0.2 and 0.3 V, and 15 uA/V at the end.
     # Peak at 0.3 V with 3.5 uA: 0.3 - 3.5 / 20 = 0.125 V, less Vds / 2 = 0.025 V.
     vgs = [0.0, 0.1, 0.2, 0.3, 0.4]
-    current = np.array([0.0, 0.0, 1.0, 3.5, 5.0]) * 1e-6 / 0.1 * 0.1
+    current = np.array([0.0, 0.0, 1.0, 3.5, 5.0]) * 1e-6
     assert devices.threshold_voltage(vgs, current, 0.05) == pytest.approx(0.1)
     assert devices.threshold_voltage(-np.array(vgs), -current, -0.05) == pytest.approx(0.1)
+
+
+def test_vt_takes_the_earlier_peak_over_a_smaller_later_one():
+    # gm of 10, 22.5, 20, 5 and 5 uA/V from 0 to 0.4 V, so the peak at 0.1 V with 1 uA gives 0.1 - 1 / 22.5 - 0.025 V
+    vgs = [0.0, 0.1, 0.2, 0.3, 0.4]
+    current = np.array([0.0, 1.0, 4.5, 5.0, 5.5]) * 1e-6
+    assert devices.threshold_voltage(vgs, current, 0.05) == pytest.approx(0.1 - 1.0 / 22.5 - 0.025)
 
 
 def test_vt_with_peak_at_the_sweep_end_fails():
