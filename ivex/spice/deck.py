@@ -30,6 +30,9 @@ def ngspice_version():
     raise DeckError(f"ngspice -v printed no version: {result.stdout!r}")
 
 
+_REQUIRED = object()
+
+
 @dataclass(frozen=True)
 class Point:
     """One simulated point: its name in the run and the values its control lines need.
@@ -40,9 +43,9 @@ class Point:
     name: str
     params: tuple  # sorted (key, value) pairs
 
-    def get(self, key, default=None):
+    def get(self, key, default=_REQUIRED):
         params = dict(self.params)
-        if default is None:
+        if default is _REQUIRED:
             return params[key]
         return params.get(key, default)
 

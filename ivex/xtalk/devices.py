@@ -10,6 +10,7 @@ from ivex import kit, macro as macro_module, measure
 from ivex.spice.cache import Cache
 from ivex.spice.deck import Point, Run
 from ivex.spice.runner import execute
+from ivex.sweep import LIMIT_FACTOR
 
 RECEIVER = "sky130_fd_sc_hd__inv_2"
 ORIGIN_SPAN_V = 0.02  # Id-Vd fit from -20 to +20 mV
@@ -21,7 +22,6 @@ RAMP_S = 100e-12  # each edge of a charge run
 HOLD_S = 400e-12
 STEPS_PER_RAMP = 100
 SETTLED = 1e-3  # largest move of a hold's current over its last quarter, over the driver's current
-LIMIT_FACTOR = 4  # time points allowed over tstop / tmax, as in the sweep
 
 
 class DeviceError(ValueError):
