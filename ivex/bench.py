@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ivex import ecsm, liberty, macro as macro_module, measure, sweep
+from ivex import ecsm, liberty, macro as macro_module, measure, pending, sweep
 from ivex.spice.cache import Cache
 from ivex.spice.deck import Point, Run
 from ivex.spice.runner import execute
@@ -35,18 +35,47 @@ def _env(name, given):
 
 
 def check_points(result, port, waveforms):
-    """The sweep's check points of a port, refused where one lies on or near the Liberty's grid."""
+    """The sweep's check points of a port's written edges, refused where a cell of the first grid holds
+    none or more than one, or where one lies on or near the Liberty's grid."""
     entry = result["ports"].get(port)
     if entry is None or not entry.get("check_points"):
         raise BenchError(f"the sweep records no check points for {port}; run 'ivex sweep' again")
+    if not entry.get("first_slews_ns") or not entry.get("first_loads_pf"):
+        raise BenchError(f"the sweep records no first grid for {port}; run 'ivex sweep' again")
     points = [Point(item["name"], tuple(tuple(pair) for pair in item["params"])) for item in entry["check_points"]]
-    for edge, table in waveforms.items():
+    for edge in sweep.EDGES:
         placed = [ecsm.CheckPoint(point.get("slew_ns"), point.get("load_pf"), -1, -1)
                   for point in points if point.get("edge") == edge]
-        faults = ecsm.placement_faults(placed, table.slews_ns, table.loads_pf)
+        faults = ecsm.coverage_faults(placed, entry["first_slews_ns"], entry["first_loads_pf"])
+        if edge in waveforms:
+            faults += ecsm.placement_faults(placed, waveforms[edge].slews_ns, waveforms[edge].loads_pf)
         if faults:
             raise BenchError(f"{port} {edge}: {faults[0]}")
-    return points
+    return [point for point in points if point.get("edge") in waveforms]
+
+
+def withheld_rows(result, waveforms, corner, pending_path):
+    """Edges that the Liberty leaves without waveforms, each of which must be withheld by the sweep and
+    stand on the pending list as ecsm:withheld:CORNER_PORT_EDGE."""
+    try:
+        keys = {row.key for row in pending.read_pending(pending_path)}
+    except pending.PendingError as error:
+        raise BenchError(str(error)) from None
+    found = []
+    for port, entry in result["ports"].items():
+        written = set(waveforms.get(port, {}))
+        for edge in sweep.EDGES:
+            if edge in written:
+                continue
+            if edge not in entry.get("withheld_edges", []):
+                raise BenchError(f"pin {port} has no ecsm_waveform groups for {edge}, and the sweep did not "
+                                 "withhold them")
+            key = f"ecsm:withheld:{corner}_{port}_{edge}"
+            if key not in keys:
+                raise BenchError(f"{port} {edge}: its ECSM waveforms are withheld, and {pending_path} has no row "
+                                 f"{key}")
+            found.append((port, edge, key))
+    return found
 
 
 def playback_point(point, model_s, volts, start_volts):
@@ -73,7 +102,7 @@ def playback_run(setting, port, points):
 
 
 def run_ecsm(macro_path="macro/macro.yaml", corner=None, build="build", header=None, netlist=None, work=None,
-             jobs=None, say=print):
+             jobs=None, say=print, pending_path=None):
     corner = _env("SIGNOFF_CORNER", corner)
     header = _env("SIGNOFF_HEADER", header)
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
@@ -86,12 +115,14 @@ def run_ecsm(macro_path="macro/macro.yaml", corner=None, build="build", header=N
     path = Path(build) / "lib" / setting.corner.name / \
         f"{liberty.library_name(design.name, setting.corner.liberty_corner)}.lib"
     waveforms = ecsm.read_liberty(path)
+    pending_path = pending_path or Path(macro_path).resolve().parent.parent / "signoff" / "pending"
+    withheld = withheld_rows(result, waveforms, setting.corner.name, pending_path)
 
     # transistor runs at the check points, cached by the sweep
     transistor = {}
     for port in design.ports:
-        if port not in waveforms or set(waveforms[port]) != set(sweep.EDGES):
-            raise BenchError(f"{path}: pin {port} lacks the ecsm_waveform groups of both edges")
+        if port not in waveforms:
+            raise BenchError(f"{path}: pin {port} has no ecsm_waveform groups on either edge")
         transistor[port] = sweep.port_run(setting, port, "check", check_points(result, port, waveforms[port]))
     execute(transistor.values(), setting.cache_root, setting.work, setting.jobs, stage=f"{corner} check points")
 
@@ -145,12 +176,17 @@ def run_ecsm(macro_path="macro/macro.yaml", corner=None, build="build", header=N
             if found.error_mv > ecsm.BOUND_MV:
                 misses.append(found)
 
+    for port, edge, key in withheld:
+        say(f"withheld: {port} {edge} has no ECSM waveforms in {path.name} and stands on the pending list as {key}")
     for miss in misses:
         say(f"miss: {miss.port} {miss.edge} slew {miss.slew_ns:g} ns load {miss.load_pf:g} pF, "
             f"fraction {miss.fraction:g} off by {miss.error_mv:.2f} mV")
     for port in design.ports:
         top = where[port]
-        say(f"{port}: {len(transistor[port].points)} check points over both edges, worst {top.edge} at slew "
+        cells = (len(result["ports"][port]["first_slews_ns"]) - 1) * (len(result["ports"][port]["first_loads_pf"]) - 1)
+        edges = " and ".join(sorted(waveforms[port]))
+        say(f"{port}: {len(transistor[port].points)} check points, one in each of the {cells} cells of the first "
+            f"grid on {edges}, worst {top.edge} at slew "
             f"{top.slew_ns:g} ns load {top.load_pf:g} pF, fraction {top.fraction:g}")
     for port in design.ports:
         say(f"{port}_dv_mv = {worst[port]:.3f}")

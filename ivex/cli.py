@@ -30,6 +30,10 @@ def _emit(args):
     design = macro_module.load(args.macro)
     path = liberty.write(design, args.corner or design.corner, build=args.build)
     print(path)
+    corner = kit.corner(args.corner or design.corner)
+    for port, edge, error in liberty.withheld(liberty.load_result(args.build, corner.name, design.name)):
+        print(f"withheld: {port} {edge} ECSM waveforms, a probe still {error:.2f} mV off after refinement; "
+              f"listed as ecsm:withheld:{corner.name}_{port}_{edge}")
     return 0
 
 

@@ -10,7 +10,6 @@ BOUND_MV = 20.0
 INDEX_LIMIT = 15  # most points an index may hold after refinement
 CHECK_SHARE = 1.0 / 3.0  # position of a check point inside its interval, in log
 CLEARANCE = 0.01  # least relative distance of a check point from every grid point
-SMALL_LOAD_INTERVALS = 2  # the intervals between the three smallest loads
 
 
 class EcsmError(ValueError):
@@ -87,13 +86,8 @@ class CheckPoint:
 
 
 def check_cells(slew_count, load_count):
-    """Intervals (slew, load) that hold a check point: every slew interval at the smallest loads
-    and at the last load interval, and every load interval at the last slew interval."""
-    last_slew, last_load = slew_count - 2, load_count - 2
-    load_intervals = sorted(set(range(min(SMALL_LOAD_INTERVALS, last_load + 1))) | {last_load})
-    cells = {(a, b) for a in range(last_slew + 1) for b in load_intervals}
-    cells |= {(last_slew, b) for b in range(last_load + 1)}
-    return sorted(cells)
+    """Every cell (slew interval, load interval) of a grid, each of which holds one check point."""
+    return [(a, b) for a in range(slew_count - 1) for b in range(load_count - 1)]
 
 
 def check_points(slews, loads):
@@ -124,12 +118,70 @@ def enclosing(index, value):
     return min(max(k, 0), len(index) - 2)
 
 
-def probe_for(point, slews, loads):
-    """Midpoint in log of the grid cell of the current grid that holds the check point."""
-    a = enclosing(slews, point.slew_ns)
-    b = enclosing(loads, point.load_pf)
-    return (float(f"{_log_share(slews[a], slews[a + 1], 0.5):.6g}"),
-            float(f"{_log_share(loads[b], loads[b + 1], 0.5):.6g}"))
+def coverage_faults(points, slews, loads):
+    """Cells of the grid that hold no check point or more than one, and points outside the grid."""
+    slews = _axis("slew", slews)
+    loads = _axis("load", loads)
+    count = {}
+    faults = []
+    for point in points:
+        if not (slews[0] < point.slew_ns < slews[-1] and loads[0] < point.load_pf < loads[-1]):
+            faults.append(f"check point at {point.slew_ns:g} ns, {point.load_pf:g} pF lies outside the first grid")
+            continue
+        cell = (enclosing(slews, point.slew_ns), enclosing(loads, point.load_pf))
+        count[cell] = count.get(cell, 0) + 1
+    for a, b in check_cells(slews.size, loads.size):
+        held = count.get((a, b), 0)
+        if held != 1:
+            faults.append(f"the cell {slews[a]:g} to {slews[a + 1]:g} ns, {loads[b]:g} to {loads[b + 1]:g} pF "
+                          f"holds {held} check points, not one")
+    return faults
+
+
+# PROBES
+
+def _mid(low, high):
+    return float(f"{_log_share(low, high, 0.5):.6g}")
+
+
+PROBE_SHARES = ((0.5, 0.5), (0.25, 0.25), (0.25, 0.75), (0.75, 0.25), (0.75, 0.75))  # in log, midpoint first
+
+
+def probe_spot(slews, loads, a, b):
+    """Midpoint in log of the cell (a, b), which names the cell in a sweep's record."""
+    return _mid(slews[a], slews[a + 1]), _mid(loads[b], loads[b + 1])
+
+
+def probe_spots(slews, loads, a, b):
+    """The midpoint and the four quarter points of the cell (a, b), in log.
+
+    An error that comes from a poor PCHIP slope at one end of an interval peaks a third of the way
+    from that end, where the midpoint sees about 0.84 of it; the quarter points see 0.95."""
+    return [(float(f"{_log_share(slews[a], slews[a + 1], x):.6g}"), float(f"{_log_share(loads[b], loads[b + 1], y):.6g}"))
+            for x, y in PROBE_SHARES]
+
+
+def side_spots(slews, loads, a, b):
+    """Midpoints of the sides of the cell (a, b), where one axis alone interpolates.
+
+    The slew axis is judged on the cell's two load lines, the load axis on its two slew lines."""
+    slew, load = probe_spot(slews, loads, a, b)
+    return {"slew": [(slew, float(loads[b])), (slew, float(loads[b + 1]))],
+            "load": [(float(slews[a]), load), (float(slews[a + 1]), load)]}
+
+
+def fault_axis(slew_error, load_error):
+    """The axis whose own interpolation error is larger; a tie goes to load."""
+    return "slew" if slew_error > load_error else "load"
+
+
+def unprobed_cells(slews, loads, probed, spots_of=None):
+    """Cells of the grid with a probe spot that was not judged on the current tables; probed holds
+    (slew, load) spots, and spots_of gives a cell's spots (default: its midpoint alone)."""
+    spots_of = spots_of or (lambda a, b: [probe_spot(slews, loads, a, b)])
+    judged = set(probed)
+    return [(a, b) for a, b in check_cells(len(slews), len(loads))
+            if any(spot not in judged for spot in spots_of(a, b))]
 
 
 # PLAYBACK ERROR

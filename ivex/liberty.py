@@ -119,6 +119,8 @@ def render(result, library, macro):
         template = f"{name}_{port}"
         slews, loads = entry["slews_ns"], entry["loads_pf"]
         tables = entry["tables"]
+        waveforms = {edge: None if edge in entry["withheld_edges"] else tables[edge]["times_ns"]
+                     for edge in ("rise", "fall")}
         out += [f'        pin ("{port}") {{',
                 '            direction : "output";',
                 f'            function : "{entry["input"]}";',
@@ -130,11 +132,9 @@ def render(result, library, macro):
                 '                timing_sense : "positive_unate";',
                 '                timing_type : "combinational";']
         out += _table("cell_rise", template, slews, loads, tables["rise"]["delay_ns"], 16)
-        out += _table("rise_transition", template, slews, loads, tables["rise"]["slew_ns"], 16,
-                      tables["rise"]["times_ns"])
+        out += _table("rise_transition", template, slews, loads, tables["rise"]["slew_ns"], 16, waveforms["rise"])
         out += _table("cell_fall", template, slews, loads, tables["fall"]["delay_ns"], 16)
-        out += _table("fall_transition", template, slews, loads, tables["fall"]["slew_ns"], 16,
-                      tables["fall"]["times_ns"])
+        out += _table("fall_transition", template, slews, loads, tables["fall"]["slew_ns"], 16, waveforms["fall"])
         out += ["            }", "        }"]
     out += ["    }", "}"]
     return "\n".join(out) + "\n"
@@ -165,11 +165,40 @@ def check_inputs(result, macro, corner_name, build):
         raise LibertyError(f"{where}: {', '.join(changed)} changed since the sweep; run 'ivex sweep' again")
 
 
+def check_probes(result, where):
+    """Refuse a sweep whose record misses a judged probe in a cell of a port's final grid."""
+    for port, entry in result["ports"].items():
+        for key in ("probes", "withheld_edges", "slews_ns", "loads_pf"):
+            if key not in entry:
+                raise LibertyError(f"{where}: {port} records no {key}; run 'ivex sweep' again")
+        spots = [(slew, load) for slew, load, _, _ in entry["probes"]]
+        left = ecsm.unprobed_cells(entry["slews_ns"], entry["loads_pf"], spots)
+        if left:
+            a, b = left[0]
+            slews, loads = entry["slews_ns"], entry["loads_pf"]
+            raise LibertyError(f"{where}: {port} has {len(left)} cells that no probe judged, the first "
+                               f"{slews[a]:g} to {slews[a + 1]:g} ns by {loads[b]:g} to {loads[b + 1]:g} pF")
+        unknown = [edge for edge in entry["withheld_edges"] if edge not in ("rise", "fall")]
+        if unknown:
+            raise LibertyError(f"{where}: {port} withholds an unknown edge {unknown[0]!r}")
+
+
+def withheld(result):
+    """(port, edge, worst probe error in mV) of every edge whose ECSM groups are left out."""
+    found = []
+    for port, entry in result["ports"].items():
+        for edge in entry["withheld_edges"]:
+            worst = max((miss["errors_mv"][edge] for miss in entry["unresolved"]), default=float("nan"))
+            found.append((port, edge, worst))
+    return found
+
+
 def write(macro, corner_name, build="build"):
     corner = kit.corner(corner_name)
     library = kit.read_kit_liberty(corner)
     result = load_result(build, corner.name, macro.name)
     check_inputs(result, macro, corner.name, build)
+    check_probes(result, Path(build) / "sweep" / corner.name / f"{macro.name}.json")
     text = render(result, library, macro)
     path = Path(build) / "lib" / corner.name / f"{library_name(macro.name, corner.liberty_corner)}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ivex import ecsm, kit, measure
+from ivex import refine as refine_module
 from ivex.spice.cache import Cache
 from ivex.spice.deck import Point, Run, ngspice_version, template
 from ivex.spice.runner import Stats, execute
@@ -319,50 +320,52 @@ def playback_error_mv(setting, run, point, model_ns):
 # REFINEMENT
 
 def refine(setting, ports, slews, loads, guesses, stats, progress):
-    """Grid runs, then probes at the cell midpoints around every check point. A probe that misses the
-    waveform bound adds its slew and its load to the port's indices, up to INDEX_LIMIT points each."""
-    slews = {port: list(slews) for port in ports}
-    loads = {port: list(loads[port]) for port in ports}
-    checks = {port: ecsm.check_points(slews[port], loads[port]) for port in ports}
-    history = {port: [] for port in ports}
+    """Grid runs and probe rounds until no index grows (ivex.refine), with one ngspice process per port
+    and stage."""
+    states = {port: refine_module.Refinement(list(slews), list(loads[port]),
+                                             ecsm.check_points(slews, loads[port])) for port in ports}
     known = {}
-    step = 0
-    while True:
-        step += 1
-        grid = grid_runs(setting, ports, slews, loads, guesses)
-        _add(stats, execute(grid.values(), setting.cache_root, setting.work, setting.jobs, progress,
-                            stage=f"{setting.corner.name} grid {step}"))
-        measured = {port: measure_grid(setting, grid[port], slews[port], loads[port], known) for port in ports}
+    measured = {}
+    grids = {}
+    spots = {}
+    corner = setting.corner.name
 
-        spots = {port: sorted({ecsm.probe_for(point, slews[port], loads[port]) for point in checks[port]})
-                 for port in ports}
-        probes = spot_runs(setting, f"probe{step}", spots, guesses)
-        _add(stats, execute(probes.values(), setting.cache_root, setting.work, setting.jobs, progress,
-                            stage=f"{setting.corner.name} probes {step}"))
-
-        grown = False
+    def grid(step):
+        runs = grid_runs(setting, ports, {port: states[port].slews for port in ports},
+                         {port: states[port].loads for port in ports}, guesses)
+        _add(stats, execute(runs.values(), setting.cache_root, setting.work, setting.jobs, progress,
+                            stage=f"{corner} grid {step}"))
         for port in ports:
-            tables = measured[port][0]
-            misses = []
-            worst = 0.0
-            for point in probes[port].points:
-                slew, load = point.get("slew_ns"), point.get("load_pf")
-                model = _interpolated(tables[point.get("edge")]["times_ns"], slews[port], loads[port], slew, load,
-                                      port)
-                error = playback_error_mv(setting, probes[port], point, model)
-                worst = max(worst, error)
-                if error > ecsm.BOUND_MV:
-                    misses.append((slew, load))
-            added = _grow(slews[port], loads[port], misses, checks[port])
-            history[port].append({"probes": len(probes[port].points), "misses": len(misses),
-                                  "worst_mv": round(worst, 2), "added_slews_ns": added[0],
-                                  "added_loads_pf": added[1]})
-            faults = ecsm.placement_faults(checks[port], slews[port], loads[port])
-            if faults:
-                raise SweepError(f"{port}: {faults[0]}")
-            grown = grown or any(added)
-        if not grown:
-            return grid, measured, slews, loads, checks, history
+            grids[port] = runs[port]
+            measured[port] = measure_grid(setting, runs[port], states[port].slews, states[port].loads, known)
+
+    def simulate(kind, places):
+        runs = spot_runs(setting, kind, places, guesses)
+        _add(stats, execute(runs.values(), setting.cache_root, setting.work, setting.jobs, progress,
+                            stage=f"{corner} {kind}"))
+        for port, run in runs.items():
+            for point in run.points:
+                spots[(port, point.get("slew_ns"), point.get("load_pf"), point.get("edge"))] = (run, point)
+
+    def error_at(port, spot):
+        state = states[port]
+        tables = measured[port][0]
+        by_edge = {}
+        for edge in EDGES:
+            run, point = spots[(port, spot[0], spot[1], edge)]
+            model = _interpolated(tables[edge]["times_ns"], state.slews, state.loads, spot[0], spot[1], port)
+            by_edge[edge] = playback_error_mv(setting, run, point, model)
+        return refine_module.worst_edge(by_edge)
+
+    try:
+        refine_module.run(states, grid, simulate, error_at)
+    except refine_module.RefinementError as error:
+        raise SweepError(str(error)) from None
+    for port, state in states.items():
+        faults = ecsm.placement_faults(state.checks, state.slews, state.loads)
+        if faults:
+            raise SweepError(f"{port}: {faults[0]}")
+    return grids, measured, states
 
 
 def _interpolated(times, slews, loads, slew, load, port):
@@ -370,20 +373,6 @@ def _interpolated(times, slews, loads, slew, load, port):
         return ecsm.interpolate(slews, loads, times, slew, load)
     except ecsm.EcsmError as error:
         raise SweepError(f"{port}: {error}") from None
-
-
-def _grow(slews, loads, misses, checks=()):
-    """Add each missed probe's slew and load, except past INDEX_LIMIT or next to a check point."""
-    added = ([], [])
-    near = ([point.slew_ns for point in checks], [point.load_pf for point in checks])
-    for slew, load in sorted(set(misses)):
-        for index, value, new, guarded in ((slews, slew, added[0], near[0]), (loads, load, added[1], near[1])):
-            if value in index or len(index) >= ecsm.INDEX_LIMIT or any(ecsm.too_close(c, [value]) for c in guarded):
-                continue
-            index.append(value)
-            index.sort()
-            new.append(value)
-    return sorted(added[0]), sorted(added[1])
 
 
 def _add(total, part):
@@ -476,11 +465,13 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=_say):
     loads = {port: geometric(macro.smallest_load_pf, max_caps[port], macro.load_points) for port in ports}
     first_loads = dict(loads)
 
-    grid, measured, slews, loads, checks, refinement = refine(setting, ports, slews, loads, guesses, stats,
-                                                              progress)
+    grid, measured, states = refine(setting, ports, slews, loads, guesses, stats, progress)
+    first_slews = slews
+    slews = {port: state.slews for port, state in states.items()}
+    loads = {port: state.loads for port, state in states.items()}
 
     # check points are simulated here so that the bench ecsm finds them cached
-    spots = {port: [(point.slew_ns, point.load_pf) for point in checks[port]] for port in ports}
+    spots = {port: [(point.slew_ns, point.load_pf) for point in states[port].checks] for port in ports}
     check_runs = spot_runs(setting, "check", spots, guesses)
     _add(stats, execute(check_runs.values(), setting.cache_root, setting.work, setting.jobs, progress,
                         stage=f"{corner.name} check points"))
@@ -501,7 +492,11 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=_say):
             "rise_capacitance_pf": capacitance["rise"], "fall_capacitance_pf": capacitance["fall"],
             "tables": {edge: {name: values.tolist() for name, values in table.items()}
                        for edge, table in tables.items()},
-            "refinement": refinement[port],
+            "first_slews_ns": list(first_slews), "first_loads_pf": list(first_loads[port]),
+            "refinement": states[port].history,
+            "probes": [[slew, load, error, edge] for (slew, load), (error, edge, _) in states[port].judged.items()],
+            "unresolved": [dataclasses.asdict(miss) for miss in states[port].misses],
+            "withheld_edges": states[port].withheld(),
             "check_points": [{"name": point.name, "edge": point.get("edge"), "slew_ns": point.get("slew_ns"),
                               "load_pf": point.get("load_pf"), "params": [list(pair) for pair in point.params]}
                              for point in check_runs[port].points],

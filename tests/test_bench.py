@@ -30,8 +30,10 @@ def _recorded(name, edge, slew_ns, load_pf):
             "params": [[key, value] for key, value in sorted(params.items())]}
 
 
-def _result(*points):
-    return {"ports": {"out0": {"check_points": list(points)}}}
+def _result(*points, withheld=()):
+    # a first grid of one cell, so one check point of each edge covers it
+    return {"ports": {"out0": {"check_points": list(points), "first_slews_ns": [0.01, 0.2],
+                               "first_loads_pf": [0.002, 0.01], "withheld_edges": list(withheld)}}}
 
 
 # CHECK POINTS
@@ -61,6 +63,69 @@ def test_check_points_just_clear_of_the_grid():
     points = bench.check_points(result, "out0", _waveforms())
     assert [point.name for point in points] == ["c0", "c1"]
     assert points[1].get("load_pf") == pytest.approx(0.00988)
+
+
+def test_a_port_without_its_first_grid():
+    result = _result(_recorded("c0", "rise", 0.02, 0.004), _recorded("c1", "fall", 0.02, 0.004))
+    del result["ports"]["out0"]["first_loads_pf"]
+    with pytest.raises(BenchError, match="no first grid for out0"):
+        bench.check_points(result, "out0", _waveforms())
+
+
+def test_a_cell_of_the_first_grid_without_a_check_point():
+    result = _result(_recorded("c0", "rise", 0.02, 0.004), _recorded("c1", "fall", 0.02, 0.004))
+    result["ports"]["out0"]["first_slews_ns"] = [0.01, 0.05, 0.2]
+    with pytest.raises(BenchError, match=r"^out0 rise: the cell 0.05 to 0.2 ns, 0.002 to 0.01 pF holds 0 check"):
+        bench.check_points(result, "out0", _waveforms())
+
+
+def test_two_check_points_in_one_cell():
+    result = _result(_recorded("c0", "rise", 0.02, 0.004), _recorded("c1", "fall", 0.02, 0.004),
+                     _recorded("c2", "fall", 0.03, 0.005))
+    with pytest.raises(BenchError, match=r"^out0 fall: the cell .* holds 2 check points"):
+        bench.check_points(result, "out0", _waveforms())
+
+
+def test_a_withheld_edge_has_no_check_points_to_judge():
+    result = _result(_recorded("c0", "rise", 0.02, 0.004), _recorded("c1", "fall", 0.02, 0.004), withheld=["fall"])
+    waveforms = _waveforms()
+    del waveforms["fall"]
+    assert [point.name for point in bench.check_points(result, "out0", waveforms)] == ["c0"]
+
+
+# WITHHELD WAVEFORMS
+
+def _pending(tmp_path, *keys):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{key}  reason for it\n" for key in keys))
+    return path
+
+
+def test_an_edge_missing_from_the_liberty_must_be_withheld(tmp_path):
+    waveforms = {"out0": _waveforms()}
+    del waveforms["out0"]["fall"]
+    with pytest.raises(BenchError, match="pin out0 has no ecsm_waveform groups for fall, and the sweep did not"):
+        bench.withheld_rows(_result(), waveforms, "tt", _pending(tmp_path))
+
+
+def test_a_withheld_edge_must_stand_on_the_pending_list(tmp_path):
+    waveforms = {"out0": _waveforms()}
+    del waveforms["out0"]["fall"]
+    path = _pending(tmp_path, "ecsm:withheld:tt_out0_rise")
+    with pytest.raises(BenchError, match=f"out0 fall: .* {re.escape(str(path))} has no row ecsm:withheld:tt_out0_fall"):
+        bench.withheld_rows(_result(withheld=["fall"]), waveforms, "tt", path)
+    path = _pending(tmp_path, "ecsm:withheld:tt_out0_fall")
+    assert bench.withheld_rows(_result(withheld=["fall"]), waveforms, "tt", path) == [
+        ("out0", "fall", "ecsm:withheld:tt_out0_fall")]
+
+
+def test_no_edge_withheld(tmp_path):
+    assert bench.withheld_rows(_result(), {"out0": _waveforms()}, "tt", _pending(tmp_path)) == []
+
+
+def test_an_unreadable_pending_list_fails(tmp_path):
+    with pytest.raises(BenchError, match="no such file"):
+        bench.withheld_rows(_result(), {"out0": _waveforms()}, "tt", tmp_path / "absent")
 
 
 # PLAYBACK POINT

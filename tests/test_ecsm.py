@@ -4,7 +4,6 @@ import numpy as np
 import pytest
 
 from ivex import ecsm
-from ivex.sweep import _grow
 
 CASES = Path(__file__).resolve().parent / "cases" / "ecsm"
 
@@ -190,19 +189,13 @@ def test_interpolated_times_that_cross():
 # CHECK POINTS
 
 def test_check_cells_of_a_seven_by_seven_grid():
-    assert ecsm.check_cells(7, 7) == [
-        (0, 0), (0, 1), (0, 5),
-        (1, 0), (1, 1), (1, 5),
-        (2, 0), (2, 1), (2, 5),
-        (3, 0), (3, 1), (3, 5),
-        (4, 0), (4, 1), (4, 5),
-        (5, 0), (5, 1), (5, 2), (5, 3), (5, 4), (5, 5),
-    ]
+    assert ecsm.check_cells(7, 7) == [(a, b) for a in range(6) for b in range(6)]
 
 
 def test_check_cells_of_small_grids():
     assert ecsm.check_cells(3, 3) == [(0, 0), (0, 1), (1, 0), (1, 1)]
     assert ecsm.check_cells(2, 2) == [(0, 0)]
+    assert ecsm.check_cells(3, 2) == [(0, 0), (1, 0)]
 
 
 def test_check_points_sit_one_third_through_their_cells():
@@ -253,22 +246,18 @@ def test_load_clearance(ratio, faults):
 
 # PROBES
 
-def test_probe_halves_the_cell_holding_the_check_point():
+def test_probes_never_fall_on_a_check_point():
     slews = [0.1, 0.4, 1.6]
     loads = [0.01, 0.04, 0.16]
     point = ecsm.check_points(slews, loads)[0]
     assert (point.slew_ns, point.load_pf) == (0.15874, 0.015874)  # 0.1 * 4^(1/3)
+    assert ecsm.probe_spot(slews, loads, 0, 0) == (0.2, 0.02)
 
-    assert ecsm.probe_for(point, slews, loads) == (0.2, 0.02)
-
-    # 0.1 * 4^(1/4) = 0.1414214
-    slews, loads = sorted(slews + [0.2]), sorted(loads + [0.02])
-    assert ecsm.probe_for(point, slews, loads) == (0.141421, 0.0141421)
-
+    # midpoints of midpoints are dyadic positions, which never reach one third
     for _ in range(8):
-        slew, load = ecsm.probe_for(point, slews, loads)
-        assert slew != point.slew_ns and load != point.load_pf
         a, b = ecsm.enclosing(slews, point.slew_ns), ecsm.enclosing(loads, point.load_pf)
+        slew, load = ecsm.probe_spot(slews, loads, a, b)
+        assert slew != point.slew_ns and load != point.load_pf
         assert slews[a] < slew < slews[a + 1] and loads[b] < load < loads[b + 1]
         slews, loads = sorted(slews + [slew]), sorted(loads + [load])
 
@@ -339,52 +328,3 @@ def test_read_liberty_numbers_groups_row_major():
 def test_read_liberty_refuses_garbled_input(name, message):
     with pytest.raises(ecsm.EcsmError, match=message):
         ecsm.read_liberty(CASES / name)
-
-
-# GRID GROWTH
-
-def test_grow_adds_each_missed_probe():
-    slews, loads = [0.1, 0.4], [0.01, 0.04]
-    added = _grow(slews, loads, [(0.2, 0.03), (0.2, 0.02)])
-    assert added == ([0.2], [0.02, 0.03])
-    assert slews == [0.1, 0.2, 0.4]
-    assert loads == [0.01, 0.02, 0.03, 0.04]
-
-
-def test_grow_stops_a_full_index():
-    slews = [0.1 * 1.2 ** k for k in range(ecsm.INDEX_LIMIT)]
-    full = list(slews)
-    loads = [0.01, 0.04]
-    added = _grow(slews, loads, [(0.15, 0.02)])
-    assert added == ([], [0.02])
-    assert slews == full
-    assert loads == [0.01, 0.02, 0.04]
-
-
-def test_grow_fills_the_last_place_once():
-    slews = [0.1 * 1.2 ** k for k in range(ecsm.INDEX_LIMIT - 1)]
-    loads = [0.01, 0.04]
-    added = _grow(slews, loads, [(0.15, 0.02), (0.13, 0.03)])
-    assert len(added[0]) == 1
-    assert len(slews) == ecsm.INDEX_LIMIT
-    assert added[1] == [0.02, 0.03]
-
-
-def test_grow_ignores_the_order_of_misses():
-    misses = [(0.15, 0.02), (0.13, 0.03), (0.3, 0.015)]
-    results = []
-    for order in (misses, misses[::-1]):
-        slews = [0.1 * 1.2 ** k for k in range(ecsm.INDEX_LIMIT - 1)]
-        loads = [0.01, 0.04]
-        added = _grow(slews, loads, order)
-        results.append((added, slews, loads))
-    assert results[0] == results[1]
-
-
-def test_grow_keeps_clear_of_check_points():
-    check = ecsm.CheckPoint(0.2, 0.02, 0, 0)
-    slews, loads = [0.1, 0.4], [0.01, 0.04]
-    added = _grow(slews, loads, [(0.2 * 1.0099, 0.02 / 1.0099)], [check])
-    assert added == ([], [])
-    added = _grow(slews, loads, [(0.2 * 1.0102, 0.02 / 1.0102)], [check])
-    assert added == ([0.2 * 1.0102], [0.02 / 1.0102])
