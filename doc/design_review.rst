@@ -339,13 +339,11 @@ port 2 for the waveform figures, and reported seven faults.
        the grid grows by load columns that nothing needs. The reviewer put a
        sweep at about 17 minutes a corner.
      - medium
-     - Not changed, and the alternative was not tried. Attributing a miss to
-       one axis needs more probe runs in every missed cell (four over both
-       edges, about 96 a port in the first round at tt), against 26 runs for
-       each load column saved. The measured cost is below the estimate: the
-       refined tt sweep ran 1802 transients in 177 s on two cores
-       (doc/timing.rst).
-     - doc/ecsm.rst (grid sizes); doc/timing.rst
+     - Fixed by finding 34. A missed cell is split on one axis only, the one
+       whose own error at the midpoints of the cell's sides is larger. At tt
+       the grids now hold 1238 points against 1324, although every cell is
+       probed.
+     - tests/test_refine.py (a load gap gains only load points); doc/ecsm.rst
    * - 30
      - Refinement toward a check point puts its fifth added slew 0.87 % from
        the check point, so the 1 % placement check would fail the sweep under
@@ -358,7 +356,99 @@ port 2 for the waveform figures, and reported seven faults.
      - A port left out of the Liberty after a miss has no figure, because the
        bench reads waveforms only from the written Liberty.
      - medium
-     - Leaving a port out is not built, because no port misses at tt (worst
-       13.2 mV). The swap fault is planted in the Liberty writer, after the
-       probes, so it fails ``ecsm_out2`` on the value it moves.
-     - signoff/pending under ``plan:ecsm:exclusion``
+     - Built per port and edge (finding 38). Only the edge that misses
+       loses its ECSM groups, and it must stand on signoff/pending as
+       ``ecsm:withheld:CORNER_PORT_EDGE``. The bench judges the written edges
+       and fails when a withheld edge has no such row. No edge is withheld at
+       tt. The swap fault is planted in the Liberty writer, after the probes,
+       so it fails ``ecsm_out2`` on the value it moves.
+     - tests/test_bench.py (withheld edges); tests/test_refine.py (a miss at
+       a full axis is recorded)
+
+Findings from the plan's later rounds
+-------------------------------------
+
+The plan's own review tables hold findings 32 to 39, from a random draw
+simulated apart from IVEX, from probes of the crosstalk macromodel on the real
+macro, and from a review of the third round of plan changes. We carry them
+here with what covers each in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 32
+     - out0 rising, 0.01885 ns, 19.14 fF, tt, drawn at random off the grid:
+       the transistor output lies 22.05 mV above the ECSM model at fraction
+       0.7, while the bench reported 13.2 mV as its worst. Check points and
+       probes covered only 21 of the 36 cells of each first grid, and out0's
+       loads still jumped from 7.25 to 27.6 fF.
+     - high
+     - A check point in every cell of the first grid, and every cell of the
+       current grid probed in every refinement round. The point now lies
+       0.37 mV from the model (run ``f59d653d2093``), and the model of
+       ``a85df23`` still gives 22.04 mV in the same deck.
+     - tests/test_ecsm_draw.py with tests/cases/ecsm_draw; the bench
+       ``ecsm`` over 36 cells a port; tests/test_refine.py
+   * - 33
+     - The Tr macromodel with t_in at the macro's input pin is 25 to 67 %
+       short at 200 um, so Vmax is up to 50 % high.
+     - high
+     - Not built yet. t_in is to be the output stage's own input ramp.
+     - signoff/pending under ``plan:review:finding33``
+   * - 34
+     - out0 at tt already holds 14 slews, and a miss in a load gap adds both
+       its coordinates, so the slew index fills to its cap and later slew
+       misses are skipped without a word.
+     - high
+     - A miss adds a point only on the axis whose own interpolation error is
+       larger. The cap counts per index, and a cell that still misses at a
+       full index is recorded with its error and withholds its edge.
+     - tests/test_refine.py (a load gap gains only load points; a miss at a
+       full axis is listed; the larger miss takes the last place)
+   * - 35
+     - On t = sqrt(80^2 + (450 s)^2) ps over the kit's tt slews, splitting
+       0.122 to 0.282 ns raises the error at the midpoint of the untouched
+       0.282 to 0.651 ns cell from 0.64 to 2.18 ps.
+     - medium
+     - Every round judges every cell of the current grid on the current
+       tables. On the same curve with five probes a cell, the cell 0.651 to
+       0.988 ns passes at 9.6 mV in the second round and fails at 31.2 mV in
+       the third, after its neighbour is split, and is split in turn.
+     - tests/test_refine.py (a split re-probes the cell next to it)
+   * - 36
+     - Crosstalk pairs excluded when they miss let the gate judge aggressors
+       0 and 1 alone, and pass.
+     - high
+     - Not built yet. Exclusions are to be a committed list decided on fit
+       data, and each aggressor port and edge must have judged points.
+     - signoff/pending under ``plan:review:finding36``
+   * - 37
+     - The known-Tr study chose the victim's Cout on check lengths, and that
+       choice alone moved one point from -19.1 % to a pass.
+     - high
+     - Not built yet. Every crosstalk choice is to be made on fit points and
+       frozen.
+     - signoff/pending under ``plan:review:finding37``
+   * - 38
+     - With out0's rising waveforms withheld, the ECSM-aggressor class has no
+       waveform for a pair of the crosstalk sample, and withholding the whole
+       port would also remove the NLDM arcs that the views read.
+     - medium
+     - Only the port and edge that miss lose their ECSM groups, and the NLDM
+       arc stays. The crosstalk half (a point that needs the missing
+       waveform is a named miss of the ECSM class) is not built yet.
+     - tests/test_bench.py (withheld edges); the crosstalk half stands on
+       signoff/pending under ``plan:xtalk:ecsm_aggressor``
+   * - 39
+     - A point with ngspice Vmax 0.1331 VDD and model 0.1531 VDD passes the
+       point rule but fails the relative row at 15.03 %.
+     - low
+     - Not built yet. A point is to be classed by which term of
+       max(0.15 Vmax, 0.02 VDD) is larger.
+     - signoff/pending under ``plan:review:finding39``

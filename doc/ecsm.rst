@@ -15,9 +15,23 @@ Linear interpolation of the times is too coarse for the bound. At port 2, 0.5 fF
 Check points and probes
 -----------------------
 
-Check points are set per port from the first grid (the kit's seven slews and seven geometric loads), one third of the way through an interval in log slew and log load. They cover every slew interval at the two load intervals between the three smallest loads and at the last load interval, and the last slew interval at every load interval. That gives 21 cells a port, each simulated on both edges. Check points never enter a table.
+Check points are set per port from the first grid (the kit's seven slews and seven geometric loads), one third of the way through an interval in log slew and log load, in every one of its 36 cells. Each is simulated on both edges, so a port has 72. Check points never enter a table, and the bench refuses a sweep record in which a cell of the first grid holds no check point or more than one.
 
-Refinement works on separate probes. Each probe is the midpoint in log slew and log load of the current grid cell that holds a check point. The waveform interpolated from the current tables is compared with the transistor run at the probe by the same measure as the playback check below. A probe that misses 20 mV adds its slew and its load to the port's indices. An index that holds 15 points takes no more. The new rows and columns are simulated, the probes are placed again in the smaller cells, and this repeats until no probe misses or no index can grow. Midpoints of midpoints are dyadic positions and never fall on one third. The sweep and the bench both fail if a check point lies within 1 % of a grid slew or grid load.
+Refinement works on separate probes. Every round probes every cell of the current grid at five points in log: its midpoint and its four quarter points (1/4 and 3/4 on each axis). The waveform interpolated from the current tables is compared with the transistor run at each probe by the same measure as the playback check below, and a cell's error is the worst of its five probes over both edges.
+
+- A cell over 20 mV is split at its midpoint on one axis. The axis is the one whose own interpolation error is larger, measured at the midpoints of the cell's sides, where the other axis lies on the grid: the slew axis at the slew midpoint on the cell's two loads, the load axis at the load midpoint on its two slews. A tie goes to load.
+- An index holds at most 15 points. When one round would add more, the points of the cells with the larger errors are added first.
+- No grid value is placed within 1 % of a check point's slew or load. Midpoints of midpoints are dyadic positions and never fall on one third, and the sweep and the bench both fail if a check point lies within 1 % of a grid slew or grid load.
+- Every round judges every cell of the current grid on the current tables. A split moves PCHIP's slopes in the neighbouring intervals too, so a cell that passed can fail in the next round although its own boundaries did not move (design-review finding 35). Transistor runs are cached by content, so an unchanged probe costs no simulation.
+- The rounds end when no index grows, so the last round has judged every cell of the final tables. The sweep records each cell's worst probe, and ``ivex emit`` refuses a record in which a cell of a port's final grid has none.
+- A cell that still misses because its axis is full or because the split would come too close to a check point is recorded with its error, edge, axis and reason. Its edge is then withheld (below).
+
+The midpoint alone is too weak a probe. In run ``a15b4524d7d6`` (midpoint probes at 20 mV, every cell probed) the bench found out1 and out2 over the bound at the check point of the first cell (0.0132 ns, 0.78 fF), with 24.9 and 27.4 mV, where the midpoints had read 17.0 and 19.1 mV. We then simulated the four quarter points of every one of the 381 cells of that run's final grids with scripts/probe_margin.py, apart from the check points. 13 cells had a quarter point over 20 mV (worst 27.4 mV, out2 falling at 0.0123 ns, 0.69 fF), and in cells near the bound the worst quarter point was up to 1.5 times the midpoint's error. An error that comes from a poor PCHIP slope at one end of an interval peaks a third of the way from that end, where the midpoint sees about 0.84 of it and a quarter point 0.95. The quarter points were chosen on this study of refinement data, and the check points were not used to pick them.
+
+Withheld edges
+--------------
+
+A port and edge whose probe stays over 20 mV after refinement keeps its NLDM arc and loses its ``ecsm_waveform`` groups in the written Liberty, and ``ivex emit`` names it. It must stand on signoff/pending as ``ecsm:withheld:CORNER_PORT_EDGE`` (for example ``ecsm:withheld:tt_out0_rise``) with its measured error. The bench judges the written edges only, and it fails when the Liberty lacks an edge that the sweep did not withhold, or when a withheld edge has no such row. No edge is withheld at tt.
 
 Playback check
 --------------
@@ -28,8 +42,6 @@ The bench ``ecsm`` (``python -m ivex.cli bench ecsm`` in signoff/ivex_drv4.toml)
 - The waveform interpolated from the Liberty is played back as a PWL source into the check point's load, in a deck with no device models. The source holds the start level from 0 s and then passes through the 13 points of the waveform, placed after the input's 50 % crossing of the transistor run.
 - At each of the 13 model times, the transistor output is compared with the played-back voltage. Both are interpolated linearly between the runs' samples. A model time after the end of the transistor run sees its last sample, because the run stops six expected output slews after the expected delay.
 - The bench prints ``out0_dv_mv`` to ``out3_dv_mv``, the worst difference over edges, check points and fractions. It also prints the place of each port's worst and every point over 20 mV by port, edge, slew and load. The spec rows ``ecsm_out0`` to ``ecsm_out3`` hold each to 20 mV.
-
-A port that still misses after refinement keeps its NLDM arc, loses its ECSM groups in the written Liberty and stands on signoff/pending by name with its error. No port misses at tt.
 
 Results at tt
 -------------
