@@ -39,6 +39,12 @@ def _ecsm(args):
     path = Path(args.build) / "lib" / corner.name / f"{liberty.library_name(design.name, corner.liberty_corner)}.lib"
     if not path.is_file():
         raise ecsm.EcsmError(f"{path}: no Liberty; run 'ivex emit --liberty --corner {corner.name}' first")
+
+    # stale sweep or Liberty
+    result = liberty.load_result(args.build, corner.name, design.name)
+    liberty.check_inputs(result, design, corner.name, args.build)
+    liberty.check_written(path, result, design, corner.name, args.build)
+
     pins = ecsm.read_liberty(path)
     if args.port not in pins:
         raise ecsm.EcsmError(f"{path}: no waveforms for {args.port}; ports are {', '.join(pins)}")

@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import tempfile
 from pathlib import Path
 
@@ -143,11 +144,14 @@ def render(result, library, macro):
 def load_result(build, corner, macro_name):
     path = Path(build) / "sweep" / corner / f"{macro_name}.json"
     try:
-        return json.loads(path.read_text())
+        result = json.loads(path.read_text())
     except FileNotFoundError:
         raise LibertyError(f"{path}: no sweep result; run 'ivex sweep' for corner {corner} first") from None
     except json.JSONDecodeError as error:
         raise LibertyError(f"{path}: unreadable sweep result ({error})") from None
+    if not isinstance(result, dict):
+        raise LibertyError(f"{path}: unreadable sweep result (a JSON {type(result).__name__}, not an object)")
+    return result
 
 
 def check_inputs(result, macro, corner_name, build):
@@ -163,6 +167,28 @@ def check_inputs(result, macro, corner_name, build):
     changed = [paths.get(name, name) for name in current if stored.get(name) != current[name]]
     if changed:
         raise LibertyError(f"{where}: {', '.join(changed)} changed since the sweep; run 'ivex sweep' again")
+
+
+def written_run(path):
+    """The sweep run that the first comment of a Liberty written by ivex emit names, or None."""
+    with open(path, "rb") as handle:
+        first = handle.readline().decode("utf-8", errors="replace").strip()
+    found = re.fullmatch(r"/\* Written by ivex emit .*; run ([0-9a-f]+)\. \*/", first)
+    return found.group(1) if found else None
+
+
+def check_written(path, result, macro, corner_name, build):
+    """Refuse a Liberty written from another sweep run than the one that the sweep result now records."""
+    where = Path(build) / "sweep" / corner_name / f"{macro.name}.json"
+    emit = f"run 'ivex emit --liberty --corner {corner_name}' again"
+    written = written_run(path)
+    if written is None:
+        raise LibertyError(f"{path}: the first line does not name the sweep run the Liberty was written from; {emit}")
+    recorded = result.get("run")
+    if not isinstance(recorded, str) or not recorded:
+        raise LibertyError(f"{where}: the sweep records no run; run 'ivex sweep' again")
+    if written != recorded:
+        raise LibertyError(f"{path}: written from sweep run {written}, but {where} now records run {recorded}; {emit}")
 
 
 def write(macro, corner_name, build="build"):

@@ -4,25 +4,28 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 export TMPDIR=${TMPDIR:-/tmp}
 
+# CI builds here, never in build/, which holds a user's own cache and Liberty
+build=.ci/build
+
 step() {
     local name=$1
     shift
     local start=$SECONDS status=0
     "$@" || status=$?
-    echo "step $name: $((SECONDS - start)) s, exit $status" | tee -a build/steps.txt
+    echo "step $name: $((SECONDS - start)) s, exit $status" | tee -a "$build/steps.txt"
     return "$status"
 }
 
-rm -rf build
-mkdir -p build
+rm -rf "$build"
+mkdir -p "$build"
 
 step pytest python -m pytest -q
-step sweep ivex sweep macro/macro.yaml --corner tt
-step liberty ivex emit --liberty --corner tt
+step sweep ivex sweep macro/macro.yaml --corner tt --build "$build"
+step liberty ivex emit --liberty --corner tt --build "$build"
 
 # print the pending list even when sign-off fails
 signoff_status=0
-step signoff signoff run signoff/ivex_drv4.toml || signoff_status=$?
+step signoff signoff run signoff/ivex_drv4.toml -D build="$build" || signoff_status=$?
 echo
 echo "pending list (signoff/pending):"
 pending_status=0

@@ -1,11 +1,10 @@
 import json
-import shutil
 from pathlib import Path
 
 import pytest
 from macro_copy import copy_macro, narrow_port2_pfet
 
-from ivex import cli, ecsm, liberty, macro, sweep
+from ivex import cli, ecsm, kit, liberty, macro, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -52,9 +51,11 @@ def test_nf_zero_fails_in_one_line(tmp_path, capsys):
 
 # STALE SWEEP
 
-def fake_sweep(folder, yaml_path):
+def fake_sweep(folder, yaml_path, run=None):
     design = macro.load(yaml_path)
     result = {"macro": design.name, "inputs": sweep.current_digests(design, "tt", folder / "header")}
+    if run is not None:
+        result["run"] = run
     path = folder / "build" / "sweep" / "tt" / f"{design.name}.json"
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps(result))
@@ -127,17 +128,28 @@ def test_another_ngspice_is_named(tmp_path):
 # ECSM WAVEFORMS
 
 BENCH_CASES = ROOT / "tests" / "cases" / "bench"
+MACRO = ROOT / "macro" / "macro.yaml"
+RUN = "5e0c1a7d2b94"
+OLDER_RUN = "c41f09e8a3d6"
 
 
-def ecsm_build(tmp_path):
+def first_line(run):
+    return (f"/* Written by ivex emit from ivex_drv4.sp and macro.yaml with the kit's sky130_fd_sc_hd tt_025C_1v80 "
+            f"header; ngspice-45; run {run}. */")
+
+
+def ecsm_build(tmp_path, yaml_path=MACRO, sweep_run=RUN, first=None):
+    """A sweep record of the current inputs and the bench case Liberty under the first comment that emit writes."""
+    fake_sweep(tmp_path, yaml_path, run=sweep_run)
     path = tmp_path / "build" / "lib" / "tt" / "ivex_drv4__tt_025C_1v80.lib"
     path.parent.mkdir(parents=True)
-    shutil.copy(BENCH_CASES / "ivex_drv4.lib", path)
+    head = first_line(RUN) if first is None else first
+    path.write_text(head + "\n" + (BENCH_CASES / "ivex_drv4.lib").read_text())
     return tmp_path / "build"
 
 
-def run_ecsm(build, *words):
-    return cli.main(["ecsm", *words, "--macro", str(ROOT / "macro" / "macro.yaml"), "--build", str(build)])
+def run_ecsm(build, *words, yaml_path=MACRO):
+    return cli.main(["ecsm", *words, "--macro", str(yaml_path), "--build", str(build)])
 
 
 def test_ecsm_without_liberty_names_emit(tmp_path, capsys):
@@ -183,6 +195,81 @@ def test_ecsm_unknown_port_lists_ports(tmp_path, capsys):
 def test_ecsm_superscript_digit_fails_in_one_line(tmp_path, capsys):
     assert run_ecsm(ecsm_build(tmp_path), "out0", "--slew", "2²", "--load", "1") == 1
     assert "the slew grid has 3 points" in capsys.readouterr().err
+
+
+# STALE WAVEFORMS
+
+def test_ecsm_after_one_port_edit_names_the_netlist(tmp_path, capsys):
+    yaml_path = copy_macro(tmp_path / "macro")
+    build = ecsm_build(tmp_path, yaml_path)
+    assert run_ecsm(build, "out1", "--slew", "3", "--load", "2", yaml_path=yaml_path) == 0
+    capsys.readouterr()
+
+    # an edit of one port refuses the waveforms of every port, and the case Liberty holds out0 and out1 only
+    netlist = tmp_path / "macro" / "ivex_drv4.sp"
+    narrow_port2_pfet(netlist)
+    assert run_ecsm(build, "out1", "--slew", "3", "--load", "2", yaml_path=yaml_path) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    error = captured.err.strip().splitlines()
+    assert len(error) == 1
+    assert f"{netlist.resolve()} changed since the sweep; run 'ivex sweep' again" in error[0]
+
+
+@pytest.mark.parametrize("written, recorded", [(OLDER_RUN, RUN), (RUN, OLDER_RUN)])
+def test_ecsm_liberty_from_another_run_names_both(tmp_path, capsys, written, recorded):
+    build = ecsm_build(tmp_path, sweep_run=recorded, first=first_line(written))
+    assert run_ecsm(build, "out0", "--grid") == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    error = captured.err.strip().splitlines()
+    assert len(error) == 1
+    assert f"written from sweep run {written}, but " in error[0] and f"now records run {recorded};" in error[0]
+    assert "run 'ivex emit --liberty --corner tt' again" in error[0]
+
+
+@pytest.mark.parametrize("first", [
+    "library (ivex_drv4__tt_025C_1v80) {",
+    "/* Written by ivex emit from ivex_drv4.sp and macro.yaml; ngspice-45. */",
+    first_line(RUN)[:-4],
+    first_line("5e0c1a7d2b9?"),
+    first_line(""),
+    "/* Written by ivex emit fr\x00\x01 run 5e0c1a7d2b94 */",
+])
+def test_ecsm_liberty_without_a_readable_run_fails(tmp_path, capsys, first):
+    assert run_ecsm(ecsm_build(tmp_path, first=first), "out0", "--grid") == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "the first line does not name the sweep run" in error[0]
+
+
+@pytest.mark.parametrize("run", [None, ""])
+def test_ecsm_sweep_without_a_run_fails(tmp_path, capsys, run):
+    assert run_ecsm(ecsm_build(tmp_path, sweep_run=run), "out0", "--grid") == 1
+    assert "the sweep records no run; run 'ivex sweep' again" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, message", [(None, "no sweep result"), ("{\"run\": ", "unreadable sweep result"),
+                                           ("[]", "unreadable sweep result")])
+def test_ecsm_missing_or_garbled_sweep_fails(tmp_path, capsys, text, message):
+    build = ecsm_build(tmp_path)
+    record = build / "sweep" / "tt" / "ivex_drv4.json"
+    if text is None:
+        record.unlink()
+    else:
+        record.write_text(text)
+    assert run_ecsm(build, "out0", "--grid") == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and message in error[0]
+
+
+def test_emitted_first_line_names_its_run(tmp_path):
+    design = macro.load(MACRO)
+    corner = kit.corner("tt")
+    result = {"macro": design.name, "liberty_corner": corner.liberty_corner, "ngspice": "ngspice-45", "run": RUN,
+              "vdd": corner.vdd, "ports": {}}
+    path = tmp_path / "ivex_drv4.lib"
+    path.write_text(liberty.render(result, kit.read_kit_liberty(corner), design))
+    assert liberty.written_run(path) == RUN
 
 
 @pytest.mark.parametrize("text, same", [("120ps", "0.12ns"), ("120PS", "0.12ns"), ("0.12Ns", "120ps")])

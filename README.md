@@ -21,7 +21,9 @@ On a fresh machine with ngspice, OpenSTA, Yosys, Icarus Verilog, Magic, `signoff
 
     bash .ci/run
 
-The first command sweeps the four ports at tt, refines each port's grid where its ECSM waveforms need it, and writes `build/lib/tt/ivex_drv4__tt_025C_1v80.lib`. The second builds a fresh environment and runs the test command, `bash scripts/test.sh`, which runs pytest, sweeps and writes the tt Liberty from an empty cache, runs `signoff run signoff/ivex_drv4.toml` and prints the pending list.
+The first command sweeps the four ports at tt, refines each port's grid where its ECSM waveforms need it, and writes `build/lib/tt/ivex_drv4__tt_025C_1v80.lib`. The second builds a fresh environment and runs the test command, `bash scripts/test.sh`, which runs pytest, sweeps and writes the tt Liberty from an empty cache, runs `signoff run signoff/ivex_drv4.toml -D build=.ci/build` and prints the pending list.
+
+CI builds into `.ci/build`, which it empties at the start, and leaves the cache and Liberty under `build/` as they are. The environment is installed from a temporary copy of the package, because pip would otherwise build the wheel in `build/`. The one folder that CI writes under `build/` is `build/signoff/ivex_drv4/`, signoff's own report folder, where the sign-off report of a CI run lands. Every signoff run empties that folder first.
 
 ## Commands
 
@@ -44,6 +46,8 @@ Ctrl-C or SIGTERM during a sweep ends the running ngspice processes, prints one 
 ## Sign-off
 
 `signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `signoff run signoff/ivex_drv4.toml` reads the Liberty with OpenSTA and Yosys, simulates the macro netlist again and compares it with the tables, compares the committed sample `lib/ivex_drv4__tt_025C_1v80.lib` with the fresh build, runs the bench `ecsm` against its rows `ecsm_out0` to `ecsm_out3` (20 mV), and plants the fault tests/faults/ecsm_swap_hvt.patch in a copy to see that `ecsm_out2` fails. The method and its figures are in doc/ecsm.rst. It also plants tests/faults/rv_saturation.patch, which takes each driver resistance from the saturation region, and runs the hand checks of tests/test_device_checks.py, which must then fail. The device and wire data for the crosstalk model and their checks are in doc/crosstalk_inputs.rst. Only a last line of `SIGNOFF PASS` is signed off.
+
+The entry `build` of the configuration's `[vars]` names the build folder that the Liberty, the bench and the planted faults use. It is `build` by default, and CI sets it with `-D build=.ci/build`. A planted fault's copy of the project holds that folder too, so its rebuild finds the sweep record and the cache there.
 
 `signoff/pending` lists every figure, part, cell and fault of the requirements that is not met or not built yet, with its reason. No release is cut while it holds a row.
 
