@@ -114,6 +114,8 @@ def run_ecsm(macro_path="macro/macro.yaml", corner=None, build="build", header=N
     result = liberty.load_result(build, setting.corner.name, design.name)
     path = Path(build) / "lib" / setting.corner.name / \
         f"{liberty.library_name(design.name, setting.corner.liberty_corner)}.lib"
+    if path.is_file():
+        liberty.check_written(path, result, design, setting.corner.name, build)
     waveforms = ecsm.read_liberty(path)
     pending_path = pending_path or Path(macro_path).resolve().parent.parent / "signoff" / "pending"
     withheld = withheld_rows(result, waveforms, setting.corner.name, pending_path)

@@ -195,3 +195,17 @@ def test_run_without_liberty(tmp_path, signoff_unset):
     with pytest.raises(ecsm.EcsmError, match=re.escape(f"{missing}: cannot read")):
         bench.run_ecsm(MACRO, corner="tt", build=build, header=header)
 
+
+
+def test_run_on_a_liberty_from_another_sweep(tmp_path, signoff_unset):
+    header = kit.write_model_header("tt", tmp_path / "header.spice")
+    build = tmp_path / "build"
+    result = build / "sweep" / "tt" / "ivex_drv4.json"
+    result.parent.mkdir(parents=True)
+    result.write_text(json.dumps({"macro": "ivex_drv4", "ports": {}, "run": "0123456789ab"}))
+    written = build / "lib" / "tt" / "ivex_drv4__tt_025C_1v80.lib"
+    written.parent.mkdir(parents=True)
+    written.write_text("/* Written by ivex emit from ivex_drv4.sp and macro.yaml; run ba9876543210. */\n")
+    with pytest.raises(liberty.LibertyError, match="written from sweep run ba9876543210, but .* records run "
+                                                   "0123456789ab"):
+        bench.run_ecsm(MACRO, corner="tt", build=build, header=header)
