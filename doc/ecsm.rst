@@ -46,53 +46,61 @@ The bench ``ecsm`` (``python -m ivex.cli bench ecsm`` in signoff/ivex_drv4.toml)
 Results at tt
 -------------
 
-The sweep of run ``3377965c06df`` started from an empty cache with six workers. It ran 34 ngspice processes and 1802 transients, and wrote 1324 grid points, against 392 on the kit's index alone. In the first round 22 to 27 of the 42 probes of each port missed, by up to 69 mV. The largest misses lay at the last load interval (about 0.4 to 1.5 pF) and in the upper slew intervals at small loads.
+The sweep of run ``f59d653d2093`` started from an empty cache with eight workers. It ran 62 ngspice processes and 8968 transients, against 1802 for run ``3377965c06df`` of commit ``a85df23``, which probed 21 cells a port at their midpoints alone. Of these, 7402 ran in the probe decks, 640 in the side-point decks and 288 at the check points. The rest are grid points, coarse runs and max_capacitance runs, and a side point that later became a grid point was not run again. The final grids hold 1238 points, against 1324. The refinement ran five rounds. In the first round 16 to 30 of the 36 cells of each port missed, by up to 83 mV.
 
 .. list-table::
    :header-rows: 1
 
    * - Port
      - Grid (slews x loads)
-     - Rounds until no probe missed
-     - First round misses, worst (mV)
-     - Last probes' worst (mV)
+     - Rounds until no cell missed
+     - First round misses of 36, worst (mV)
+     - Last round's worst probe (mV)
      - Check points
      - Bench worst (mV)
      - Worst at
    * - out0
-     - 14 x 12
-     - 3
-     - 24, 68.5
-     - 16.0
-     - 42
-     - 10.61
-     - fall, 0.860 ns, 11.3 fF, fraction 0.8
+     - 13 x 13
+     - 4
+     - 28, 73.3
+     - 13.5
+     - 72
+     - 6.03
+     - rise, 0.0702 ns, 0.78 fF, fraction 0.3
    * - out1
-     - 13 x 12
-     - 2
-     - 22, 69.2
-     - 17.1
-     - 42
-     - 13.18
-     - fall, 0.162 ns, 0.78 fF, fraction 0.5
+     - 15 x 11
+     - 4
+     - 29, 69.2
+     - 16.5
+     - 72
+     - 12.22
+     - rise, 0.0132 ns, 0.78 fF, fraction 0.6
    * - out2
-     - 13 x 13
-     - 2
-     - 27, 65.9
-     - 8.2
-     - 42
-     - 11.77
-     - fall, 0.162 ns, 0.77 fF, fraction 0.5
+     - 15 x 11
+     - 4
+     - 30, 65.9
+     - 17.8
+     - 72
+     - 11.97
+     - rise, 0.0132 ns, 0.77 fF, fraction 0.7
    * - out3
-     - 13 x 13
-     - 2
-     - 23, 66.7
-     - 10.5
-     - 42
-     - 12.50
-     - fall, 0.860 ns, 0.77 fF, fraction 0.2
+     - 12 x 10
+     - 5
+     - 16, 83.0
+     - 18.0
+     - 72
+     - 6.60
+     - rise, 0.0132 ns, 0.77 fF, fraction 0.6
 
-The bench figures are those of ``signoff run signoff/ivex_drv4.toml`` on this build, which ended in SIGNOFF PASS. With the planted fault tests/faults/ecsm_swap_hvt.patch, which writes port 2's falling waveforms under rise_transition and its rising ones under fall_transition, the same bench gave 1807 mV on out2 and signoff's faults check caught it on ``ecsm_out2``.
+The slew indices of out1 and out2 reached their limit of 15 points, and no cell missed after that. The bench figures are those of ``signoff run signoff/ivex_drv4.toml`` on this build, which ended in SIGNOFF PASS. With the planted fault tests/faults/ecsm_swap_hvt.patch, which writes port 2's falling waveforms under rise_transition and its rising ones under fall_transition, the same bench gave 1807 mV on out2 and signoff's faults check caught it on ``ecsm_out2``.
+
+Random draws
+------------
+
+Off-grid points drawn at random and simulated with decks written apart from IVEX judge the method beyond its own check points.
+
+- The draw on commit ``a85df23`` (35 points) found one miss. At out0 rising, 0.01885 ns, 19.14 fF, the transistor output lay 22.05 mV above the model at fraction 0.7, in out0's load gap from 7.25 to 27.6 fF, a cell that no probe or check point then covered. That point is kept in tests/cases/ecsm_draw with the model times of that Liberty. tests/test_ecsm_draw.py simulates it in its own deck and finds 22.04 mV against the old model and 0.37 mV against the committed sample of run ``f59d653d2093``.
+- A draw on run ``f59d653d2093`` with the seed 20261220 took five points per port and edge, uniform in log slew and log load over each port's grid and at least 1 % from every grid value (40 points). The model came from ``ivex ecsm`` and the transistor run from a deck with the kit's combined tt models and init file, a maximum step of under a fiftieth of the faster of the input and output slews, and reltol 1e-4. No point was over 20 mV. The worst per port was 10.98 mV (out0 falling, 0.0246 ns, 1.23 pF, fraction 0.7), 10.06 mV (out1 falling, 0.0162 ns, 5.51 fF), 9.82 mV (out2 rising, 1.18 ns, 1.68 fF) and 9.84 mV (out3 rising, 0.433 ns, 15.2 fF). The worst point, run again with a step five times finer and reltol 1e-5, moved by 0.001 mV. The draw's decks are not part of the project.
 
 Second method
 -------------
