@@ -45,7 +45,7 @@ Commands
    * - ``ivex wire LAYER [--spacing UM] [--corner C]``
      - R, the middle and outer ground capacitance and the coupling capacitance per micron
 
-An unknown port or layer, a spacing below the layer's minimum or off its grid, and an unknown corner are errors that name the allowed values.
+An unknown port or layer, a spacing below the layer's minimum or off its grid, and an unknown corner are errors that name the allowed values. The spacing must also stay below 8 um, the ``sidehalo`` of the kit's ngspice extract style. Magic couples two edges only within it, and at 8 um the extraction of li1, met1, met2 and met5 gives no coupling cap and the ground capacitance of a lone line on all three lines (78.1 aF/um for met2), while 7.995 um still gives both.
 
 Results at tt
 -------------

@@ -1,16 +1,56 @@
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
-from ivex import bench, ecsm, kit, liberty, macro as macro_module, pending, sweep
-from ivex.xtalk import devices, wires
-from ivex.spice.cache import CacheError
-from ivex.spice.deck import DeckError
-from ivex.spice.runner import RunError, Stopped, restore_signals, stop_on_signals
+from ivex.spice.stop import Stopped, note_signals, restore_signals, stop_on_signals
 
-ERRORS = (macro_module.MacroError, kit.KitError, sweep.SweepError, liberty.LibertyError, RunError, DeckError,
-          CacheError, ecsm.EcsmError, bench.BenchError, devices.DeviceError,
-          wires.WireError)
+
+class _Module:
+    """A module imported on its first use, so that --help and the light commands start at once."""
+
+    def __init__(self, name):
+        self._name = name
+
+    def __getattr__(self, attribute):
+        return getattr(importlib.import_module(self._name), attribute)
+
+
+bench = _Module("ivex.bench")
+devices = _Module("ivex.xtalk.devices")
+ecsm = _Module("ivex.ecsm")
+kit = _Module("ivex.kit")
+liberty = _Module("ivex.liberty")
+macro_module = _Module("ivex.macro")
+pending = _Module("ivex.pending")
+sweep = _Module("ivex.sweep")
+wires = _Module("ivex.xtalk.wires")
+
+# An error class is looked up only in a module that is loaded, since no other module can have raised it.
+ERRORS = (("ivex.macro", "MacroError"), ("ivex.kit", "KitError"), ("ivex.sweep", "SweepError"),
+          ("ivex.liberty", "LibertyError"), ("ivex.spice.runner", "RunError"), ("ivex.spice.deck", "DeckError"),
+          ("ivex.spice.cache", "CacheError"), ("ivex.ecsm", "EcsmError"), ("ivex.bench", "BenchError"),
+          ("ivex.xtalk.devices", "DeviceError"), ("ivex.xtalk.wires", "WireError"))
+SIMULATING = ("sweep", "device", "bench")  # commands whose stop leaves simulated points cached
+
+# modules that each command loads before it runs
+MODULES = {
+    "sweep": ("ivex.sweep", "ivex.macro", "liberty.parser"),
+    "emit": ("ivex.liberty", "ivex.macro", "liberty.parser"),
+    "ecsm": ("ivex.ecsm", "ivex.liberty", "ivex.macro", "liberty.parser"),
+    "device": ("ivex.xtalk.devices", "ivex.macro"),
+    "wire": ("ivex.xtalk.wires",),
+    "bench": ("ivex.bench", "liberty.parser"),
+    "pending": ("ivex.pending",),
+}
+
+
+def _reported(error):
+    for module, name in ERRORS:
+        loaded = sys.modules.get(module)
+        if loaded is not None and isinstance(error, getattr(loaded, name)):
+            return True
+    return False
 
 
 def _sweep(args):
@@ -19,7 +59,7 @@ def _sweep(args):
     result = sweep.sweep(design, args.corner or design.corner, build=args.build, jobs=args.jobs)
     stats = result["stats"]
     print(f"sweep {result['corner']} run {result['run']}: {stats['processes']} ngspice processes, "
-          f"{stats['transients']} transients, {stats['cache_hits']} cached points")
+          f"{stats['points_simulated']} points simulated, {stats['points_cached']} found in the cache")
     return 0
 
 
@@ -68,6 +108,7 @@ def _ecsm(args):
 
 
 def _device(args):
+    sweep.check_jobs(args.jobs)
     design = macro_module.load(args.macro)
     design.port(args.port)
     ports, receiver, run = devices.device_data(args.macro, args.corner, build=args.build, jobs=args.jobs)
@@ -117,10 +158,14 @@ def _bench(args):
 
 
 def _pending(args):
-    return pending.main([args.path])
+    try:
+        return pending.show(args.path)
+    except pending.PendingError as error:
+        print(f"ivex pending: {error}", file=sys.stderr)
+        return 2
 
 
-def main(argv=None):
+def _parser():
     parser = argparse.ArgumentParser(prog="ivex")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -161,7 +206,9 @@ def main(argv=None):
 
     command = commands.add_parser("wire", help="print a routing layer's R and C per micron")
     command.add_argument("layer")
-    command.add_argument("--spacing", type=float, help="edge-to-edge spacing in um; default: pitch less width")
+    command.add_argument("--spacing", type=float, help="edge-to-edge spacing in um, from the layer's minimum "
+                                                       "spacing to below the extraction's side halo; default: "
+                                                       "pitch less width")
     command.add_argument("--corner")
     command.add_argument("--build", default="build")
     command.set_defaults(run=_wire)
@@ -182,17 +229,38 @@ def main(argv=None):
     command.add_argument("path", nargs="?", default="signoff/pending")
     command.set_defaults(run=_pending)
 
-    args = parser.parse_args(argv)
-    previous = stop_on_signals()
+    return parser
+
+
+def main(argv=None):
+    name = "ivex"
+    noted = []
+    previous = {}
     try:
+        # A signal is only noted while the command's modules load, because an exception raised into the
+        # init of a compiled module (SciPy's HiGHS) comes out as an ImportError.
+        previous = note_signals(noted)
+        args = _parser().parse_args(argv)
+        name = f"ivex {args.command}"
+        for module in MODULES[args.command]:
+            importlib.import_module(module)
+        stop_on_signals()
+        if noted:
+            raise Stopped(noted[0])
         return args.run(args)
-    except ERRORS as error:
-        print(f"ivex {args.command}: {error}", file=sys.stderr)
-        return 1
     except Stopped as stop:
-        print(f"ivex {args.command}: stopped by {stop.signal_name}; every point simulated before it stays cached",
-              file=sys.stderr, flush=True)
+        note = "; every point simulated before it stays cached" if name[5:] in SIMULATING else ""
+        print(f"{name}: stopped by {stop.signal_name}{note}", file=sys.stderr, flush=True)
         return 130
+    except KeyboardInterrupt:
+        # a Ctrl-C that came before the handlers
+        print(f"{name}: stopped by SIGINT", file=sys.stderr, flush=True)
+        return 130
+    except Exception as error:
+        if not _reported(error):
+            raise
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
     finally:
         restore_signals(previous)
 

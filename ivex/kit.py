@@ -5,9 +5,6 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString
-
 KIT = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
 MERGE_TOLERANCE = 1e-5  # relative; the kit writes the same slew with 6 or 7 digits
@@ -446,6 +443,9 @@ def _read_head(path):
 
 
 def _parse(text, path, what, first_line):
+    # liberty-parser takes about a second to import, so only a command that reads a Liberty pays for it
+    from liberty.parser import parse_liberty
+
     try:
         return parse_liberty(text)
     except Exception as error:
@@ -474,6 +474,8 @@ def _real(group, name, path):
 
 
 def _text(group, name, path):
+    from liberty.types import EscapedString
+
     value = _one(group, name, path)
     if isinstance(value, EscapedString):
         return value.value

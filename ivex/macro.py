@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -268,6 +269,50 @@ def check_bins(device, where):
 
 # MACRO DESCRIPTION
 
+class _Loader(yaml.SafeLoader):
+    """PyYAML's safe loader, which would keep the last of two equal keys, made to refuse them."""
+
+    def construct_mapping(self, node, deep=False):
+        lines = {}
+        for key_node, _ in node.value:
+            if key_node.tag == "tag:yaml.org,2002:merge":
+                continue
+            key = self.construct_object(key_node, deep=True)
+            try:
+                first = lines.get(key)
+            except TypeError:
+                continue  # an unhashable key, which the base class refuses
+            if first is not None:
+                raise yaml.constructor.ConstructorError(None, None, f"key {key!r} repeats line {first}",
+                                                        key_node.start_mark)
+            lines[key] = key_node.start_mark.line + 1
+        return super().construct_mapping(node, deep)
+
+
+def _read_yaml(path):
+    try:
+        return yaml.load(path.read_text(encoding="utf-8"), Loader=_Loader)
+    except OSError as error:
+        raise MacroError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise MacroError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
+    except yaml.YAMLError as error:
+        mark = getattr(error, "problem_mark", None)
+        where = f"{path}:{mark.line + 1}" if mark is not None else str(path)
+        problem = getattr(error, "problem", None) or str(error).splitlines()[0]
+        context, start = getattr(error, "context", None), getattr(error, "context_mark", None)
+        if context and start is not None:
+            problem += f" ({context} at line {start.line + 1})"
+        raise MacroError(f"{where}: not valid YAML: {problem}") from None
+
+
+def _text(data, key, where):
+    value = data[key]
+    if not isinstance(value, str):
+        raise MacroError(f"{where}: {key} must be a name, got {value!r}")
+    return value
+
+
 def _check_keys(mapping, allowed, where):
     if not isinstance(mapping, dict):
         raise MacroError(f"{where}: expected a mapping")
@@ -279,16 +324,14 @@ def _check_keys(mapping, allowed, where):
 def load(path="macro/macro.yaml", netlist=None):
     """The macro of a macro.yaml; netlist, when given, replaces the file that the yaml names (signoff's copy)."""
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except OSError as error:
-        raise MacroError(f"{path}: cannot read ({error.strerror})") from None
-    except yaml.YAMLError as error:
-        raise MacroError(f"{path}: not valid YAML ({error})") from None
+    data = _read_yaml(path)
     _check_keys(data, TOP_KEYS, str(path))
     for key in ("macro", "netlist", "supply", "ground", "ports"):
         if key not in data:
             raise MacroError(f"{path}: missing key {key!r}")
+    for key in ("macro", "netlist", "supply", "ground", "corner"):
+        if key in data:
+            _text(data, key, str(path))
 
     netlist_path = (path.parent / data["netlist"]).resolve() if netlist is None else Path(netlist).resolve()
     subckts = parse_netlist(netlist_path)
@@ -307,9 +350,10 @@ def load(path="macro/macro.yaml", netlist=None):
     for output, entry in data["ports"].items():
         where = f"{path}: ports.{output}"
         _check_keys(entry, PORT_KEYS, where)
-        for key in PORT_KEYS:
+        for key in sorted(PORT_KEYS):
             if key not in entry:
                 raise MacroError(f"{where}: missing key {key!r}")
+            _text(entry, key, where)
         if output not in top.pins:
             raise MacroError(f"{where}: the netlist's {top_name} has no output {output}")
         if entry["input"] not in top.pins:
@@ -337,10 +381,15 @@ def load(path="macro/macro.yaml", netlist=None):
     _check_keys(loads, LOAD_KEYS, f"{path}: loads")
     points = loads.get("points", 7)
     smallest = loads.get("smallest_pf", 0.0005)
-    if not isinstance(points, int) or points < 2:
-        raise MacroError(f"{path}: loads.points must be an integer of at least 2")
-    if not isinstance(smallest, (int, float)) or smallest <= 0:
-        raise MacroError(f"{path}: loads.smallest_pf must be a positive number")
+    if isinstance(points, bool) or not isinstance(points, int) or points < 2:
+        raise MacroError(f"{path}: loads.points must be an integer of at least 2, got {points!r}")
+
+    # PyYAML reads YAML 1.1, where 5e-4 is text because a float needs a point (5.0e-4)
+    if isinstance(smallest, str):
+        raise MacroError(f"{path}: loads.smallest_pf {smallest!r} is text to YAML, not a number; "
+                         "write it with a point, as 0.0005 or 5.0e-4")
+    if isinstance(smallest, bool) or not isinstance(smallest, (int, float)) or not 0 < smallest < math.inf:
+        raise MacroError(f"{path}: loads.smallest_pf must be a positive number in pF, got {smallest!r}")
 
     return Macro(name=top_name, yaml_path=path, netlist_path=netlist_path, supply=supply, ground=ground,
                  corner=data.get("corner", "tt"), ports=ports, subckts=subckts, top_pins=top.pins,

@@ -144,19 +144,9 @@ def accuracy_rows(rows):
     return [row for row in rows if is_accuracy_row(row)]
 
 
-def main(argv=None):
-    args = sys.argv[1:] if argv is None else list(argv)
-    if len(args) > 1:
-        print("usage: python -m ivex.pending [PATH]", file=sys.stderr)
-        return 2
-    path = args[0] if args else DEFAULT_PATH
-
-    try:
-        rows = read_pending(path)
-    except PendingError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-
+def show(path):
+    """Print the rows and their count; 1 when a row parks an accuracy gate. A bad file raises PendingError."""
+    rows = read_pending(path)
     width = max((len(row.key) for row in rows), default=0)
     for row in rows:
         print(f"{row.key:<{width}}  {row.reason}")
@@ -171,6 +161,20 @@ def main(argv=None):
     for row in gates:
         print(f"{path}:{row.line}: {row.key}: accuracy gate on the pending list")
     return 1 if gates else 0
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else list(argv)
+    if len(args) > 1:
+        print("usage: python -m ivex.pending [PATH]", file=sys.stderr)
+        return 2
+    path = args[0] if args else DEFAULT_PATH
+
+    try:
+        return show(path)
+    except PendingError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -390,6 +390,15 @@ def _add(total, part):
     total.processes += part.processes
     total.transients += part.transients
     total.hits += part.hits
+    total.simulated |= part.simulated
+    total.found |= part.found
+
+
+def point_counts(stats):
+    """Points simulated and points found in the cache since the sweep began, each counted once.
+
+    Every refinement round looks its whole grid up again, and finds there what an earlier round simulated."""
+    return len(stats.simulated), len(stats.found - stats.simulated)
 
 
 # INPUTS OF A SWEEP
@@ -508,7 +517,8 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=_say):
         }
     result["run"] = hashlib.sha256("".join(sorted(keys)).encode()).hexdigest()[:12]
     result["ngspice"] = ngspice_version()
-    result["stats"] = {"processes": stats.processes, "transients": stats.transients, "cache_hits": stats.hits,
+    simulated, cached = point_counts(stats)
+    result["stats"] = {"processes": stats.processes, "points_simulated": simulated, "points_cached": cached,
                        "grid_points": len(keys)}
     result["added_index_points"] = []
     for port, entry in result["ports"].items():
@@ -528,8 +538,9 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=_say):
 def write_report(path, result):
     lines = [f"ivex sweep of {result['macro']} at {result['corner']} ({result['liberty_corner']}), run {result['run']}",
              f"ngspice: {result['ngspice']}",
-             f"ngspice processes: {result['stats']['processes']}, transients: {result['stats']['transients']}, "
-             f"cache hits: {result['stats']['cache_hits']}, grid points: {result['stats']['grid_points']}",
+             f"ngspice processes: {result['stats']['processes']}, points simulated: "
+             f"{result['stats']['points_simulated']}, found in the cache: {result['stats']['points_cached']}, "
+             f"grid points: {result['stats']['grid_points']}",
              "added index points: " + (", ".join(result["added_index_points"]) or "none"),
              "",
              "port  max_capacitance (pF)  rise / fall input capacitance (fF)  worst dip / overshoot / glitch (mV)  "

@@ -40,6 +40,60 @@ def test_jobs_below_one_fail_in_one_line(tmp_path, capsys, jobs):
     assert not (tmp_path / "run").exists()
 
 
+def one_line(capsys):
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1, error
+    return error[0]
+
+
+@pytest.mark.parametrize("jobs", ["-1", "0"])
+def test_device_jobs_below_one_fail_in_one_line(tmp_path, capsys, jobs):
+    status = cli.main(["device", "out0", "--jobs", jobs, "--macro", str(ROOT / "macro" / "macro.yaml"),
+                       "--build", str(tmp_path)])
+    assert status == 1
+    assert one_line(capsys) == f"ivex device: --jobs must be a whole number of workers of at least 1, got {jobs}"
+    assert not (tmp_path / "run").exists()
+
+
+def test_device_jobs_zero_fails_with_everything_cached(tmp_path, capsys):
+    words = ["device", "out0", "--macro", str(ROOT / "macro" / "macro.yaml"), "--build", str(tmp_path)]
+    assert cli.main(words) == 0
+    capsys.readouterr()
+    assert cli.main(words + ["--jobs", "0"]) == 1
+    assert "--jobs must be a whole number of workers of at least 1, got 0" in one_line(capsys)
+
+
+def sweep_of(tmp_path, edit):
+    yaml_path = copy_macro(tmp_path / "macro")
+    yaml_path.write_text(edit(yaml_path.read_text()))
+    return cli.main(["sweep", str(yaml_path), "--build", str(tmp_path / "build")]), yaml_path
+
+
+def test_macro_that_is_not_yaml_fails_in_one_line(tmp_path, capsys):
+    status, yaml_path = sweep_of(tmp_path, lambda text: text.replace("out1: {subckt", "out1: [subckt"))
+    assert status == 1
+    assert one_line(capsys) == (f"ivex sweep: {yaml_path}:8: not valid YAML: expected ',' or ']', but got '}}' "
+                                "(while parsing a flow sequence at line 8)")
+    assert not (tmp_path / "build").exists()
+
+
+def test_repeated_macro_key_fails_in_one_line(tmp_path, capsys):
+    status, yaml_path = sweep_of(tmp_path, lambda text: text.replace("out1: {subckt", "out0: {subckt"))
+    assert status == 1
+    assert one_line(capsys) == f"ivex sweep: {yaml_path}:8: not valid YAML: key 'out0' repeats line 7"
+
+
+def test_smallest_load_in_exponent_form_fails_in_one_line(tmp_path, capsys):
+    status, _ = sweep_of(tmp_path, lambda text: text.replace("smallest_pf: 0.0005", "smallest_pf: 5e-4"))
+    assert status == 1
+    assert "loads.smallest_pf '5e-4' is text to YAML, not a number" in one_line(capsys)
+
+
+def test_pending_without_its_file_fails_with_the_prefix(tmp_path, capsys):
+    assert cli.main(["pending", str(tmp_path / "nosuchfile")]) == 2
+    assert one_line(capsys) == f"ivex pending: {tmp_path / 'nosuchfile'}: no such file"
+
+
 def test_nf_zero_fails_in_one_line(tmp_path, capsys):
     yaml_path = copy_macro(tmp_path / "macro")
     netlist = tmp_path / "macro" / "ivex_drv4.sp"
@@ -228,10 +282,14 @@ def test_device_prints_both_output_devices_and_the_receiver(tmp_path, capsys):
 @pytest.mark.parametrize("words, message", [
     (["met6"], "unknown layer 'met6' (layers: li1, met1, met2, met3, met4, met5)"),
     (["met2", "--spacing", "0.135"], "spacing 0.135 um of layer met2 is below its minimum of 0.14 um"),
+    (["met2", "--spacing", "8"], "spacing 8 um of layer met2 must be below 8 um, the extract style's side halo"),
+    (["met2", "--spacing", "1000"], "spacing 1000 um of layer met2 must be below 8 um"),
+    (["met2", "--spacing", "inf"], "spacing inf um of layer met2 must be below 8 um"),
+    (["met2", "--spacing", "nan"], "spacing nan of layer met2 is not a number"),
 ])
 def test_wire_refusals_name_the_allowed_values(tmp_path, capsys, words, message):
     assert cli.main(["wire", *words, "--build", str(tmp_path)]) == 1
-    assert message in capsys.readouterr().err
+    assert message in one_line(capsys)
     assert not (tmp_path / "wires").exists()
 
 

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -148,3 +149,69 @@ def test_missing_include_fails(tmp_path):
     cells.write_text('.include "gone.sp"\n')
     with pytest.raises(macro.MacroError, match=r"gone.sp: cannot read the netlist"):
         macro.load(path, netlist=cells)
+
+
+# MACRO DESCRIPTION
+
+def test_file_that_is_not_yaml_names_its_line(tmp_path):
+    path = copy_macro(tmp_path)
+    path.write_text(path.read_text().replace("ports:", "ports: : :"))
+    with pytest.raises(macro.MacroError) as error:
+        macro.load(path)
+    assert str(error.value) == f"{path}:6: not valid YAML: mapping values are not allowed here"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("corner: tt\n", "corner: tt\ncorner: ss\n", ":6: not valid YAML: key 'corner' repeats line 5"),
+    ("  points: 7\n", "  points: 7\n  points: 9\n", ":13: not valid YAML: key 'points' repeats line 12"),
+    ("input: in0}", "input: in0, subckt: ivex_port1}", ":7: not valid YAML: key 'subckt' repeats line 7"),
+])
+def test_repeated_key_fails(tmp_path, old, new, message):
+    path = copy_macro(tmp_path)
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(macro.MacroError, match=re.escape(f"{path}{message}")):
+        macro.load(path)
+
+
+@pytest.mark.parametrize("value, message", [
+    ("5e-4", "loads.smallest_pf '5e-4' is text to YAML, not a number"),
+    ("0", "loads.smallest_pf must be a positive number in pF, got 0"),
+    ("-0.0005", "got -0.0005"),
+    (".nan", "got nan"),
+    (".inf", "got inf"),
+    ("true", "got True"),
+])
+def test_smallest_load_that_is_not_a_positive_number_fails(tmp_path, value, message):
+    path = copy_macro(tmp_path)
+    path.write_text(path.read_text().replace("smallest_pf: 0.0005", f"smallest_pf: {value}"))
+    with pytest.raises(macro.MacroError, match=re.escape(message)):
+        macro.load(path)
+
+
+@pytest.mark.parametrize("value", ["5.0e-4", "0.0005"])
+def test_smallest_load_with_a_point_reads(tmp_path, value):
+    path = copy_macro(tmp_path)
+    path.write_text(path.read_text().replace("smallest_pf: 0.0005", f"smallest_pf: {value}"))
+    assert macro.load(path).smallest_load_pf == 0.0005
+
+
+@pytest.mark.parametrize("value, good", [("2", True), ("1", False), ("true", False), ("2.0", False)])
+def test_load_points_from_two(tmp_path, value, good):
+    path = copy_macro(tmp_path)
+    path.write_text(path.read_text().replace("points: 7", f"points: {value}"))
+    if good:
+        assert macro.load(path).load_points == 2
+    else:
+        with pytest.raises(macro.MacroError, match=re.escape(f"at least 2, got {value.title()}")):
+            macro.load(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("supply: VPWR", "supply: [VPWR]", "supply must be a name, got ['VPWR']"),
+    ("{subckt: ivex_port2,", "{subckt: {name: ivex_port2},", "ports.out2: subckt must be a name"),
+])
+def test_name_that_is_not_text_fails(tmp_path, old, new, message):
+    path = copy_macro(tmp_path)
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(macro.MacroError, match=re.escape(message)):
+        macro.load(path)

@@ -6,6 +6,7 @@ import sys
 import threading
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -157,7 +158,8 @@ def test_sigterm_ends_everything_and_the_rerun_uses_the_cache(tmp_path):
     assert status == 130, err
     assert err.strip().splitlines() == [
         "ivex sweep: stopped by SIGTERM; every point simulated before it stays cached"]
-    assert "tt coarse: 1 of 1 decks (out0_coarse)" in out.splitlines()
+    assert "tt coarse: 1 deck, 30 points to simulate, 0 cached" in out.splitlines()
+    assert "tt coarse: 30 of 30 points, 1 of 1 decks done" in out.splitlines()
     assert ngspice_under(tmp_path) == []
     assert not list((build / "cache").rglob("*.part"))
     before = entries(build / "cache")
@@ -169,7 +171,8 @@ def test_sigterm_ends_everything_and_the_rerun_uses_the_cache(tmp_path):
         raw.unlink()
     status, out, err = _sweep_until_grid(command, grid, 2)
     assert status == 130, err
-    assert not [line for line in out.splitlines() if "coarse" in line or "max_capacitance" in line]
+    assert "tt coarse: all 30 points cached" in out.splitlines()
+    assert not [line for line in out.splitlines() if "to simulate" in line and "grid" not in line]
     after = entries(build / "cache")
     assert {path: after[path] for path in before} == before
     assert len(after) > len(before)
@@ -366,3 +369,77 @@ def test_dc_point_that_stops_short_fails(tmp_path):
     with pytest.raises(RunError, match=r"v\(v-sweep\) ends at 0.01, not at its stop value 0.02"):
         simulate(tmp_path / "run", DC_DECK.format(stop=0.01), [point], tmp_path / "cache", ("time",))
     assert not Cache(tmp_path / "cache").has("3" * 64)
+
+
+# JOBS AND PROGRESS
+
+@pytest.mark.parametrize("jobs", [0, -1])
+def test_jobs_below_one_fail_with_nothing_to_run(setting, jobs):
+    with pytest.raises(RunError, match=f"jobs must be a whole number of at least 1, got {jobs}"):
+        execute([], setting.cache_root, setting.work, jobs=jobs)
+    assert execute([], setting.cache_root, setting.work, jobs=1).processes == 0
+
+
+def test_each_point_is_counted_once_and_said(setting):
+    points = [healthy(setting, "count_a", 0.00123), healthy(setting, "count_b", 0.00124)]
+    run = sweep.port_run(setting, "out0", "count", points)
+    keys = {run.key(point) for point in points}
+    said = []
+    first = execute([run], setting.cache_root, setting.work, jobs=1, progress=said.append, stage="tt count")
+    assert (first.simulated, first.found) == (keys, set())
+    assert said == ["tt count: 1 deck, 2 points to simulate, 0 cached", "tt count: 2 of 2 points, 1 of 1 decks done"]
+
+    said.clear()
+    again = execute([run], setting.cache_root, setting.work, jobs=1, progress=said.append, stage="tt count")
+    assert (again.simulated, again.found) == (set(), keys)
+    assert said == ["tt count: all 2 points cached"]
+
+
+def stage_lines(folder, sizes):
+    said = []
+    pending = [(SimpleNamespace(name=name), [None] * size) for name, size in sizes.items()]
+    return runner._Progress(said.append, "tt grid 1", folder, pending), said
+
+
+def started_points(folder, name, count):
+    (folder / name).mkdir(exist_ok=True)
+    (folder / name / "deck.log").write_text("".join(f"ivex-point p{n}\nNo. of Data Rows : 99\n" for n in range(count)))
+
+
+def test_stage_lines_follow_the_markers_by_tenths(tmp_path):
+    lines, said = stage_lines(tmp_path, {"out0_grid": 60, "out1_grid": 60})
+    lines.start(8)
+    lines.follow()
+    assert said == ["tt grid 1: 2 decks, 120 points to simulate, 8 cached"]
+
+    # the last marker is a point still running, so 12 markers are 11 points, one short of a tenth
+    started_points(tmp_path, "out0_grid", 12)
+    lines.follow()
+    assert len(said) == 1
+    started_points(tmp_path, "out0_grid", 13)
+    lines.follow()
+    lines.follow()
+    assert said[1:] == ["tt grid 1: 12 of 120 points, 0 of 2 decks done"]
+
+    lines.deck_done("out0_grid")
+    lines.deck_done("out1_grid")
+    assert said[2:] == ["tt grid 1: 60 of 120 points, 1 of 2 decks done",
+                        "tt grid 1: 120 of 120 points, 2 of 2 decks done"]
+
+
+def test_small_stage_says_only_its_start_and_end(tmp_path):
+    lines, said = stage_lines(tmp_path, {f"out{port}_maxcap0": 2 for port in range(4)})
+    lines.start(0)
+    for port in range(4):
+        lines.deck_done(f"out{port}_maxcap0")
+    assert said == ["tt grid 1: 4 decks, 8 points to simulate, 0 cached",
+                    "tt grid 1: 8 of 8 points, 4 of 4 decks done"]
+
+
+def test_cached_stage_says_one_line(tmp_path):
+    lines, said = stage_lines(tmp_path, {})
+    lines.start(392)
+    assert said == ["tt grid 1: all 392 points cached"]
+    lines, said = stage_lines(tmp_path, {})
+    lines.start(0)
+    assert said == []

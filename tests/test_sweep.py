@@ -8,7 +8,7 @@ from liberty.parser import parse_liberty
 
 from ivex import ecsm, kit, liberty, macro, sweep
 from ivex.spice.cache import Cache
-from ivex.spice.runner import RunError, simulate
+from ivex.spice.runner import RunError, Stats, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLE = ROOT / "lib" / "ivex_drv4__tt_025C_1v80.lib"
@@ -112,6 +112,16 @@ def test_raw_ending_early_fails(tmp_path):
         simulate(tmp_path / "run", deck, [("p", "1" * 64, 2e-9)], tmp_path / "cache", ("time", "v(a)", "v(b)"))
     simulate(tmp_path / "run", deck, [("p", "1" * 64, 1e-9)], tmp_path / "cache", ("time", "v(a)", "v(b)"))
     assert Cache(tmp_path / "cache").has("1" * 64)
+
+
+# SUMMARY
+
+def test_points_count_once_over_refinement_rounds():
+    total = Stats()
+    sweep._add(total, Stats(simulated={"a", "b"}, found={"c"}))
+    sweep._add(total, Stats(simulated={"d"}, found={"a", "b", "c"}))
+    sweep._add(total, Stats(found={"a", "b", "c", "d"}))
+    assert sweep.point_counts(total) == (3, 1)
 
 
 # COMMITTED SAMPLE

@@ -1,3 +1,4 @@
+import math
 import shutil
 from pathlib import Path
 
@@ -104,6 +105,28 @@ def test_spacing_limits():
     for value in (0.0, -0.32):
         with pytest.raises(WireError, match="must be above 0"):
             wires.geometry("met2", value)
+
+
+def test_spacing_upper_limit():
+    grid = 0.005
+    assert wires.geometry("met2", wires.SIDE_HALO_UM - grid)[2] == 7.995
+    for value in (wires.SIDE_HALO_UM, wires.SIDE_HALO_UM + grid, 1000.0, math.inf):
+        with pytest.raises(WireError, match="must be below 8 um, the extract style's side halo"):
+            wires.geometry("met2", value)
+    with pytest.raises(WireError, match="spacing nan of layer met2 is not a number"):
+        wires.geometry("met2", math.nan)
+
+
+def test_extraction_just_inside_the_side_halo_couples(tmp_path):
+    data = wires.wire_data("met2", 7.995, build=tmp_path)
+    assert data.c_coupling_af_per_um == pytest.approx(50 / (7.995 + 0.3), rel=0.02)
+    assert data.c_ground_middle_af_per_um < data.c_ground_outer_af_per_um
+
+
+def test_extraction_at_the_side_halo_has_no_coupling(tmp_path):
+    with pytest.raises(WireError, match="coupling cap between v and a0 is missing"):
+        wires.extract_lines(tmp_path / "run", wires.tech_file_path(), "ngspice()", "met2", 0.14,
+                            wires.SIDE_HALO_UM, (100.0,))
 
 
 # CACHE

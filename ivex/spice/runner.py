@@ -5,7 +5,7 @@ import subprocess
 import threading
 import time as clock
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
 
@@ -14,18 +14,11 @@ import numpy as np
 from ivex.kit import modes_in_log
 from ivex.spice.cache import Cache
 from ivex.spice.raw import RawError, read_raw
+from ivex.spice.stop import Stopped
 
 
 class RunError(RuntimeError):
     pass
-
-
-class Stopped(Exception):
-    """A sweep ended by a signal; what was cached before it stays."""
-
-    def __init__(self, signal_name):
-        super().__init__(signal_name)
-        self.signal_name = signal_name
 
 
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\bsimulation\(s\) aborted|.*timestep too small|.*doanalyses:)",
@@ -34,6 +27,7 @@ FINAL_STEP = re.compile(r"timestep too small; time = (\S+), timestep = (\S+):", 
 ABORTED = re.compile(r"^\s*tran simulation\(s\) aborted\s*$", re.IGNORECASE)
 LIMIT_LINE = re.compile(r"^ivex-limit (\S+) (\d+)\s*$", re.MULTILINE)
 POINT_LINE = re.compile(r"^ivex-point (\S+)\s*$")
+POINT_MARKS = re.compile(rb"^ivex-point ", re.MULTILINE)
 LIMIT_EXIT = 3  # the exit status that the point template gives a transient stopped at its limit
 KILL_GRACE_S = 2.0
 
@@ -46,6 +40,8 @@ class Stats:
     processes: int = 0
     transients: int = 0
     hits: int = 0
+    simulated: set = field(default_factory=set)  # keys of the points filed
+    found: set = field(default_factory=set)  # keys found in the cache
 
 
 class Expected(NamedTuple):
@@ -101,22 +97,6 @@ class _Live:
 
 
 LIVE = _Live()
-
-
-def _raise_stop(signum, frame):
-    raise Stopped(signal.Signals(signum).name)
-
-
-def stop_on_signals():
-    """Turn SIGINT and SIGTERM into Stopped in the main thread; returns the handlers it replaced."""
-    if threading.current_thread() is not threading.main_thread():
-        return {}
-    return {number: signal.signal(number, _raise_stop) for number in (signal.SIGINT, signal.SIGTERM)}
-
-
-def restore_signals(previous):
-    for number, handler in previous.items():
-        signal.signal(number, handler)
 
 
 # ONE DECK
@@ -257,24 +237,87 @@ def simulate(folder, deck_text, points, cache_root, vectors, init=None, modes=No
 
 # MANY DECKS
 
+class _Progress:
+    """Lines of one stage: its size, then the points done after every tenth of them (ten at least) and at its end.
+
+    Each point template echoes an ivex-point marker as its point starts, and stdbuf keeps the log
+    line-buffered, so every marker but the last in a running deck's log is a finished point."""
+
+    def __init__(self, say, stage, work, pending):
+        self.say = say
+        self.stage = stage
+        self.logs = {run.name: Path(work) / run.name / "deck.log" for run, _ in pending}
+        self.sizes = {run.name: len(missing) for run, missing in pending}
+        self.finished = dict.fromkeys(self.sizes, 0)
+        self.total = sum(self.sizes.values())
+        self.step = max(self.total // 10, 10)
+        self.shown = 0
+        self.decks = 0
+
+    def start(self, cached):
+        if self.total:
+            decks = f"{len(self.sizes)} deck{'s' if len(self.sizes) > 1 else ''}"
+            self.say(f"{self.stage}: {decks}, {self.total} points to simulate, {cached} cached")
+        elif cached:
+            self.say(f"{self.stage}: all {cached} points cached")
+
+    def deck_done(self, name):
+        self.finished[name] = self.sizes[name]
+        self.decks += 1
+        self._report()
+
+    def follow(self):
+        for name, log in self.logs.items():
+            if self.finished[name] < self.sizes[name]:
+                try:
+                    started = len(POINT_MARKS.findall(log.read_bytes()))
+                except FileNotFoundError:
+                    continue
+                self.finished[name] = max(self.finished[name], min(started - 1, self.sizes[name]))
+        self._report()
+
+    def _report(self):
+        done = sum(self.finished.values())
+        if done > self.shown and done >= min(self.shown + self.step, self.total):
+            self.shown = done
+            self.say(f"{self.stage}: {done} of {self.total} points, {self.decks} of {len(self.sizes)} decks done")
+
+
 def execute(runs, cache_root, work, jobs=None, progress=None, stage="run"):
     """Simulate every point of every run that is not cached yet, one ngspice process per run.
 
     The first failure or a stop ends every other ngspice process and cancels the decks not
     started, so nothing is left running; points already filed stay in the cache.
     """
+    jobs = default_jobs() if jobs is None else jobs
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise RunError(f"jobs must be a whole number of at least 1, got {jobs!r}")
+
     cache = Cache(cache_root)
     stats = Stats()
     pending = []
     for run in runs:
-        missing = [point for point in run.points if not cache.has(run.key(point))]
+        missing = []
+        for point in run.points:
+            key = run.key(point)
+            if cache.has(key):
+                stats.found.add(key)
+            else:
+                missing.append(point)
         stats.hits += len(run.points) - len(missing)
         if missing:
             pending.append((run, missing))
+
+    lines = _Progress(progress, stage, work, pending) if progress else None
+    if lines:
+        lines.start(stats.hits)
     if not pending:
         return stats
 
-    jobs = jobs or default_jobs()
+    # the log of an earlier round would pass for this round's progress until ngspice rewrites it
+    for run, _ in pending:
+        (Path(work) / run.name / "deck.log").unlink(missing_ok=True)
+
     LIVE.stopping.clear()
     pool = ThreadPoolExecutor(max_workers=min(jobs, len(pending)))
     futures = {}
@@ -283,17 +326,19 @@ def execute(runs, cache_root, work, jobs=None, progress=None, stage="run"):
             points = [run.expected(point) for point in missing]
             future = pool.submit(simulate, Path(work) / run.name, run.text(missing), points, str(cache_root),
                                  run.vectors, run.init, run.modes)
-            futures[future] = run
-        done = 0
+            futures[future] = run, missing
         waiting = set(futures)
         while waiting:
             finished, waiting = wait(waiting, timeout=0.5, return_when=FIRST_COMPLETED)
             for future in finished:
+                run, missing = futures[future]
                 stats.transients += future.result()
                 stats.processes += 1
-                done += 1
-                if progress:
-                    progress(f"{stage}: {done} of {len(pending)} decks ({futures[future].name})")
+                stats.simulated.update(run.key(point) for point in missing)
+                if lines:
+                    lines.deck_done(run.name)
+            if lines and waiting:
+                lines.follow()
     except BaseException:
         # a second Ctrl-C must not cut the clean-up short, so signals wait until it is done
         masked = threading.current_thread() is threading.main_thread()

@@ -10,7 +10,7 @@ from ivex import kit, macro as macro_module, measure
 from ivex.spice.cache import Cache
 from ivex.spice.deck import Point, Run
 from ivex.spice.runner import execute
-from ivex.sweep import LIMIT_FACTOR
+from ivex.sweep import LIMIT_FACTOR, check_jobs
 
 RECEIVER = "sky130_fd_sc_hd__inv_2"
 ORIGIN_SPAN_V = 0.02  # Id-Vd fit from -20 to +20 mV
@@ -438,6 +438,7 @@ def measure_receiver(setup):
 
 def device_data(macro_path="macro/macro.yaml", corner=None, build="build", jobs=1, header=None):
     """Every port's output devices and capacitance and the receiver's input capacitance, one ngspice process."""
+    check_jobs(jobs)
     macro = macro_module.load(macro_path)
     setup = plan(macro, corner, build, header)
     execute([setup.run], setup.cache_root, setup.work, jobs, stage=f"{setup.corner.name} devices")

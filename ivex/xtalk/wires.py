@@ -42,6 +42,11 @@ PAIR_TOLERANCE = 1e-5  # relative, as Magic writes six digits
 GRID_TOLERANCE = 1e-6  # in grid steps
 MAGIC_TIMEOUT_S = 600
 
+# Magic couples two edges only when they are closer than the extract style's sidehalo (8 um in the
+# sky130A tech file). Extracted at 8 um, li1, met1, met2 and met5 give no coupling cap and the ground C of
+# a lone line on all three lines, while 7.995 um still gives both, so a spacing must stay below it.
+SIDE_HALO_UM = 8.0
+
 
 def _known_layers():
     return ", ".join(LAYERS)
@@ -716,9 +721,14 @@ def geometry(layer, spacing_um=None, corner="tt", lef=None):
             raise WireError(f"{lef}: layer {layer} pitch {data.pitch_um:g} um leaves less than "
                             f"the minimum spacing {data.min_spacing_um:g} um")
     else:
+        if math.isnan(spacing_um):
+            raise WireError(f"spacing {spacing_um} of layer {layer} is not a number")
         if not spacing_um > 0.0:
             raise WireError(f"spacing {spacing_um:g} um of layer {layer} must be above 0 "
                             f"(minimum {data.min_spacing_um:g} um)")
+        if not spacing_um < SIDE_HALO_UM:
+            raise WireError(f"spacing {spacing_um:g} um of layer {layer} must be below {SIDE_HALO_UM:g} um, "
+                            "the extract style's side halo, because Magic extracts no coupling at or past it")
         steps = _grid_steps(spacing_um, grid)
         if steps is None:
             raise WireError(f"spacing {spacing_um:g} um of layer {layer} is not a multiple of "

@@ -25,21 +25,27 @@ The first command sweeps the four ports at tt, refines each port's grid where it
 
 ## Commands
 
-| Command | What it does |
-|---|---|
-| `ivex sweep [macro.yaml] --corner tt [--jobs N]` | runs every characterisation deck of the corner in batch ngspice, one process per port and stage |
-| `ivex emit --liberty --corner tt` | writes the macro Liberty of the corner from the sweep |
-| `ivex ecsm out2 --slew 3 --load 4 [--edge rise] [--grid]` | prints the output waveform of a port from the written Liberty: the time from the input's 50 % crossing at each fraction of the swing, interpolated between grid points (positions are 1-based, values take a unit: `0.12ns`, `35ff`) |
-| `ivex bench ecsm` | signoff's bench `ecsm`: plays each interpolated waveform back in ngspice against the transistor run at the check points and prints `out0_dv_mv` to `out3_dv_mv` |
-| `ivex device out0 [--corner tt]` | prints the port's output nfet and pfet (resistance at the origin, Idsat, Vt, per device and per micron of width), its output capacitance held low and held high, and the input capacitance of the sky130_fd_sc_hd__inv_2 receiver |
-| `ivex wire met2 [--spacing 0.32] [--corner tt]` | prints the layer's R per micron and the ground and coupling capacitance per micron of three parallel lines extracted by Magic |
-| `ivex pending` | prints signoff/pending and fails when a row parks an accuracy gate |
+| Command | What it does | Needs |
+|---|---|---|
+| `ivex sweep [macro.yaml] --corner tt [--jobs N]` | runs every characterisation deck of the corner in batch ngspice, one process per port and stage | ngspice, the PDK |
+| `ivex emit --liberty --corner tt` | writes the macro Liberty of the corner from the sweep | the sweep, ngspice, the PDK |
+| `ivex ecsm out2 --slew 3 --load 4 [--edge rise] [--grid]` | prints the output waveform of a port from the written Liberty: the time from the input's 50 % crossing at each fraction of the swing, interpolated between grid points (positions are 1-based, values take a unit: `0.12ns`, `35ff`) | the Liberty, the PDK |
+| `ivex bench ecsm --corner tt --header build/sweep/tt/header.spice` | signoff's bench `ecsm`: plays each interpolated waveform back in ngspice against the transistor run at the check points and prints `out0_dv_mv` to `out3_dv_mv` | the sweep and the Liberty, ngspice, the PDK |
+| `ivex device out0 [--corner tt]` | prints the port's output nfet and pfet (resistance at the origin, Idsat, Vt, per device and per micron of width), its output capacitance held low and held high, and the input capacitance of the sky130_fd_sc_hd__inv_2 receiver | ngspice, the PDK |
+| `ivex wire met2 [--spacing 0.32] [--corner tt]` | prints the layer's R per micron and the ground and coupling capacitance per micron of three parallel lines extracted by Magic | Magic, the PDK |
+| `ivex pending [signoff/pending]` | prints signoff/pending and fails when a row parks an accuracy gate | nothing |
 
-Simulated points are cached under `build/cache`, keyed by content. A second sweep with nothing changed runs no ngspice. Magic extractions of `ivex wire` are cached under `build/cache/wires`, keyed by the content of the tech file and the Magic version.
+IVEX runs ngspice under `stdbuf` from GNU coreutils, which keeps its log line-buffered. `emit` runs ngspice only to compare its version with the one the sweep recorded. OpenSTA, Yosys, Icarus Verilog and `signoff` are needed only for the sign-off.
+
+signoff runs `ivex bench ecsm` with its corner, model header, netlist and work folder in `SIGNOFF_CORNER`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_DIR`. Run by hand, the bench needs `--corner` and `--header` (or those two variables). The sweep's own model header is `build/sweep/tt/header.spice`. The netlist defaults to the one that macro.yaml names and the work folder to `build/bench/tt`.
+
+The spacing of `ivex wire` is the edge-to-edge spacing of the three lines in um. It must lie on the 5 nm manufacturing grid, at or above the layer's minimum spacing and below 8 um, the side halo of the kit's extract style, because Magic extracts no coupling at or past it. Without `--spacing` the lines are placed at the layer's pitch.
+
+Simulated points are cached under `build/cache`, keyed by content. A second sweep with nothing changed runs no ngspice. The sweep prints a line as each stage starts, with its decks, the points to simulate and the points already cached, or one line when the whole stage is cached. While ngspice runs, a line follows every tenth of the stage's points (every ten points at least). The last line gives the ngspice processes, the points simulated and the points found in the cache, and a point that several refinement rounds look up is counted once. Magic extractions of `ivex wire` are cached under `build/cache/wires`, keyed by the content of the tech file and the Magic version.
 
 Every deck runs in the simulator mode that the kit's ngspice init file sets (`ngbehavior=hsa`), which IVEX writes beside the deck as `.spiceinit`, so a user's own `~/.spiceinit` is not read. Each transient stops at four times its stop time over its maximum step in time points, and a run that reaches that limit fails, naming its deck and log.
 
-Ctrl-C or SIGTERM during a sweep ends the running ngspice processes, prints one line and exits with status 130. Every point simulated before the stop stays cached, so the next sweep continues from there. `ivex emit` refuses a sweep whose netlist, `macro.yaml`, model header, simulator mode, deck templates or ngspice version has changed since, and names what changed.
+Ctrl-C or SIGTERM during a sweep ends the running ngspice processes, prints one line and exits with status 130. A signal that comes while the command still loads NumPy, SciPy and liberty-parser stops it as soon as they are loaded. Every point simulated before the stop stays cached, so the next sweep continues from there. `ivex emit` refuses a sweep whose netlist, `macro.yaml`, model header, simulator mode, deck templates or ngspice version has changed since, and names what changed.
 
 ## Sign-off
 
