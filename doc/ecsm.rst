@@ -46,7 +46,7 @@ The bench ``ecsm`` (``python -m ivex.cli bench ecsm`` in signoff/ivex_drv4.toml)
 Results at tt
 -------------
 
-The sweep of run ``f59d653d2093`` started from an empty cache with eight workers. It ran 62 ngspice processes and 8968 transients, against 1802 for run ``3377965c06df`` of commit ``a85df23``, which probed 21 cells a port at their midpoints alone. Of these, 7402 ran in the probe decks, 640 in the side-point decks and 288 at the check points. The rest are grid points, coarse runs and max_capacitance runs, and a side point that later became a grid point was not run again. The final grids hold 1238 points, against 1324. The refinement ran five rounds. In the first round 16 to 30 of the 36 cells of each port missed, by up to 83 mV.
+The sweep of run ``f59d653d2093`` started from an empty cache with eight workers. It ran 62 ngspice processes and 8968 transients. Of these, 7402 ran in the probe decks, 640 in the side-point decks and 288 at the check points. The rest are grid points, coarse runs and max_capacitance runs, and a side point that later became a grid point was not run again. The run before, ``3377965c06df`` of commit ``a85df23``, probed 21 cells a port at their midpoints alone and ran 1802 transients, so the probes in every cell cost five times as many. The final grids hold 1238 points, against 1324 then. The refinement ran five rounds. In the first round 16 to 30 of the 36 cells of each port missed, by up to 83 mV.
 
 .. list-table::
    :header-rows: 1

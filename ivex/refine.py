@@ -26,9 +26,9 @@ class Refinement:
     """The grid of one port and the record of its probe rounds.
 
     Every round probes every cell of the current grid at its midpoint and quarter points. A cell whose
-    worst probe misses is split on the axis whose own interpolation error, measured at the midpoints of the cell's sides,
-    is larger. A split changes PCHIP's slopes in the neighbouring intervals too, and the next round
-    judges those cells again on the new tables."""
+    worst probe misses is split on the axis whose own interpolation error, measured at the midpoints
+    of the cell's sides, is larger. A split changes PCHIP's slopes in the neighbouring intervals too,
+    and the next round judges those cells again on the new tables."""
     slews: list
     loads: list
     checks: list  # check points of the first grid; no grid value may come within CLEARANCE of one
@@ -36,7 +36,7 @@ class Refinement:
     limit: int = ecsm.INDEX_LIMIT
     history: list = field(default_factory=list)
     misses: list = field(default_factory=list)  # the last round's probes over the threshold that stayed
-    judged: dict = field(default_factory=dict)  # the last round's probe errors by spot
+    judged: dict = field(default_factory=dict)  # the last round's worst probe of each cell, by its midpoint
 
     def __post_init__(self):
         self.slews = sorted(self.slews)
@@ -131,8 +131,8 @@ def run(states, grid, simulate, error_at):
     """Probe rounds over every port until no index grows.
 
     grid(round) simulates and measures the current grids, simulate(kind, {port: spots}) runs the
-    transistor at each spot, and error_at(port, spot) gives (mV, edge) of the interpolated waveform
-    against that run. The last round judges every cell of the final tables."""
+    transistor at each spot, and error_at(port, spot) gives (mV, edge, {edge: mV}) of the interpolated
+    waveform against that run. The last round judges every cell of the final tables."""
     step = 0
     while True:
         step += 1
