@@ -35,35 +35,53 @@ def _inside(name, index, value, unit):
     return min(max(value, index[0]), index[-1])
 
 
-def _pchip(log_index, values, log_value):
+def _along(log_index, values):
+    """Interpolator along the first axis of values: PCHIP, or a straight line for two points."""
     if log_index.size == 2:
-        share = (log_value - log_index[0]) / (log_index[1] - log_index[0])
-        return values[0] + share * (values[1] - values[0])
-    return PchipInterpolator(log_index, values, axis=0)(log_value)
+        def line(log_value):
+            share = (log_value - log_index[0]) / (log_index[1] - log_index[0])
+            return values[0] + share * (values[1] - values[0])
+        return line
+    return PchipInterpolator(log_index, values, axis=0)
+
+
+class Table:
+    """A waveform table of shape (slews, loads, fractions), interpolated by PCHIP in log slew, then in
+    log load. The slew stage is kept for each slew asked, because the probes of a refinement round
+    share their slews."""
+
+    def __init__(self, slews, loads, times):
+        self.slews = _axis("slew", slews)
+        self.loads = _axis("load", loads)
+        table = np.asarray(times, dtype=float)
+        if table.ndim != 3 or table.shape[:2] != (self.slews.size, self.loads.size):
+            raise EcsmError(f"waveform table of shape {table.shape} does not fit a {self.slews.size} x "
+                            f"{self.loads.size} grid")
+        if not np.all(np.isfinite(table)):
+            raise EcsmError("waveform table holds NaN or inf")
+        self.log_loads = np.log(self.loads)
+        self.by_slew = _along(np.log(self.slews), table)
+        self.by_load = {}
+
+    def at(self, slew, load):
+        slew = _inside("slew", self.slews, float(slew), "ns")
+        load = _inside("load", self.loads, float(load), "pF")
+        if slew not in self.by_load:
+            self.by_load[slew] = _along(self.log_loads, np.asarray(self.by_slew(math.log(slew)), dtype=float))
+        result = np.asarray(self.by_load[slew](math.log(load)), dtype=float)
+        steps = np.diff(result)
+        if np.any(steps <= 0.0):
+            k = int(np.flatnonzero(steps <= 0.0)[0])
+            raise EcsmError(f"interpolated waveform at {slew:g} ns and {load:g} pF is not increasing in time at "
+                            f"point {k + 2} ({result[k]:.6g} then {result[k + 1]:.6g} ns)")
+        return result
 
 
 def interpolate(slews, loads, times, slew, load):
     """Times of every fraction at (slew, load) by PCHIP in log slew, then in log load.
 
     times has the shape (slews, loads, fractions)."""
-    slews = _axis("slew", slews)
-    loads = _axis("load", loads)
-    table = np.asarray(times, dtype=float)
-    if table.ndim != 3 or table.shape[:2] != (slews.size, loads.size):
-        raise EcsmError(f"waveform table of shape {table.shape} does not fit a {slews.size} x {loads.size} grid")
-    if not np.all(np.isfinite(table)):
-        raise EcsmError("waveform table holds NaN or inf")
-    slew = _inside("slew", slews, float(slew), "ns")
-    load = _inside("load", loads, float(load), "pF")
-
-    by_load = _pchip(np.log(slews), table, math.log(slew))
-    result = np.asarray(_pchip(np.log(loads), by_load, math.log(load)), dtype=float)
-    steps = np.diff(result)
-    if np.any(steps <= 0.0):
-        k = int(np.flatnonzero(steps <= 0.0)[0])
-        raise EcsmError(f"interpolated waveform at {slew:g} ns and {load:g} pF is not increasing in time at "
-                        f"point {k + 2} ({result[k]:.6g} then {result[k + 1]:.6g} ns)")
-    return result
+    return Table(slews, loads, times).at(slew, load)
 
 
 def voltages(fractions, vdd, edge):
@@ -208,7 +226,7 @@ class Waveforms:
     times_ns: np.ndarray  # (slews, loads, fractions)
 
     def at(self, slew, load):
-        return interpolate(self.slews_ns, self.loads_pf, self.times_ns, slew, load)
+        return Table(self.slews_ns, self.loads_pf, self.times_ns).at(slew, load)
 
 
 def _numbers(attribute, where):

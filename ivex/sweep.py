@@ -330,6 +330,9 @@ def refine(setting, ports, slews, loads, guesses, stats, progress):
     spots = {}
     corner = setting.corner.name
 
+    tables = {}
+    judged = {}  # (point key, model times) -> mV, so an unchanged cell is not measured again
+
     def grid(step):
         runs = grid_runs(setting, ports, {port: states[port].slews for port in ports},
                          {port: states[port].loads for port in ports}, guesses)
@@ -338,6 +341,11 @@ def refine(setting, ports, slews, loads, guesses, stats, progress):
         for port in ports:
             grids[port] = runs[port]
             measured[port] = measure_grid(setting, runs[port], states[port].slews, states[port].loads, known)
+            try:
+                tables[port] = {edge: ecsm.Table(states[port].slews, states[port].loads,
+                                                 measured[port][0][edge]["times_ns"]) for edge in EDGES}
+            except ecsm.EcsmError as error:
+                raise SweepError(f"{port}: {error}") from None
 
     def simulate(kind, places):
         runs = spot_runs(setting, kind, places, guesses)
@@ -348,13 +356,17 @@ def refine(setting, ports, slews, loads, guesses, stats, progress):
                 spots[(port, point.get("slew_ns"), point.get("load_pf"), point.get("edge"))] = (run, point)
 
     def error_at(port, spot):
-        state = states[port]
-        tables = measured[port][0]
         by_edge = {}
         for edge in EDGES:
             run, point = spots[(port, spot[0], spot[1], edge)]
-            model = _interpolated(tables[edge]["times_ns"], state.slews, state.loads, spot[0], spot[1], port)
-            by_edge[edge] = playback_error_mv(setting, run, point, model)
+            try:
+                model = tables[port][edge].at(*spot)
+            except ecsm.EcsmError as error:
+                raise SweepError(f"{port}: {error}") from None
+            memo = (run.key(point), model.tobytes())
+            if memo not in judged:
+                judged[memo] = playback_error_mv(setting, run, point, model)
+            by_edge[edge] = judged[memo]
         return refine_module.worst_edge(by_edge)
 
     try:
@@ -366,13 +378,6 @@ def refine(setting, ports, slews, loads, guesses, stats, progress):
         if faults:
             raise SweepError(f"{port}: {faults[0]}")
     return grids, measured, states
-
-
-def _interpolated(times, slews, loads, slew, load, port):
-    try:
-        return ecsm.interpolate(slews, loads, times, slew, load)
-    except ecsm.EcsmError as error:
-        raise SweepError(f"{port}: {error}") from None
 
 
 def _add(total, part):
