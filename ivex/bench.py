@@ -75,6 +75,9 @@ def withheld_rows(result, waveforms, corner, pending_path):
                 raise BenchError(f"{port} {edge}: its ECSM waveforms are withheld, and {pending_path} has no row "
                                  f"{key}")
             found.append((port, edge, key))
+        if not written:
+            raise BenchError(f"{port} has no ECSM waveforms on either edge, so the bench would judge nothing "
+                             "for it")
     return found
 
 

@@ -7,6 +7,11 @@ from scipy.interpolate import PchipInterpolator
 
 FRACTIONS = (0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99)
 BOUND_MV = 20.0
+
+# A check point lies a third of the way through its current cell at every depth of refinement, where
+# an error from a poor PCHIP end slope peaks (4/27 of the slope error times the interval). The quarter
+# point of a probe sees 9/64 of it, so probes are held to the bound times 243/256.
+PROBE_MV = BOUND_MV * 243.0 / 256.0
 INDEX_LIMIT = 15  # most points an index may hold after refinement
 CHECK_SHARE = 1.0 / 3.0  # position of a check point inside its interval, in log
 CLEARANCE = 0.01  # least relative distance of a check point from every grid point
@@ -14,6 +19,10 @@ CLEARANCE = 0.01  # least relative distance of a check point from every grid poi
 
 class EcsmError(ValueError):
     pass
+
+
+class NotIncreasing(EcsmError):
+    """Interpolated times that do not rise from one fraction to the next."""
 
 
 # INTERPOLATION
@@ -72,7 +81,7 @@ class Table:
         steps = np.diff(result)
         if np.any(steps <= 0.0):
             k = int(np.flatnonzero(steps <= 0.0)[0])
-            raise EcsmError(f"interpolated waveform at {slew:g} ns and {load:g} pF is not increasing in time at "
+            raise NotIncreasing(f"interpolated waveform at {slew:g} ns and {load:g} pF is not increasing in time at "
                             f"point {k + 2} ({result[k]:.6g} then {result[k + 1]:.6g} ns)")
         return result
 

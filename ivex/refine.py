@@ -32,7 +32,7 @@ class Refinement:
     slews: list
     loads: list
     checks: list  # check points of the first grid; no grid value may come within CLEARANCE of one
-    threshold: float = ecsm.BOUND_MV
+    threshold: float = ecsm.PROBE_MV
     limit: int = ecsm.INDEX_LIMIT
     history: list = field(default_factory=list)
     misses: list = field(default_factory=list)  # the last round's probes over the threshold that stayed
@@ -130,15 +130,14 @@ class RefinementError(RuntimeError):
 def run(states, grid, simulate, error_at):
     """Probe rounds over every port until no index grows.
 
-    grid(round) simulates and measures the current grids, simulate(kind, {port: spots}) runs the
-    transistor at each spot, and error_at(port, spot) gives (mV, edge, {edge: mV}) of the interpolated
+    grid(round, {port: spots}) simulates the current grids with the round's probes and measures the
+    grids, simulate(kind, {port: spots}) runs the transistor at each spot, and error_at(port, spot) gives (mV, edge, {edge: mV}) of the interpolated
     waveform against that run. The last round judges every cell of the final tables."""
     step = 0
     while True:
         step += 1
-        grid(step)
         spots = {port: state.probes() for port, state in states.items()}
-        simulate(f"probe{step}", spots)
+        grid(step, spots)
         errors = {port: {spot: error_at(port, spot) for spot in spots[port]} for port in states}
 
         sides = {port: state.sides(state.missed(errors[port])) for port, state in states.items()}

@@ -262,6 +262,12 @@ def grid_runs(setting, ports, slews, loads, guesses):
     return runs
 
 
+def check_runs(setting, states, guesses):
+    """Runs of both edges at the check points of every port."""
+    return spot_runs(setting, "check", {port: [(point.slew_ns, point.load_pf) for point in state.checks]
+                                        for port, state in states.items()}, guesses)
+
+
 def spot_runs(setting, kind, spots, guesses):
     """Runs of both edges at each (slew, load) of every port, named by position in the list."""
     runs = {}
@@ -320,24 +326,40 @@ def playback_error_mv(setting, run, point, model_ns):
 # REFINEMENT
 
 def refine(setting, ports, slews, loads, guesses, stats, progress):
-    """Grid runs and probe rounds until no index grows (ivex.refine), with one ngspice process per port
-    and stage."""
+    """Grid runs and probe rounds until no index grows (ivex.refine).
+
+    Each round runs one ngspice process per port for its new grid points and probes together, and one
+    for the side points of its missed cells, because every process loads the model header (about 10 s).
+    The check points ride along in the first round."""
     states = {port: refine_module.Refinement(list(slews), list(loads[port]),
                                              ecsm.check_points(slews, loads[port])) for port in ports}
     known = {}
     measured = {}
     grids = {}
     spots = {}
-    corner = setting.corner.name
-
     tables = {}
     judged = {}  # (point key, model times) -> mV, so an unchanged cell is not measured again
+    corner = setting.corner.name
 
-    def grid(step):
+    def note(runs):
+        for port, run in runs.items():
+            for point in run.points:
+                spots[(port, point.get("slew_ns"), point.get("load_pf"), point.get("edge"))] = (run, point)
+
+    def grid(step, places):
         runs = grid_runs(setting, ports, {port: states[port].slews for port in ports},
                          {port: states[port].loads for port in ports}, guesses)
-        _add(stats, execute(runs.values(), setting.cache_root, setting.work, setting.jobs, progress,
-                            stage=f"{corner} grid {step}"))
+        probes = spot_runs(setting, f"probe{step}", places, guesses)
+        riders = check_runs(setting, states, guesses) if step == 1 else {}
+        together = []
+        for port in ports:
+            points = list(runs[port].points)
+            for extra in (probes, riders):
+                points += extra[port].points if port in extra else []
+            together.append(port_run(setting, port, f"round{step}", points))
+        _add(stats, execute(together, setting.cache_root, setting.work, setting.jobs, progress,
+                            stage=f"{corner} grid and probes {step}"))
+        note(probes)
         for port in ports:
             grids[port] = runs[port]
             measured[port] = measure_grid(setting, runs[port], states[port].slews, states[port].loads, known)
@@ -351,9 +373,7 @@ def refine(setting, ports, slews, loads, guesses, stats, progress):
         runs = spot_runs(setting, kind, places, guesses)
         _add(stats, execute(runs.values(), setting.cache_root, setting.work, setting.jobs, progress,
                             stage=f"{corner} {kind}"))
-        for port, run in runs.items():
-            for point in run.points:
-                spots[(port, point.get("slew_ns"), point.get("load_pf"), point.get("edge"))] = (run, point)
+        note(runs)
 
     def error_at(port, spot):
         by_edge = {}
@@ -361,6 +381,10 @@ def refine(setting, ports, slews, loads, guesses, stats, progress):
             run, point = spots[(port, spot[0], spot[1], edge)]
             try:
                 model = tables[port][edge].at(*spot)
+            except ecsm.NotIncreasing:
+                # a waveform whose interpolated times cross is no waveform, so its cell must be split
+                by_edge[edge] = math.inf
+                continue
             except ecsm.EcsmError as error:
                 raise SweepError(f"{port}: {error}") from None
             memo = (run.key(point), model.tobytes())
@@ -484,10 +508,9 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=_say):
     slews = {port: state.slews for port, state in states.items()}
     loads = {port: state.loads for port, state in states.items()}
 
-    # check points are simulated here so that the bench ecsm finds them cached
-    spots = {port: [(point.slew_ns, point.load_pf) for point in states[port].checks] for port in ports}
-    check_runs = spot_runs(setting, "check", spots, guesses)
-    _add(stats, execute(check_runs.values(), setting.cache_root, setting.work, setting.jobs, progress,
+    # the first round simulated the check points, and the bench ecsm finds them cached
+    checks = check_runs(setting, states, guesses)
+    _add(stats, execute(checks.values(), setting.cache_root, setting.work, setting.jobs, progress,
                         stage=f"{corner.name} check points"))
 
     result = {"macro": macro.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
@@ -513,7 +536,7 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=_say):
             "withheld_edges": states[port].withheld(),
             "check_points": [{"name": point.name, "edge": point.get("edge"), "slew_ns": point.get("slew_ns"),
                               "load_pf": point.get("load_pf"), "params": [list(pair) for pair in point.params]}
-                             for point in check_runs[port].points],
+                             for point in checks[port].points],
         }
     result["run"] = hashlib.sha256("".join(sorted(keys)).encode()).hexdigest()[:12]
     result["ngspice"] = ngspice_version()

@@ -209,3 +209,15 @@ def test_run_on_a_liberty_from_another_sweep(tmp_path, signoff_unset):
     with pytest.raises(liberty.LibertyError, match="written from sweep run ba9876543210, but .* records run "
                                                    "0123456789ab"):
         bench.run_ecsm(MACRO, corner="tt", build=build, header=header)
+
+
+def test_a_port_with_no_waveforms_on_either_edge_is_refused(tmp_path):
+    waveforms = {"out0": {}}
+    with pytest.raises(BenchError, match="pin out0 has no ecsm_waveform groups for rise, and the sweep did not"):
+        bench.withheld_rows(_result(), waveforms, "tt", _pending(tmp_path))
+
+
+def test_a_port_with_both_edges_withheld_is_refused(tmp_path):
+    path = _pending(tmp_path, "ecsm:withheld:tt_out0_rise", "ecsm:withheld:tt_out0_fall")
+    with pytest.raises(BenchError, match="out0 has no ECSM waveforms on either edge, so the bench would judge"):
+        bench.withheld_rows(_result(withheld=["rise", "fall"]), {"out0": {}}, "tt", path)

@@ -18,7 +18,7 @@ def finding35(slew, load):
 class Synthetic:
     """Drives refine.run on a known waveform, with every 'simulation' an exact evaluation."""
 
-    def __init__(self, truth, slews, loads, checks=(), threshold=ecsm.BOUND_MV, limit=ecsm.INDEX_LIMIT):
+    def __init__(self, truth, slews, loads, checks=(), threshold=ecsm.PROBE_MV, limit=ecsm.INDEX_LIMIT):
         self.truth = truth
         self.state = refine.Refinement(list(slews), list(loads), list(checks), threshold, limit)
         self.rounds = []  # per round: {spot: mV} of every probe
@@ -35,7 +35,7 @@ class Synthetic:
 
         self.state.grow = recorded_grow
 
-    def grid(self, step):
+    def grid(self, step, places=None):
         self.table = np.array([[self.truth(s, l) for l in self.state.loads] for s in self.state.slews])
         self.rounds.append({})
 
@@ -44,8 +44,12 @@ class Synthetic:
             self.sides.append(list(places["p"]))
 
     def error_at(self, port, spot):
-        model = ecsm.interpolate(self.state.slews, self.state.loads, self.table, *spot)
-        error = float(np.max(np.abs(self.truth(*spot) - model))) * 1e3 * MV_PER_PS
+        # as the sweep does, a crossing interpolation is an unbounded miss
+        try:
+            model = ecsm.interpolate(self.state.slews, self.state.loads, self.table, *spot)
+            error = float(np.max(np.abs(self.truth(*spot) - model))) * 1e3 * MV_PER_PS
+        except ecsm.NotIncreasing:
+            error = math.inf
         if spot in self.probes():
             self.rounds[-1][spot] = error
         return refine.worst_edge({"rise": error})
@@ -126,7 +130,7 @@ def test_a_load_gap_gains_only_load_points():
     slews = [0.01, 0.03, 0.09, 0.27]
 
     def truth(slew, load):
-        time = 0.05 + 0.01 * math.log(slew) + 0.0005 * math.log(slew) ** 2 + 1.0 * load
+        time = 0.05 + 0.01 * math.log(slew) + 0.0005 * math.log(slew) ** 2 + 0.5 * load
         return np.array([time, time + 1.0])
 
     synthetic = Synthetic(truth, slews, loads)
@@ -170,7 +174,7 @@ def test_a_split_reprobes_the_cell_next_to_it():
     cell = (0.650743, 0.987985, 0.001, 0.002)
     assert cell not in synthetic.cells[0]
     assert synthetic.cells[1][cell] == pytest.approx(9.6, abs=0.05)
-    assert synthetic.state.history[1]["added_slews_ns"] == [1.21736]
+    assert synthetic.state.history[1]["added_slews_ns"] == [0.0806684, 1.21736]
     assert synthetic.cells[2][cell] == pytest.approx(31.2, abs=0.05)
     assert 0.801826 in synthetic.state.history[2]["added_slews_ns"]
     assert synthetic.state.misses == []
@@ -272,3 +276,37 @@ def test_a_record_without_probes_is_refused():
 
 def test_kit_tt_slews_are_the_ones_above():
     assert list(kit.read_kit_liberty("tt").slew_index) == TT_SLEWS
+
+
+# CROSSING WAVEFORMS
+
+def test_interpolated_fractions_can_cross_where_the_grid_is_ordered():
+    # two fractions in order at every slew of the grid, found by a seeded search; PCHIP runs each on
+    # its own slopes, so between 0.04 and 0.08 ns the second comes before the first
+    slews, loads = [0.01, 0.02, 0.04, 0.08], [0.001, 0.002]
+    first, second = [0.244, 0.294, 0.42, 0.962], [0.387, 0.58, 0.439, 0.991]
+    times = np.array([[[f, g]] * 2 for f, g in zip(first, second)])
+    with pytest.raises(ecsm.NotIncreasing, match="not increasing in time at point 2"):
+        ecsm.interpolate(slews, loads, times, 0.0536, 0.0015)
+
+    table = {slew: np.array([f, g]) for slew, f, g in zip(slews, first, second)}
+
+    def truth(slew, load):
+        return table[slew] if slew in table else np.array([0.5, 0.7])
+
+    synthetic = Synthetic(truth, slews, loads)
+    cell = ecsm.check_cells(4, 2)[2]
+    spots = ecsm.probe_spots(slews, loads, *cell)
+    synthetic.grid(1)
+    errors = {spot: synthetic.error_at("p", spot) for spot in synthetic.state.probes()}
+    assert any(errors[spot][0] == math.inf for spot in spots)
+    assert cell in synthetic.state.missed(errors)
+
+
+# PROBE THRESHOLD
+
+def test_probe_threshold_leaves_room_for_a_check_point_at_one_third():
+    # end-slope error shape x (1 - x)^2: peak 4/27 at one third, 9/64 at the quarter point
+    assert ecsm.PROBE_MV == pytest.approx(ecsm.BOUND_MV * (9 / 64) / (4 / 27), rel=1e-12)
+    assert 18.98 < ecsm.PROBE_MV < 18.99
+    assert refine.Refinement([0.1, 0.2], [0.01, 0.02], []).threshold == ecsm.PROBE_MV
