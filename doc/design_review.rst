@@ -452,3 +452,88 @@ here with what covers each in the project.
      - Not built yet. A point is to be classed by which term of
        max(0.15 Vmax, 0.02 VDD) is larger.
      - signoff/pending under ``plan:review:finding39``
+
+Review of the ECSM coverage change
+----------------------------------
+
+The ECSM coverage work changed the plan's rules for check points, probes,
+refinement rounds, the axis at fault and withheld edges. One new reviewer had
+only the requirements and the changed plan. It built a stand-in of port 2 in
+ngspice with its own sizing, ran the refinement loop on it as written, and
+worked the rules with PCHIP calculations. It reported six faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 40
+     - A check point lies a third of the way through its current cell at
+       every depth of refinement, because one third is 0.0101... in binary.
+       An error from a poor PCHIP end slope peaks there at 4/27 of the slope
+       error, where the quarter-point probe sees 9/64. A cell accepted at
+       19.5 mV can read 20.5 mV at its check point, and a check point never
+       causes a split.
+     - high
+     - Probes are held to 20 mV times 243/256, which is 18.98 mV. On run
+       ``7cb37503cac4`` this took out2 to 14 x 13 points and its bench figure
+       to 16.18 mV, and left the other ports' grids as they were.
+     - tests/test_refine.py (probe threshold); doc/ecsm.rst
+   * - 41
+     - Each round needs three dependent batches, each a new ngspice process
+       that loads the model header in about 10 s. The stand-in needed 15
+       processes for one port and corner, which at 12 port-corners would take
+       about 32 minutes of a 60-minute CI on two cores.
+     - high
+     - A round's new grid points and its probes now run in one process a
+       port, and the check points ride in the first round, so a tt sweep
+       needs 38 processes where it needed 62. Keeping one process alive per
+       port across rounds is not built. The measured two-core CI run is in
+       doc/timing.rst.
+     - doc/timing.rst; signoff/pending under ``plan:sweep:ci_budget``
+   * - 42
+     - The index cap is 15 on both axes, so a grid may reach 15 x 15, and the
+       stand-in reached 15 x 13. Energy probes are to add grid points as the
+       waveform probes do, yet a full slew index leaves them no room, and
+       points added after the last ECSM round would leave cells with no
+       judged probe, which ``ivex emit`` refuses.
+     - medium
+     - Not changed, because the energy bench is not built. Its probes are to
+       join the same round loop, so that the last round judges every cell on
+       both figures. At tt the grids hold 13 x 13, 15 x 11, 14 x 13 and
+       12 x 10 points.
+     - signoff/pending under ``plan:power:internal_power``
+   * - 43
+     - A port with both edges withheld leaves its bench figure a worst case
+       over nothing, and a swap planted in the table code that refinement
+       also uses would make every probe miss and withhold both edges.
+     - medium
+     - The bench refuses a port with no written edge. The swap fault is
+       planted in the Liberty writer, after refinement, and is caught on the
+       value of ``ecsm_out2`` itself (1807 mV).
+     - tests/test_bench.py (both edges withheld)
+   * - 44
+     - The 1 % guard refuses a split at depth five (11/32 of an interval,
+       0.87 % from the check point), so the miss stays and its edge is
+       withheld. The split before it, at 5/16 and 1.8 % away, leaves the
+       check point almost on the grid.
+     - low
+     - Not changed. At tt the closest grid value to a check point lies 7.2 %
+       from it (out1, 0.1509 ns against 0.1618 ns). A blocked split is
+       recorded with its reason and withholds its edge, so it is never
+       passed without a word.
+     - tests/test_refine.py (a miss next to a check point is listed)
+   * - 45
+     - PCHIP runs each fraction on its own slopes, so two fractions in order
+       at every grid slew can cross between them, and the plan does not say
+       what a probe does then.
+     - low
+     - A crossing at a probe counts as a miss of unbounded error, so its cell
+       is split. At a check point and in ``ivex ecsm`` it is an error. The
+       reviewer's own example was not in order at one node, so the test uses
+       an ordered pair found by a seeded search.
+     - tests/test_refine.py (crossing waveforms)

@@ -19,10 +19,11 @@ Check points are set per port from the first grid (the kit's seven slews and sev
 
 Refinement works on separate probes. Every round probes every cell of the current grid at five points in log: its midpoint and its four quarter points (1/4 and 3/4 on each axis). The waveform interpolated from the current tables is compared with the transistor run at each probe by the same measure as the playback check below, and a cell's error is the worst of its five probes over both edges.
 
-- A cell over 20 mV is split at its midpoint on one axis. The axis is the one whose own interpolation error is larger, measured at the midpoints of the cell's sides, where the other axis lies on the grid: the slew axis at the slew midpoint on the cell's two loads, the load axis at the load midpoint on its two slews. A tie goes to load.
+- A cell whose worst probe is over 18.98 mV is split at its midpoint on one axis. The axis is the one whose own interpolation error is larger, measured at the midpoints of the cell's sides, where the other axis lies on the grid: the slew axis at the slew midpoint on the cell's two loads, the load axis at the load midpoint on its two slews. A tie goes to load.
 - An index holds at most 15 points. When one round would add more, the points of the cells with the larger errors are added first.
 - No grid value is placed within 1 % of a check point's slew or load. Midpoints of midpoints are dyadic positions and never fall on one third, and the sweep and the bench both fail if a check point lies within 1 % of a grid slew or grid load.
 - Every round judges every cell of the current grid on the current tables. A split moves PCHIP's slopes in the neighbouring intervals too, so a cell that passed can fail in the next round although its own boundaries did not move (design-review finding 35). Transistor runs are cached by content, so an unchanged probe costs no simulation.
+- The probe threshold is 20 mV times 243/256. A check point lies a third of the way through its current cell at every depth of refinement, because one third is 0.0101... in binary, and an error from a poor PCHIP end slope peaks there at 4/27 of the slope error times the interval, where a quarter point sees 9/64 (design-review finding 40).
 - The rounds end when no index grows, so the last round has judged every cell of the final tables. The sweep records each cell's worst probe, and ``ivex emit`` refuses a record in which a cell of a port's final grid has none.
 - A cell that still misses because its axis is full or because the split would come too close to a check point is recorded with its error, edge, axis and reason. Its edge is then withheld (below).
 
@@ -46,7 +47,7 @@ The bench ``ecsm`` (``python -m ivex.cli bench ecsm`` in signoff/ivex_drv4.toml)
 Results at tt
 -------------
 
-The sweep of run ``f59d653d2093`` started from an empty cache with eight workers. It ran 62 ngspice processes and 8968 transients. Of these, 7402 ran in the probe decks, 640 in the side-point decks and 288 at the check points. The rest are grid points, coarse runs and max_capacitance runs, and a side point that later became a grid point was not run again. The run before, ``3377965c06df`` of commit ``a85df23``, probed 21 cells a port at their midpoints alone and ran 1802 transients, so the probes in every cell cost five times as many. The final grids hold 1238 points, against 1324 then. The refinement ran five rounds. In the first round 16 to 30 of the 36 cells of each port missed, by up to 83 mV.
+The sweep of run ``7cb37503cac4`` started from an empty cache in the two-core CI run of doc/timing.rst. It ran PROCESSES ngspice processes and TRANSIENTS transients. The run before, ``3377965c06df`` of commit ``a85df23``, probed 21 cells a port at their midpoints alone and ran 1802 transients, so probing every cell at five points costs RATIO times as many. The final grids hold 1272 points, against 1324 then. The refinement ran four rounds. In the first round 17 to 31 of the 36 cells of each port missed, by up to 83 mV.
 
 .. list-table::
    :header-rows: 1
@@ -76,23 +77,25 @@ The sweep of run ``f59d653d2093`` started from an empty cache with eight workers
      - 12.22
      - rise, 0.0132 ns, 0.78 fF, fraction 0.6
    * - out2
-     - 15 x 11
+     - 14 x 13
      - 4
-     - 30, 65.9
-     - 17.8
+     - 31, 65.9
+     - 15.9
      - 72
-     - 11.97
-     - rise, 0.0132 ns, 0.77 fF, fraction 0.7
+     - 16.18
+     - fall, 0.162 ns, 0.77 fF, fraction 0.5
    * - out3
      - 12 x 10
-     - 5
-     - 16, 83.0
+     - 4
+     - 17, 83.0
      - 18.0
      - 72
      - 6.60
      - rise, 0.0132 ns, 0.77 fF, fraction 0.6
 
-The slew indices of out1 and out2 reached their limit of 15 points, and no cell missed after that. The bench figures are those of ``signoff run signoff/ivex_drv4.toml`` on this build, which ended in SIGNOFF PASS. With the planted fault tests/faults/ecsm_swap_hvt.patch, which writes port 2's falling waveforms under rise_transition and its rising ones under fall_transition, the same bench gave 1807 mV on out2 and signoff's faults check caught it on ``ecsm_out2``.
+The slew index of out1 reached its limit of 15 points, and no cell missed after that. The bench figures are those of ``signoff run signoff/ivex_drv4.toml`` on this build, which ended in SIGNOFF PASS. With the planted fault tests/faults/ecsm_swap_hvt.patch, which writes port 2's falling waveforms under rise_transition and its rising ones under fall_transition, the same bench gave 1807 mV on out2 and signoff's faults check caught it on ``ecsm_out2``.
+
+Run ``f59d653d2093`` came before the probe threshold of finding 40 and probed to 20 mV. It ended with out2 at 15 x 11 points and bench figures of 6.03, 12.22, 11.97 and 6.60 mV. The tighter threshold split one more out2 cell in the second round, and the rounds after it took another path, so out2's figure rose to 16.18 mV while staying inside the bound.
 
 Random draws
 ------------
@@ -100,7 +103,7 @@ Random draws
 Off-grid points drawn at random and simulated with decks written apart from IVEX judge the method beyond its own check points.
 
 - The draw on commit ``a85df23`` (35 points) found one miss. At out0 rising, 0.01885 ns, 19.14 fF, the transistor output lay 22.05 mV above the model at fraction 0.7, in out0's load gap from 7.25 to 27.6 fF, a cell that no probe or check point then covered. That point is kept in tests/cases/ecsm_draw with the model times of that Liberty. tests/test_ecsm_draw.py simulates it in its own deck and finds 22.04 mV against the old model and 0.37 mV against the committed sample of run ``f59d653d2093``.
-- A draw on run ``f59d653d2093`` with the seed 20261220 took five points per port and edge, uniform in log slew and log load over each port's grid and at least 1 % from every grid value (40 points). The model came from ``ivex ecsm`` and the transistor run from a deck with the kit's combined tt models and init file, a maximum step of under a fiftieth of the faster of the input and output slews, and reltol 1e-4. No point was over 20 mV. The worst per port was 10.98 mV (out0 falling, 0.0246 ns, 1.23 pF, fraction 0.7), 10.06 mV (out1 falling, 0.0162 ns, 5.51 fF), 9.82 mV (out2 rising, 1.18 ns, 1.68 fF) and 9.84 mV (out3 rising, 0.433 ns, 15.2 fF). The worst point, run again with a step five times finer and reltol 1e-5, moved by 0.001 mV. The draw's decks are not part of the project.
+- A draw on run ``f59d653d2093`` with the seed 20261220 took five points per port and edge, uniform in log slew and log load over each port's grid and at least 1 % from every grid value (40 points). The model came from ``ivex ecsm`` and the transistor run from a deck with the kit's combined tt models and init file, a maximum step of under a fiftieth of the faster of the input and output slews, and reltol 1e-4. No point was over 20 mV. The worst per port was 10.98 mV (out0 falling, 0.0246 ns, 1.23 pF, fraction 0.7), 10.06 mV (out1 falling, 0.0162 ns, 5.51 fF), 9.82 mV (out2 rising, 1.18 ns, 1.68 fF) and 9.84 mV (out3 rising, 0.433 ns, 15.2 fF). The worst point, run again with a step five times finer and reltol 1e-5, moved by 0.001 mV. The same 40 points judged against the Liberty of run ``7cb37503cac4`` gave the same worst figures for out0, out1 and out3, and 10.52 mV for out2 (rising, 1.18 ns, 1.68 fF). No point was over 20 mV. The draw's decks are not part of the project.
 
 Second method
 -------------

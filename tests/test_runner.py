@@ -152,7 +152,7 @@ def test_sigterm_ends_everything_and_the_rerun_uses_the_cache(tmp_path):
     build = tmp_path / "build"
     command = [sys.executable, "-m", "ivex.cli", "sweep", str(yaml_path), "--corner", "tt", "--build", str(build),
                "--jobs", "1"]
-    grid = build / "run" / "tt" / "out0_grid"
+    grid = build / "run" / "tt" / "out0_round1"  # the first round runs grid points and probes in one deck
     status, out, err = _sweep_until_grid(command, grid, 1)
 
     assert status == 130, err
