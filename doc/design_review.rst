@@ -490,8 +490,9 @@ worked the rules with PCHIP calculations. It reported six faults.
        about 32 minutes of a 60-minute CI on two cores.
      - high
      - A round's new grid points and its probes now run in one process a
-       port, and the check points ride in the first round, so a tt sweep
-       needs 38 processes where it needed 62. Keeping one process alive per
+       port, and the check points ride in the first round, so the tt sweep
+       of run ``7cb37503cac4`` ran 40 processes where ``f59d653d2093`` ran
+       62. Keeping one process alive per
        port across rounds is not built. The measured two-core CI run is in
        doc/timing.rst.
      - doc/timing.rst; signoff/pending under ``plan:sweep:ci_budget``

@@ -1,7 +1,7 @@
 CI time on two cores
 ====================
 
-We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``1130bd1``) with an empty HOME and an empty environment apart from PATH and the PDK variables, pinned to two cores with ``taskset -c 0,1``. The test command writes each step's time to ``build/steps.txt``. The set-up line is the rest of the wall-clock time, which goes to the virtual environment and the pip install.
+We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``6b50977``) with an empty HOME and an empty environment apart from PATH and the PDK variables, pinned to two cores with ``taskset -c 0,1``. The test command writes each step's time to ``.ci/build/steps.txt``. The set-up line is the rest of the wall-clock time, which goes to the virtual environment and the pip install.
 
 .. list-table::
    :header-rows: 1
@@ -9,23 +9,26 @@ We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``1130bd
    * - Step
      - Time (s)
    * - set-up (virtual environment, pip install)
-     - 34
+     - 56
    * - pytest
-     - 37
+     - 75
    * - ``ivex sweep macro/macro.yaml --corner tt`` from an empty cache
-     - 118
+     - 594
    * - ``ivex emit --liberty --corner tt``
-     - 2
-   * - ``signoff run signoff/ivex_drv4.toml``
-     - 19
+     - 3
+   * - ``signoff run signoff/ivex_drv4.toml -D build=.ci/build``
+     - 41
    * - whole run
-     - 212
+     - 769
 
-The run ended with exit status 0 and SIGNOFF PASS. The clone lay outside the project's folder, so signoff found no lock to compare there and marked that check N/A.
+The run ended with exit status 0 and SIGNOFF PASS, with the lock check passed. Its sweep (run ``7cb37503cac4``) ran 40 ngspice processes and 9158 transients, all of the refinement of doc/ecsm.rst. The sweep now probes every cell of each port's grid at five points and costs about five times the transients of the run before, and it takes most of the CI run. The ss and ff corners will add about as much each, so one ngspice process kept alive per port across the rounds stands on signoff/pending as ``plan:sweep:ci_budget``.
 
-The tt sweep ran 34 ngspice processes and 1802 transients. Besides the coarse run and the max_capacitance search, it ran three rounds of grid and probe decks and the check points (doc/ecsm.rst). Refinement took the grid from 392 to 1324 points. The signoff step holds the bench ``ecsm``, which found every check point in the cache and ran only the playback decks (spec, 3 s), and the two planted faults (faults, 14 s). The fault ``rv_saturation`` runs the device hand checks of tests/test_device_checks.py in the fault's copy, which simulate the device data afresh. pytest now holds the device data (one ngspice process of about 1 s, run by three test modules) and the wire data (seven Magic runs of about half a second each).
+Earlier runs on the same two cores:
 
-The commit ``0b16e5a`` ran the same sweep and took 329 s, with 203 s for the sweep, 47 s for pytest, 52 s for the set-up and 24 s for signoff. Its commit before (``79cc063``) took 294 s, with 177 s for the sweep, 39 s for pytest and 23 s for signoff. The 26 s between those two sweeps was not traced. The sweep of ``1130bd1`` took 85 s less than that of ``0b16e5a``. Commit ``818196f`` measures each grid point once instead of in every refinement round, which saves Python time only, and the rest of the difference was not traced. Before the ECSM build (commit ``cec6431``) the sweep took 78 s and the whole run 205 s.
+- Commit ``568f5bc``, with the probes of every cell but with grid points and probes in separate processes, took 803 s, with 634 s for the sweep (62 ngspice processes, 8968 transients).
+- Commit ``a85df23``, which probed 21 cells a port at their midpoints, took 4 min 13 s on a clean clone, and commit ``1130bd1`` took 212 s, with 118 s for the sweep (34 ngspice processes, 1802 transients).
+
+A sweep with every point cached spends its time in Python, measuring the probes against each round's tables. With the run's own cache and one worker it took 100 s at commit ``e03e07c`` and 47 s at ``5c1ee68``, which builds each round's interpolators once and measures an unchanged probe once. Both were timed with the shell's ``time`` on a machine with other work running, so they show the size of the change and no more.
 
 The previous measurement (commit ``b14c05c``) took 1902 s, of which 1801 s was the 30-minute time-out of signoff's logic check. That check now finishes in 4 s (doc/logic.rst).
 
