@@ -93,7 +93,7 @@ def _ecsm(args):
     if args.port not in pins:
         raise ecsm.EcsmError(f"{path}: no waveforms for {args.port}; ports are {', '.join(pins)}")
     tables = pins[args.port]
-    first = tables["rise"]
+    first = next(iter(tables.values()))
     if args.grid:
         print(f"{args.port} at {corner.name}, from {path}")
         print("position  slew (ns)  load (pF)")
@@ -107,7 +107,12 @@ def _ecsm(args):
     slew = ecsm.grid_value(args.slew, "slew", first.slews_ns)
     load = ecsm.grid_value(args.load, "load", first.loads_pf)
     vdd = kit.read_kit_liberty(corner).nom_voltage
-    for edge in ([args.edge] if args.edge else ["rise", "fall"]):
+    edges = [args.edge] if args.edge else ["rise", "fall"]
+    withheld = [edge for edge in edges if edge not in tables]
+    if withheld:
+        raise ecsm.EcsmError(f"{path}: {args.port} has no {withheld[0]} waveforms, because the sweep withheld them; "
+                             f"see signoff/pending for ecsm:withheld:{corner.name}_{args.port}_{withheld[0]}")
+    for edge in edges:
         times = tables[edge].at(slew, load)
         print(f"{args.port} {edge} at slew {slew:g} ns, load {load:g} pF ({corner.name}); "
               "time from the input's 50 % crossing")

@@ -167,16 +167,12 @@ def coverage_faults(points, slews, loads):
 
 # PROBES
 
-def _mid(low, high):
-    return float(f"{_log_share(low, high, 0.5):.6g}")
-
-
 PROBE_SHARES = ((0.5, 0.5), (0.25, 0.25), (0.25, 0.75), (0.75, 0.25), (0.75, 0.75))  # in log, midpoint first
 
 
 def probe_spot(slews, loads, a, b):
     """Midpoint in log of the cell (a, b), which names the cell in a sweep's record."""
-    return _mid(slews[a], slews[a + 1]), _mid(loads[b], loads[b + 1])
+    return probe_spots(slews, loads, a, b)[0]
 
 
 def probe_spots(slews, loads, a, b):

@@ -406,8 +406,6 @@ def refine(setting, ports, slews, loads, guesses, stats, progress):
 
 def _add(total, part):
     total.processes += part.processes
-    total.transients += part.transients
-    total.hits += part.hits
     total.simulated |= part.simulated
     total.found |= part.found
 

@@ -192,13 +192,13 @@ def first_line(run):
             f"header; ngspice-45; run {run}. */")
 
 
-def ecsm_build(tmp_path, yaml_path=MACRO, sweep_run=RUN, first=None):
-    """A sweep record of the current inputs and the bench case Liberty under the first comment that emit writes."""
+def ecsm_build(tmp_path, yaml_path=MACRO, sweep_run=RUN, first=None, case="ivex_drv4.lib"):
+    """A sweep record of the current inputs and a bench case Liberty under the first comment that emit writes."""
     fake_sweep(tmp_path, yaml_path, run=sweep_run)
     path = tmp_path / "build" / "lib" / "tt" / "ivex_drv4__tt_025C_1v80.lib"
     path.parent.mkdir(parents=True)
     head = first_line(RUN) if first is None else first
-    path.write_text(head + "\n" + (BENCH_CASES / "ivex_drv4.lib").read_text())
+    path.write_text(head + "\n" + (BENCH_CASES / case).read_text())
     return tmp_path / "build"
 
 
@@ -388,3 +388,15 @@ def test_wire_prints_each_quantity_per_micron(tmp_path, capsys):
     assert values["R (sheet / width)"] == pytest.approx(0.125 / 0.14, rel=1e-4)
     assert values["ground C, middle line"] < values["ground C, outer lines"]
     assert "spacing 0.32 um" in out
+
+
+def test_ecsm_of_a_withheld_edge_names_its_pending_row(tmp_path, capsys):
+    build = ecsm_build(tmp_path, case="withheld_rise.lib")
+    assert run_ecsm(build, "out0", "--slew", "2", "--load", "1", "--edge", "fall") == 0
+    assert run_ecsm(build, "out0", "--grid") == 0
+    capsys.readouterr()
+    assert run_ecsm(build, "out0", "--slew", "2", "--load", "1") == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1
+    assert "out0 has no rise waveforms, because the sweep withheld them" in err[0]
+    assert "ecsm:withheld:tt_out0_rise" in err[0]
