@@ -1,0 +1,147 @@
+import math
+from dataclasses import dataclass
+
+from ivex.xtalk import model
+
+EDGES = ("rise", "fall")  # of the aggressor
+
+
+class InputError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class ModelInputs:
+    """The model inputs of one victim, aggressor, line and aggressor edge, in SI units.
+
+    Line quantities are per line of the three-line system. ModelInputs.circuit() folds the two
+    aggressors into the single equivalent of the paper's Fig. 1."""
+    victim: str
+    aggressor: str
+    edge: str  # of the aggressor; a rising aggressor meets a victim held low by its nfet
+    layer: str
+    spacing_um: float
+    length_um: float
+    corner: str
+    vdd: float
+    holder: str  # instance and model of the victim's output device that holds it
+    sections: int
+    ladder: float
+    driver_ohm: float  # victim driver resistance at the origin
+    line_ohm: float
+    cout_f: float  # victim driver's own output capacitance, held at this level
+    receiver_f: float
+    ground_middle_f: float  # victim line ground capacitance, unscaled
+    ground_outer_f: float  # one aggressor line's ground capacitance, unscaled
+    coupling_f: float  # victim to one aggressor line, unscaled
+    rv_ohm: float
+    ra_ohm: float
+    cv_f: float
+    ca_f: float
+    chi: float
+    cl_f: float  # the aggressor's load, the only CL of the model
+    runs: tuple = ()  # (what, run name) of the data behind the figures
+
+    def circuit(self, alpha=1.0):
+        return model.three_line(self.rv_ohm, self.ra_ohm, self.cv_f, self.ca_f, alpha * self.coupling_f)
+
+
+def _figure(name, value, source):
+    if value is None or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0.0:
+        raise InputError(f"{name} from {source} is {value!r}; it must be a positive number")
+    return float(value)
+
+
+def assemble(port_data, receiver, wire, aggressor, length_um, edge, runs=()):
+    """Model inputs from the victim port's device data, the receiver and the wire data of one layer."""
+    if edge not in EDGES:
+        raise InputError(f"aggressor edge {edge!r}; edges are {', '.join(EDGES)}")
+    count = model.sections(length_um)
+    ladder = model.ladder_factor(count)
+
+    # victim driver: a rising aggressor pulls against the nfet that holds the victim low
+    device = port_data.nfet if edge == "rise" else port_data.pfet
+    state = "low" if edge == "rise" else "high"
+    source = f"ivex device {port_data.port}"
+    driver = _figure(f"{port_data.port} {device.name} resistance at the origin", device.resistance_ohm, source)
+    cout = _figure(f"{port_data.port} output capacitance held {state}",
+                   port_data.cout_low_f if edge == "rise" else port_data.cout_high_f, source)
+    receiver_f = _figure(f"{receiver.cell} input capacitance", receiver.cin_f, source)
+
+    # line
+    source = f"ivex wire {wire.layer}"
+    resistance = _figure(f"{wire.layer} R per um", wire.r_ohm_per_um, source) * length_um
+    middle = _figure(f"{wire.layer} middle ground C per um", wire.c_ground_middle_af_per_um, source) \
+        * 1e-18 * length_um
+    outer = _figure(f"{wire.layer} outer ground C per um", wire.c_ground_outer_af_per_um, source) * 1e-18 * length_um
+    coupling = _figure(f"{wire.layer} coupling C per um", wire.c_coupling_af_per_um, source) * 1e-18 * length_um
+
+    # lumping
+    rv = driver + resistance
+    # The victim driver's capacitance sits upstream of the line and sees only the driver's resistance.
+    cv = middle * ladder + receiver_f + cout * driver / rv
+    ca = outer * ladder + receiver_f
+    return ModelInputs(
+        victim=port_data.port, aggressor=aggressor, edge=edge, layer=wire.layer, spacing_um=wire.spacing_um,
+        length_um=float(length_um), corner=port_data.corner, vdd=port_data.vdd,
+        holder=f"{device.name} {device.model}", sections=count, ladder=ladder, driver_ohm=driver,
+        line_ohm=resistance, cout_f=cout, receiver_f=receiver_f, ground_middle_f=middle, ground_outer_f=outer,
+        coupling_f=coupling, rv_ohm=rv, ra_ohm=resistance, cv_f=cv, ca_f=ca, chi=model.chi(driver, resistance),
+        cl_f=outer + coupling + receiver_f, runs=tuple(runs))
+
+
+# EVALUATION
+
+@dataclass(frozen=True)
+class Result:
+    tr_s: float
+    alpha_tau0: float  # tau0 with the scaled ground capacitances and the unscaled Cc
+    alpha: float
+    cc_f: float  # of the equivalent aggressor, alpha times 2 Cc
+    taus: model.TimeConstants
+    vmax_v: float
+    vmax_over_vdd: float
+    peak_s: float
+
+
+def evaluate(inputs, tr_s):
+    """Peak victim noise for an aggressor ramp of Tr: alpha from the unscaled Cc, then (3) with alpha Cc."""
+    plain = model.time_constants(inputs.circuit())
+    scale = model.alpha(inputs.chi, tr_s, plain.tau0)
+    circuit = inputs.circuit(scale)
+    vmax = model.peak(circuit, tr_s, inputs.vdd)
+    return Result(tr_s=tr_s, alpha_tau0=plain.tau0, alpha=scale, cc_f=circuit.cc_f,
+                  taus=model.time_constants(circuit), vmax_v=vmax, vmax_over_vdd=vmax / inputs.vdd,
+                  peak_s=model.peak_time(circuit, tr_s))
+
+
+# FROM THE DEVICE AND WIRE DATA
+
+def check_length(length_um):
+    if length_um is None or not math.isfinite(length_um) or length_um <= 0.0:
+        raise InputError(f"length {length_um!r} um; it must be a number of um above 0")
+
+
+def check_pair(design, victim, aggressor):
+    ports = ", ".join(design.ports)
+    for role, name in (("victim", victim), ("aggressor", aggressor)):
+        if name not in design.ports:
+            raise InputError(f"{design.yaml_path}: no {role} port {name!r}; ports are {ports}")
+    if victim == aggressor:
+        raise InputError(f"{victim} cannot be its own aggressor; the aggressor is another of {ports}")
+
+
+def gather(macro_path, victim, aggressor, layer, length_um, spacing_um=None, corner=None, build="build", jobs=1):
+    """Model inputs of both aggressor edges, from one device run and one wire extraction."""
+    from ivex import macro as macro_module
+    from ivex.xtalk import devices, wires
+
+    check_length(length_um)
+    design = macro_module.load(macro_path)
+    check_pair(design, victim, aggressor)
+    corner = corner or design.corner
+    wire = wires.wire_data(layer, spacing_um, corner, build=build)
+    ports, receiver, device_run = devices.device_data(macro_path, corner, build=build, jobs=jobs)
+    runs = (("devices", device_run), (f"wire {wire.layer}", wire.run))
+    return {edge: assemble(ports[victim], receiver, wire, aggressor, length_um, edge, runs) for edge in EDGES}, \
+        ports, wire
