@@ -1,0 +1,104 @@
+Crosstalk model
+===============
+
+IVEX screens the noise that two switching aggressor lines couple onto a quiet victim line between them, with the analytic model of the Berkeley crosstalk paper. The victim is held by the output device of a macro port at the near end, and every line ends in a sky130_fd_sc_hd__inv_2. The model's inputs come from IVEX's own device and wire data (doc/crosstalk_inputs.rst). The ngspice reference on a three-line ladder with the transistor drivers, and the Tr macromodel, are not built yet and stand on signoff/pending.
+
+The circuit
+-----------
+
+The paper's Fig. 1 circuit has the aggressor as a ramp from 0 to VDD in Tr behind Ra into a node with ground capacitance Ca, coupled by Cc to the victim node, which has ground capacitance Cv and is held by Rv. Both aggressors of the three-line system switch together, so they act as one aggressor with Ra/2, 2 Ca and 2 Cc. Two polarities are screened:
+
+- a rising aggressor against a victim held low by its output nfet,
+- a falling aggressor against a victim held high by its output pfet.
+
+The figure is the peak excursion of the victim from its quiet level, over VDD.
+
+The time constants are those of the paper's Appendix, with a = Ra Rv (Cv Cc + Cv Ca + Cc Ca) and b = Ra (Ca + Cc) + Rv (Cv + Cc). We take tau0 as the square root of (Ra (Ca + Cc) - Rv (Cv + Cc))^2 + 4 Ra Rv Cc^2, which equals b^2 - 4a, and tau2 as (b + tau0)/2, which equals (A3) because tau1 tau2 = a. Both forms avoid the loss of b - tau0 when Ra is small. The victim voltage is equation (1) during the ramp and (2) after it. The peak, equation (3), is evaluated as
+
+    Vmax = (Rv Cc VDD / Tr) (1 - e^(-Tr/tau2))^(tau2/tau0) / (1 - e^(-Tr/tau1))^(tau1/tau0)
+
+in logarithms. This is (3) with the exponentials of Tr/tau divided out, so it can't overflow at any Tr/tau1. Its peak lies at Tr + (tau1 tau2/tau0) ln((1 - e^(-Tr/tau1)) / (1 - e^(-Tr/tau2))), after the ramp. Cc = 0 gives zero noise, Ra = 0 is the limit tau1 = 0, and a step is the limit Tr = 0.
+
+Lumping of the lines
+--------------------
+
+The lines are distributed, and the lumped circuit needs two corrections from the paper's Model Derivation section:
+
+- Each line's ground capacitance is scaled by the ladder factor (N+1)/2N, the Elmore weight of N L-sections, with N = max(20, ceil(length / 50 um)), the section count of the ngspice reference.
+- The coupling capacitance is scaled by alpha = (1 - chi) e^(-Tr/tau0) + chi, equation (4), with chi = (Rdrv + Rline/2) / (Rdrv + Rline) of the victim. That chi is 1 for a device-dominated line and 0.5 for a resistive one, the two values that the paper gives. tau0 for alpha comes from the circuit with the scaled ground capacitances and the unscaled Cc, and the time constants of the peak are then taken again with alpha Cc.
+
+Model inputs
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Input
+     - Value and source
+   * - Rdrv
+     - resistance at the origin of the victim's output device that holds it (``ivex device``), the nfet for a rising aggressor and the pfet for a falling one
+   * - Rv
+     - Rdrv plus the victim line's resistance (``ivex wire``)
+   * - Ra
+     - the aggressor line's resistance. The aggressor driver's resistance is part of Tr, because the ramp sits at its output pin.
+   * - Cv
+     - the middle line's ground capacitance times the ladder factor, plus the receiver's input capacitance, plus the victim driver's output capacitance (held low or high) times Rdrv / Rv. The driver's capacitance sits upstream of the line and sees only the driver's resistance.
+   * - Ca
+     - one outer line's ground capacitance times the ladder factor, plus the receiver's input capacitance. The aggressor driver's output capacitance sits behind the ramp and counts only in Tr.
+   * - Cc
+     - the coupling capacitance from the victim to one outer line, times alpha
+   * - CL
+     - the aggressor's load, one outer line's ground and coupling capacitance plus the receiver. It is the only CL that IVEX uses.
+
+The lines take the layer's width at the spacing given, by default its pitch.
+
+Hand check at 4000 um
+---------------------
+
+This point is victim port 0 and aggressor port 1 on met2 at its pitch, 4000 um long, at tt, with Tr given as 500 ps. It is worked by hand from the figures in doc/crosstalk_inputs.rst (device run ``248ca313b3b2``, met2 run ``6f383033b9ce``), and tests/test_xtalk_inputs.py holds the assembled Ca, Cv, chi and alpha of both polarities to 0.5 % of the results. The planted faults ``ladder_factor`` and ``chi`` make that test fail on Ca and Cv, and on chi and alpha.
+
+.. list-table:: Figures used
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - met2 R
+     - 0.125 ohm/sq over 0.14 um, 0.89286 ohm/um
+   * - met2 ground C, middle and outer lines
+     - 7.865 and 42.94 aF/um
+   * - met2 coupling C
+     - 80.64 aF/um
+   * - out0 XN2 and XP2 resistance at the origin
+     - 190.63 and 419.34 ohm
+   * - out0 output capacitance, held low and held high
+     - 5.974 and 6.455 fF
+   * - inv_2 input capacitance
+     - 4.113 fF
+
+The line gives N = 4000/50 = 80 sections and a ladder factor of 81/160 = 0.50625. Its resistance is 0.89286 x 4000 = 3571.43 ohm, and its capacitances are 31.460 fF to ground for the middle line, 171.760 fF for an outer line and 322.56 fF of coupling.
+
+The rising aggressor meets the victim held low by XN2:
+
+- Rv = 190.63 + 3571.43 = 3762.06 ohm.
+- chi = (190.63 + 1785.71) / 3762.06 = 1976.34 / 3762.06 = 0.52534.
+- Cv = 31.460 x 0.50625 + 4.113 + 5.974 x 190.63 / 3762.06 = 15.927 + 4.113 + 0.303 = 20.342 fF.
+- Ca = 171.760 x 0.50625 + 4.113 = 86.953 + 4.113 = 91.066 fF.
+- The equivalent aggressor has Ra/2 = 1785.71 ohm, 2 Ca = 182.133 fF and, for alpha, 2 Cc = 645.12 fF.
+- a = 1785.71 x 3762.06 x (20.342 x 645.12 + 20.342 x 182.133 + 645.12 x 182.133) fF^2 = 6.7180e6 x 134325.9e-30 = 9.0240e-19 s^2.
+- b = 1785.71 x 827.253 fF + 3762.06 x 665.462 fF = 1.47724 + 2.50351 = 3.98075 ns.
+- tau0 = sqrt(15.8463 - 3.6096) ns = 3.49811 ns, so Tr/tau0 = 0.14293 and e^(-Tr/tau0) = 0.86681.
+- alpha = 0.47466 x 0.86681 + 0.52534 = 0.93678.
+
+The falling aggressor meets the victim held high by XP2:
+
+- Rv = 419.34 + 3571.43 = 3990.77 ohm.
+- chi = (419.34 + 1785.71) / 3990.77 = 2205.05 / 3990.77 = 0.55254.
+- Cv = 15.927 + 4.113 + 6.455 x 419.34 / 3990.77 = 15.927 + 4.113 + 0.678 = 20.718 fF.
+- Ca = 91.066 fF, as for the rising edge.
+- a = 1785.71 x 3990.77 x (20.718 x 645.12 + 20.718 x 182.133 + 645.12 x 182.133) fF^2 = 7.1264e6 x 134636.6e-30 = 9.5947e-19 s^2.
+- b = 1.47724 + 3990.77 x 665.838 fF = 1.47724 + 2.65720 = 4.13444 ns.
+- tau0 = sqrt(17.0936 - 3.8379) ns = 3.64084 ns, so Tr/tau0 = 0.13733 and e^(-Tr/tau0) = 0.87168.
+- alpha = 0.44746 x 0.87168 + 0.55254 = 0.94258.
+
+With the ladder factor at 1, Ca becomes 175.9 fF and Cv 35.9 fF, about twice the values above. With chi fixed at 1, alpha becomes 1, 6 to 7 % above them.
