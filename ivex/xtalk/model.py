@@ -146,8 +146,10 @@ def ladder_factor(sections_count):
 
 def chi(driver_ohm, line_ohm):
     """(Rdrv + Rline/2) / (Rdrv + Rline) of the victim: 1 for a device-dominated line, 0.5 for a resistive one."""
-    if driver_ohm < 0.0 or line_ohm < 0.0 or driver_ohm + line_ohm <= 0.0:
-        raise ModelError(f"victim driver {driver_ohm!r} ohm and line {line_ohm!r} ohm; both must be positive")
+    if not (math.isfinite(driver_ohm) and math.isfinite(line_ohm)) or driver_ohm < 0.0 or line_ohm < 0.0 \
+            or driver_ohm + line_ohm <= 0.0:
+        raise ModelError(f"victim driver {driver_ohm!r} ohm and line {line_ohm!r} ohm; both must be finite and "
+                         f"not negative, and one of them above 0")
     return (driver_ohm + 0.5 * line_ohm) / (driver_ohm + line_ohm)
 
 
