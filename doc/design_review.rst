@@ -34,9 +34,11 @@ whose part is not built yet stands on signoff/pending under
      - A test holds the assembled Ca, Cv, chi and alpha of that point to
        0.5 % of hand-worked values, and a known-Tr study reports the lumping
        error apart (the IVEX architecture, section Crosstalk).
-     - The model-input test with its two [[fault]] entries and the known-Tr
-       study, which arrive with the crosstalk model. Stands on signoff/pending
-       under ``plan:review:finding1``.
+     - tests/test_xtalk_inputs.py holds Ca, Cv, chi and alpha of that point,
+       both polarities, to the values worked by hand in doc/crosstalk_model.rst,
+       and the [[fault]] entries ``ladder_factor`` and ``chi`` fail it on Ca and
+       Cv and on chi and alpha. The known-Tr study is not built and stands on
+       signoff/pending under ``plan:review:finding1``.
    * - 2
      - Port 2 at 0.5 fF and tt. Linear interpolation of waveform times in the
        0.65 to 1.5 ns slew interval is 9 ps off at 31 mV/ps, about 200 mV
@@ -111,8 +113,10 @@ whose part is not built yet stands on signoff/pending under
      - CL is defined once, as the line's ground and coupling capacitance plus
        the receiver, and lambda CL serves both equation (7) of the Berkeley
        crosstalk paper and the ECSM lookup.
-     - A unit test of the ECSM lookup load, which arrives with the ECSM
-       aggressor. Stands on signoff/pending under ``plan:review:finding9``.
+     - CL is ``ModelInputs.cl_f``, tested in tests/test_xtalk_inputs.py, and
+       the Tr run of ``ivex xtalk`` builds its line from the same figures. The
+       unit test of the ECSM lookup load arrives with the ECSM aggressor and
+       stands on signoff/pending under ``plan:review:finding9``.
    * - 10
      - Port 1 is not the strongest rising aggressor at tt (1.40 mA against
        1.53 mA for port 0's pfet).
@@ -216,16 +220,17 @@ whose part is not built yet stands on signoff/pending under
        the 4000 um point.
      - low
      - The test adds 7.5 tau2, which must pass, and 6.5 tau2, which must fail.
-     - The formula test, which arrives with the crosstalk model. Stands on
-       signoff/pending under ``plan:review:finding19``.
+     - ``test_slow_ramp_limit_is_reached_near_seven_tau2`` in
+       tests/test_xtalk_model.py.
    * - 20
      - Victim port 3 held high, aggressor port 2 falling, 1000 um of met2 at
        tt. With the victim driver's 27.8 fF output capacitance added whole to
        Cv, the model is 19.1 % below a ladder that holds it at the near end.
      - high
      - Cv holds the victim driver's output capacitance weighted by Rdrv / Rv.
-     - The model-input test and the known-Tr study, which arrive with the
-       crosstalk model. Stands on signoff/pending under
+     - tests/test_xtalk_inputs.py holds Cv with the weighted output
+       capacitance at 4000 um, by hand, and on made-up figures at 1000 um. The
+       known-Tr study is not built and stands on signoff/pending under
        ``plan:review:finding20``.
 
 Review of the changes at tt

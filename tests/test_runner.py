@@ -443,3 +443,12 @@ def test_cached_stage_says_one_line(tmp_path):
     lines, said = stage_lines(tmp_path, {})
     lines.start(0)
     assert said == []
+
+
+def test_element_line_that_ngspice_ignores_fails(tmp_path):
+    deck = FAILING_DECK.replace("echo ivex-point p2\nalter @r9[resistance] = 2k\n", "")
+    deck = deck.replace(".control", "Cbroken out\n.control", 1)
+    points = [(name, name * 32, 2e-9) for name in ("p1", "p3")]
+    with pytest.raises(RunError, match=r"ngspice reported .*not a valid capacitor instance line, ignored"):
+        simulate(tmp_path / "run", deck, points, tmp_path / "cache", ("time", "v(out)"))
+    assert not Cache(tmp_path / "cache").has("p1" * 32)

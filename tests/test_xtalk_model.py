@@ -142,6 +142,9 @@ def test_peak_at_tr_ten_thousand_tau1():
     taus = model.time_constants(circuit)
     tr_s = 1e4 * taus.tau1
     assert tr_s < 0.1 * taus.tau2
+    # the peak found by setting the slope of (2) to zero holds e^(Tr/tau1)
+    with pytest.raises(OverflowError):
+        math.exp(tr_s / taus.tau1)
     vmax = model.peak(circuit, tr_s, VDD)
     assert math.isfinite(vmax)
     time, value = numerical_peak(circuit, tr_s, VDD)
@@ -281,3 +284,17 @@ def test_evaluate_takes_alpha_from_the_unscaled_coupling():
     # tau0 of the scaled circuit would give another alpha
     assert result.taus.tau0 != pytest.approx(tau0, rel=1e-3)
     assert model.alpha(case.chi, tr_s, result.taus.tau0) != pytest.approx(alpha, rel=1e-4)
+
+
+@pytest.mark.parametrize("chi_value, tr_s, tau0", [(0.49, 1e-10, 1e-9), (1.01, 1e-10, 1e-9),
+                                                   (0.7, -1e-12, 1e-9), (0.7, 1e-10, 0.0),
+                                                   (0.7, float("nan"), 1e-9)])
+def test_alpha_outside_its_range_fails(chi_value, tr_s, tau0):
+    with pytest.raises(model.ModelError):
+        model.alpha(chi_value, tr_s, tau0)
+
+
+@pytest.mark.parametrize("count", [0, 2.5, float("nan")])
+def test_ladder_factor_of_no_whole_section_count_fails(count):
+    with pytest.raises(model.ModelError, match="ladder sections"):
+        model.ladder_factor(count)

@@ -21,8 +21,9 @@ class RunError(RuntimeError):
     pass
 
 
-ERROR_LINE = re.compile(r"^\s*(error\b|.*\bsimulation\(s\) aborted|.*timestep too small|.*doanalyses:)",
-                        re.IGNORECASE)
+# ngspice drops an element line that it cannot read with a warning and simulates the rest
+ERROR_LINE = re.compile(r"^\s*(error\b|.*\bsimulation\(s\) aborted|.*timestep too small|.*doanalyses:|"
+                        r"warning:.*\bignored\b)", re.IGNORECASE)
 FINAL_STEP = re.compile(r"timestep too small; time = (\S+), timestep = (\S+):", re.IGNORECASE)
 ABORTED = re.compile(r"^\s*tran simulation\(s\) aborted\s*$", re.IGNORECASE)
 LIMIT_LINE = re.compile(r"^ivex-limit (\S+) (\d+)\s*$", re.MULTILINE)

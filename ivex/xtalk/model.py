@@ -99,7 +99,9 @@ def _log_one_less(tr_s, tau):
 def peak(circuit, tr_s, vdd):
     """Equation (3) as (Rv Cc VDD / Tr) (1 - e^(-Tr/tau2))^(tau2/tau0) / (1 - e^(-Tr/tau1))^(tau1/tau0).
 
-    This is (3) with its exponentials of Tr/tau divided out, so it holds at any Tr/tau1."""
+    Setting the slope of (2) to zero gives terms in e^(Tr/tau1), which overflow past Tr/tau1 = 709, and
+    the printed form of (3) loses digits to e^(-Tr/tau) - 1 when Tr is far below tau1. This form is
+    taken in logarithms with expm1, so it holds at both ends."""
     _check_ramp(tr_s, vdd)
     if circuit.cc_f == 0.0:
         return 0.0
@@ -139,7 +141,7 @@ def sections(length_um):
 
 def ladder_factor(sections_count):
     """(N+1)/2N: the Elmore weight of a line's ground capacitance spread over N L-sections."""
-    if sections_count < 1:
+    if not isinstance(sections_count, int) or sections_count < 1:
         raise ModelError(f"{sections_count} ladder sections; there must be at least one")
     return (sections_count + 1) / (2.0 * sections_count)
 
@@ -155,4 +157,8 @@ def chi(driver_ohm, line_ohm):
 
 def alpha(chi_value, tr_s, tau0):
     """Equation (4), the scaling of the coupling capacitance."""
+    if not 0.5 <= chi_value <= 1.0:
+        raise ModelError(f"chi = {chi_value!r}; it must lie from 0.5 to 1")
+    if not (math.isfinite(tr_s) and tr_s >= 0.0 and math.isfinite(tau0) and tau0 > 0.0):
+        raise ModelError(f"Tr = {tr_s!r} s and tau0 = {tau0!r} s; Tr must not be negative and tau0 must be above 0")
     return (1.0 - chi_value) * math.exp(-tr_s / tau0) + chi_value
