@@ -102,3 +102,14 @@ The falling aggressor meets the victim held high by XP2:
 - alpha = 0.44746 x 0.87168 + 0.55254 = 0.94258.
 
 With the ladder factor at 1, Ca becomes 175.9 fF and Cv 35.9 fF, about twice the values above. With chi fixed at 1, alpha becomes 1, 6 to 7 % above them.
+
+Checks of the formulas
+----------------------
+
+tests/test_xtalk_model.py holds the formulas to the cases below, and tests/test_xtalk_lumped.py holds them to ngspice.
+
+- A ramp much slower than tau2 gives Rv Cc VDD / Tr within 0.1 % at Tr = 1000 tau2. On the 4000 um circuit the difference is 0.059 % at 7.5 tau2 and 0.161 % at 6.5 tau2, so the test passes at the first and fails at the second (design-review finding 19).
+- With Ra = Rv, Ca = Cv and a step, (3) gives Sakurai's closed form for two equal coupled lines, which the paper's Model Derivation section names as its special case. At R = 1 kohm, C = 60 fF and Cc = 20 fF the hand value is 0.167313 V at VDD = 1.8 V.
+- The peak and its time equal the maximum of (2) found on a grid of 2000 points refined by golden-section search, to 1e-9 in value and 1e-6 in time, at four ramp times, with Ra above Rv and below it, and at Tr = 1e4 tau1.
+- Cc = 0 gives zero, and Ra = 0 gives the limit of a small Ra.
+- ngspice on the paper's Fig. 1 circuit (ivex/decks/lumped.sp, an ideal ramp, a maximum step of Tr/2000) agrees with (3) and with (1) and (2) at three times during the ramp and three after it. The point is victim port 0 and aggressor port 1 at 1000 um of met2 at tt with alpha = 1 and Tr = 150 ps. The peak is 0.857060 V rising and 0.931547 V falling in both, with differences of 6e-9 and 4e-8 of the peak against a bound of 0.5 %.

@@ -51,7 +51,7 @@ Ctrl-C or SIGTERM during a sweep ends the running ngspice processes, prints one 
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `signoff run signoff/ivex_drv4.toml` reads the Liberty with OpenSTA and Yosys, simulates the macro netlist again and compares it with the tables, compares the committed sample `lib/ivex_drv4__tt_025C_1v80.lib` with the fresh build, runs the bench `ecsm` against its rows `ecsm_out0` to `ecsm_out3` (20 mV), and plants the fault tests/faults/ecsm_swap_hvt.patch in a copy to see that `ecsm_out2` fails. The bench judges one check point in every cell of each port's first grid, on both edges. The method and its figures are in doc/ecsm.rst. A port and edge whose waveforms still miss after refinement are left out of the Liberty (its NLDM arc stays), `ivex emit` names them, and each must stand on `signoff/pending` as `ecsm:withheld:CORNER_PORT_EDGE`, or the bench fails. It also plants tests/faults/rv_saturation.patch, which takes each driver resistance from the saturation region, and runs the hand checks of tests/test_device_checks.py, which must then fail. The device and wire data for the crosstalk model and their checks are in doc/crosstalk_inputs.rst. Only a last line of `SIGNOFF PASS` is signed off.
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `signoff run signoff/ivex_drv4.toml` reads the Liberty with OpenSTA and Yosys, simulates the macro netlist again and compares it with the tables, compares the committed sample `lib/ivex_drv4__tt_025C_1v80.lib` with the fresh build, runs the bench `ecsm` against its rows `ecsm_out0` to `ecsm_out3` (20 mV), and plants the fault tests/faults/ecsm_swap_hvt.patch in a copy to see that `ecsm_out2` fails. The bench judges one check point in every cell of each port's first grid, on both edges. The method and its figures are in doc/ecsm.rst. A port and edge whose waveforms still miss after refinement are left out of the Liberty (its NLDM arc stays), `ivex emit` names them, and each must stand on `signoff/pending` as `ecsm:withheld:CORNER_PORT_EDGE`, or the bench fails. It also plants tests/faults/rv_saturation.patch, which takes each driver resistance from the saturation region, and runs the hand checks of tests/test_device_checks.py, which must then fail. The faults ladder_factor.patch and chi.patch set the ladder factor and chi of the crosstalk model to 1, and the model-input test of the 4000 um point in tests/test_xtalk_inputs.py must then fail. The device and wire data for the crosstalk model and their checks are in doc/crosstalk_inputs.rst, and the model, its inputs and its checks in doc/crosstalk_model.rst. Only a last line of `SIGNOFF PASS` is signed off.
 
 The entry `build` of the configuration's `[vars]` names the build folder that the Liberty, the bench and the planted faults use. It is `build` by default, and CI sets it with `-D build=.ci/build`. A planted fault's copy of the project holds that folder too, so its rebuild finds the sweep record and the cache there.
 
