@@ -1,5 +1,6 @@
 import argparse
 import importlib
+import math
 import sys
 from pathlib import Path
 
@@ -24,14 +25,18 @@ liberty = _Module("ivex.liberty")
 macro_module = _Module("ivex.macro")
 pending = _Module("ivex.pending")
 sweep = _Module("ivex.sweep")
+transition = _Module("ivex.xtalk.transition")
 wires = _Module("ivex.xtalk.wires")
+xtalk_inputs = _Module("ivex.xtalk.inputs")
 
 # An error class is looked up only in a module that is loaded, since no other module can have raised it.
 ERRORS = (("ivex.macro", "MacroError"), ("ivex.kit", "KitError"), ("ivex.sweep", "SweepError"),
           ("ivex.liberty", "LibertyError"), ("ivex.spice.runner", "RunError"), ("ivex.spice.deck", "DeckError"),
           ("ivex.spice.cache", "CacheError"), ("ivex.ecsm", "EcsmError"), ("ivex.bench", "BenchError"),
-          ("ivex.xtalk.devices", "DeviceError"), ("ivex.xtalk.wires", "WireError"))
-SIMULATING = ("sweep", "device", "bench")  # commands whose stop leaves simulated points cached
+          ("ivex.xtalk.devices", "DeviceError"), ("ivex.xtalk.wires", "WireError"),
+          ("ivex.xtalk.model", "ModelError"), ("ivex.xtalk.inputs", "InputError"),
+          ("ivex.xtalk.transition", "TransitionError"))
+SIMULATING = ("sweep", "device", "bench", "xtalk")  # commands whose stop leaves simulated points cached
 
 # modules that each command loads before it runs
 MODULES = {
@@ -40,6 +45,8 @@ MODULES = {
     "ecsm": ("ivex.ecsm", "ivex.liberty", "ivex.macro", "liberty.parser"),
     "device": ("ivex.xtalk.devices", "ivex.macro"),
     "wire": ("ivex.xtalk.wires",),
+    "xtalk": ("ivex.xtalk.transition", "ivex.xtalk.inputs", "ivex.xtalk.model", "ivex.xtalk.devices",
+              "ivex.xtalk.wires", "ivex.macro"),
     "bench": ("ivex.bench", "liberty.parser"),
     "pending": ("ivex.pending",),
 }
@@ -166,6 +173,120 @@ def _wire(args):
     return 0
 
 
+def _number(text):
+    try:
+        return float(text)
+    except ValueError:
+        return math.nan
+
+
+def _amount(text, option, unit, what=""):
+    """A number above 0 from the command line."""
+    value = _number(text)
+    if not math.isfinite(value) or value <= 0.0:
+        raise xtalk_inputs.InputError(f"{option} {text}: it must be a number of {unit} above 0{what}")
+    return value
+
+
+def _xtalk_rows(edges, wire, results, tr_source):
+    """(quantity, rise, fall, unit, source) of every model input."""
+    rise, fall = edges["rise"], edges["fall"]
+    victim, layer = rise.victim, rise.layer
+    wire_source = f"ivex wire {layer}"
+
+    def both(field, scale=1.0, form=".5g"):
+        return tuple(f"{getattr(edge, field) * scale:{form}}" for edge in (rise, fall))
+
+    def result(value, scale, form=".5g"):
+        return tuple(f"{value(results[edge]) * scale:{form}}" for edge in ("rise", "fall"))
+
+    def per_um(name, value):
+        return f"{wire_source}, {name} {value:.5g} aF/um x {rise.length_um:g} um, unscaled"
+
+    weight = tuple(f"{edge.driver_ohm / edge.rv_ohm:.5g}" for edge in (rise, fall))
+    return [
+        ("N", *both("sections", form="g"), "", "ladder sections, max(20, ceil(length / 50 um))"),
+        ("ladder factor", *both("ladder"), "", "(N+1)/2N"),
+        ("victim holder", rise.holder, fall.holder, "", f"ivex device {victim}, held low / held high"),
+        ("Rdrv", *both("driver_ohm"), "ohm", f"ivex device {victim}, resistance at the origin"),
+        ("line R", *both("line_ohm"), "ohm", f"{wire_source}, {wire.r_ohm_per_um:.5g} ohm/um x {rise.length_um:g} um"),
+        ("Rv", *both("rv_ohm"), "ohm", "Rdrv + line R"),
+        ("Ra", *both("ra_ohm"), "ohm", "line R; the aggressor's driver is in Tr"),
+        ("victim Cout", *both("cout_f", 1e15), "fF", f"ivex device {victim}, held low / held high"),
+        ("Cout weight Rdrv/Rv", *weight, "", "Rdrv / Rv"),
+        ("receiver C", *both("receiver_f", 1e15), "fF", "ivex device, input of sky130_fd_sc_hd__inv_2"),
+        ("line ground C, middle", *both("ground_middle_f", 1e15), "fF",
+         per_um("middle line", wire.c_ground_middle_af_per_um)),
+        ("line ground C, outer", *both("ground_outer_f", 1e15), "fF",
+         per_um("outer lines", wire.c_ground_outer_af_per_um)),
+        ("line coupling C", *both("coupling_f", 1e15), "fF", per_um("to one outer line", wire.c_coupling_af_per_um)),
+        ("Cv", *both("cv_f", 1e15), "fF", "middle ground C x ladder factor + receiver C + Cout x Rdrv/Rv"),
+        ("Ca", *both("ca_f", 1e15), "fF", "outer ground C x ladder factor + receiver C"),
+        ("Cc (unscaled)", *both("coupling_f", 1e15), "fF", "line coupling C"),
+        ("CL", *both("cl_f", 1e15), "fF", "outer ground C + coupling C + receiver C, the aggressor's load"),
+        ("chi", *both("chi"), "", "(Rdrv + line R/2) / (Rdrv + line R)"),
+        ("Tr", *result(lambda value: value.tr_s, 1e12, ".6g"), "ps", tr_source),
+        ("tau0 for alpha", *result(lambda value: value.alpha_tau0, 1e12), "ps", "(A1) with the unscaled Cc"),
+        ("alpha", *result(lambda value: value.alpha, 1.0), "", "(1 - chi) exp(-Tr / tau0) + chi, equation (4)"),
+        ("alpha Cc", *result(lambda value: value.cc_f / 2.0, 1e15), "fF", "per aggressor line"),
+        ("tau0", *result(lambda value: value.taus.tau0, 1e12), "ps", "(A1) with alpha Cc"),
+        ("tau1", *result(lambda value: value.taus.tau1, 1e12), "ps", "(A2) with alpha Cc"),
+        ("tau2", *result(lambda value: value.taus.tau2, 1e12), "ps", "(A3) with alpha Cc"),
+    ]
+
+
+def _table(header, rows, right=()):
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    for row in [header] + rows:
+        cells = [f"{cell:>{width}}" if column in right else f"{cell:<{width}}"
+                 for column, (cell, width) in enumerate(zip(row, widths))]
+        print("  ".join(cells).rstrip())
+
+
+def _xtalk(args):
+    # cheap checks ahead of any ngspice or Magic run
+    length = _amount(args.length, "--length", "um")
+    spacing = None if args.spacing is None else _number(args.spacing)
+    if spacing is not None and math.isnan(spacing):
+        raise xtalk_inputs.InputError(f"--spacing {args.spacing}: it must be a number of um, at or above the "
+                                      "layer's minimum spacing")
+    given_ps = None if args.tr is None else _amount(args.tr, "--tr", "ps")
+    slew = _amount(args.slew, "--slew", "ns", " (the aggressor's input slew, 20 to 80 %)")
+    design = macro_module.load(args.macro)
+    xtalk_inputs.check_pair(design, args.victim, args.aggr)
+    corner = kit.corner(args.corner or design.corner)
+    wires.geometry(args.layer, spacing, corner.name)
+
+    edges, ports, wire = xtalk_inputs.gather(args.macro, args.victim, args.aggr, args.layer, length, spacing,
+                                             corner.name, build=args.build)
+    runs = list(edges["rise"].runs)
+    if given_ps is None:
+        tr, run = transition.transition_times(design, ports[args.aggr], edges["rise"], slew, build=args.build)
+        runs.append((f"tr {args.aggr}", run))
+        tr_source = f"near-end 20 to 80 % over 0.6, run tr {args.aggr} {run}, {slew:g} ns input"
+    else:
+        tr = dict.fromkeys(transition.EDGES, given_ps * 1e-12)
+        tr_source = "given with --tr"
+    results = {edge: xtalk_inputs.evaluate(edges[edge], tr[edge]) for edge in transition.EDGES}
+    rows = _xtalk_rows(edges, wire, results, tr_source)
+
+    print(f"victim {args.victim}, aggressor {args.aggr} on both neighbours, {wire.layer} at spacing "
+          f"{wire.spacing_um:g} um, {length:g} um, {corner.name}; runs: "
+          + ", ".join(f"{what} {name}" for what, name in runs))
+    print()
+    _table(("model input", "aggressor rise", "aggressor fall", "unit", "source"), rows, right=(1, 2))
+    print()
+    print("The two aggressors switch together and act as one with Ra/2, 2 Ca and 2 alpha Cc (the Berkeley "
+          "crosstalk paper, Model Derivation); tau0 to tau2 are of that circuit.")
+    print()
+    reference = "not built (pending plan:xtalk:reference)"
+    _table(("Vmax/VDD", "model", "ngspice"),
+           [("rising aggressor, victim held low", f"{results['rise'].vmax_over_vdd:.5g}", reference),
+            ("falling aggressor, victim held high", f"{results['fall'].vmax_over_vdd:.5g}", reference)],
+           right=(1,))
+    return 0
+
+
 def _bench(args):
     worst, _ = bench.run_ecsm(args.macro, corner=args.corner, build=args.build, header=args.header,
                               netlist=args.netlist, work=args.work, jobs=args.jobs)
@@ -227,6 +348,21 @@ def _parser():
     command.add_argument("--corner")
     command.add_argument("--build", default="build")
     command.set_defaults(run=_wire)
+
+    command = commands.add_parser("xtalk", help="print peak victim noise over VDD from the crosstalk model, with "
+                                                "every model input")
+    command.add_argument("victim")
+    command.add_argument("--aggr", required=True, help="the port that drives both neighbouring lines")
+    command.add_argument("--length", required=True, help="line length in um")
+    command.add_argument("--layer", required=True)
+    command.add_argument("--spacing", help="edge-to-edge spacing in um; default: pitch less width")
+    command.add_argument("--corner")
+    command.add_argument("--tr", help="aggressor transition time in ps, in place of the measured Tr")
+    command.add_argument("--slew", default="0.1", help="aggressor input slew in ns, 20 to 80 %%, for the "
+                                                        "measured Tr; default 0.1")
+    command.add_argument("--macro", default="macro/macro.yaml")
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=_xtalk)
 
     command = commands.add_parser("bench", help="a signoff bench: ecsm plays each waveform back against "
                                                 "the transistors at the check points")

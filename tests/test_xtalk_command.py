@@ -1,0 +1,286 @@
+import contextlib
+import io
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ivex import cli, kit, macro
+from ivex.xtalk import devices, inputs, transition
+from ivex.xtalk.transition import TransitionError
+
+ROOT = Path(__file__).resolve().parents[1]
+MACRO = ROOT / "macro" / "macro.yaml"
+DECK = Path(__file__).parent / "cases" / "transition_meas.sp"
+VDD = 1.8
+PENDING = "not built (pending plan:xtalk:reference)"
+
+
+# TR MEASURE
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_straight_ramp_gives_its_full_time(edge):
+    time = np.linspace(0.0, 1e-9, 101)
+    ramp = np.clip((time - 0.2e-9) / 0.5e-9, 0.0, 1.0) * VDD
+    volts = ramp if edge == "rise" else VDD - ramp
+    assert transition.tr_measure(time, volts, VDD, edge) == pytest.approx(0.5e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("top, passes", [(0.799, False), (0.801, True)])
+def test_edge_that_stops_short_of_80_pct_fails(edge, top, passes):
+    time = np.linspace(0.0, 1e-9, 1001)
+    travel = np.clip(time / 0.8e-9, 0.0, 1.0) * top * VDD
+    volts = travel if edge == "rise" else VDD - travel
+    if passes:
+        assert transition.tr_measure(time, volts, VDD, edge) == pytest.approx(0.8e-9 / top, rel=1e-9)
+    else:
+        with pytest.raises(TransitionError, match="no (rising|falling) crossing"):
+            transition.tr_measure(time, volts, VDD, edge)
+
+
+@pytest.mark.parametrize("time, volts, message", [
+    (np.linspace(0.0, 1e-9, 11), np.linspace(0.0, VDD, 10), "samples"),
+    (np.linspace(0.0, 1e-9, 11), np.where(np.arange(11) == 5, np.nan, np.linspace(0.0, VDD, 11)), "NaN"),
+    ([0.0, 1e-9, 1e-9, 2e-9], [0.0, 0.5, 1.5, VDD], "not strictly increasing"),
+    ([], [], "empty"),
+])
+def test_garbled_waveform_fails(time, volts, message):
+    with pytest.raises(TransitionError, match=message):
+        transition.tr_measure(time, volts, VDD, "rise")
+
+
+def test_unknown_edge_fails():
+    with pytest.raises(TransitionError, match="edges are rise, fall"):
+        transition.tr_measure([0.0, 1e-9], [0.0, VDD], VDD, "up")
+
+
+@pytest.mark.parametrize("slew_ns, passes", [(0.0, False), (-0.1, False), (math.nan, False), (None, False),
+                                             (1e-6, True)])
+def test_input_slew_must_be_above_zero(slew_ns, passes):
+    if passes:
+        assert transition.check_slew(slew_ns) == slew_ns
+    else:
+        with pytest.raises(TransitionError, match="must be a number of ns above 0"):
+            transition.check_slew(slew_ns)
+
+
+# REFUSALS
+
+def xtalk(build, *words):
+    return cli.main(["xtalk", *words, "--macro", str(MACRO), "--build", str(build)])
+
+
+@pytest.mark.parametrize("words, message", [
+    (["out0", "--aggr", "out1", "--length", "0", "--layer", "met2"], "--length 0: it must be a number of um above 0"),
+    (["out0", "--aggr", "out1", "--length", "-5", "--layer", "met2"], "--length -5: it must be a number of um above 0"),
+    (["out0", "--aggr", "out1", "--length", "1mm", "--layer", "met2"], "--length 1mm: it must be a number of um"),
+    (["out0", "--aggr", "out1", "--length", "nan", "--layer", "met2"], "--length nan: it must be a number of um"),
+    (["out0", "--aggr", "out1", "--length", "100", "--layer", "met6"],
+     "unknown layer 'met6' (layers: li1, met1, met2, met3, met4, met5)"),
+    (["out9", "--aggr", "out1", "--length", "100", "--layer", "met2"],
+     "no victim port 'out9'; ports are out0, out1, out2, out3"),
+    (["out0", "--aggr", "out9", "--length", "100", "--layer", "met2"],
+     "no aggressor port 'out9'; ports are out0, out1, out2, out3"),
+    (["out2", "--aggr", "out2", "--length", "100", "--layer", "met2"],
+     "out2 cannot be its own aggressor; the aggressor is another of out0, out1, out2, out3"),
+    (["out0", "--aggr", "out1", "--length", "100", "--layer", "met2", "--spacing", "0.135"],
+     "spacing 0.135 um of layer met2 is below its minimum of 0.14 um"),
+    (["out0", "--aggr", "out1", "--length", "100", "--layer", "met2", "--spacing", "wide"],
+     "--spacing wide: it must be a number of um"),
+    (["out0", "--aggr", "out1", "--length", "100", "--layer", "met2", "--tr", "0"],
+     "--tr 0: it must be a number of ps above 0"),
+    (["out0", "--aggr", "out1", "--length", "100", "--layer", "met2", "--tr", "-300"],
+     "--tr -300: it must be a number of ps above 0"),
+    (["out0", "--aggr", "out1", "--length", "100", "--layer", "met2", "--slew", "0"],
+     "--slew 0: it must be a number of ns above 0 (the aggressor's input slew, 20 to 80 %)"),
+    (["out0", "--aggr", "out1", "--length", "100", "--layer", "met2", "--corner", "nokit"],
+     "unknown corner 'nokit' (known corners: tt)"),
+])
+def test_refusal_is_one_line_before_any_run(tmp_path, capsys, words, message):
+    assert xtalk(tmp_path / "build", *words) == 1
+    captured = capsys.readouterr()
+    error = captured.err.strip().splitlines()
+    assert len(error) == 1 and error[0].startswith("ivex xtalk: ") and message in error[0], error
+    assert captured.out == ""
+    assert not (tmp_path / "build").exists()
+
+
+# ONE BUILD
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    return tmp_path_factory.mktemp("xtalk")
+
+
+def printed(build, *words):
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        status = xtalk(build, *words)
+    assert status == 0
+    return out.getvalue()
+
+
+def rows_of(text):
+    """Model input rows by name: (rise, fall, rest of the line)."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^(\S.*?)\s{2,}(\S.*?)\s{2,}(\S.*?)(\s{2,}(.*))?$", line)
+        if match:
+            found[match.group(1)] = (match.group(2), match.group(3), (match.group(5) or "").strip())
+    return found
+
+
+def vmax_of(text):
+    values = {}
+    for line in text.splitlines():
+        for polarity, edge in (("rising aggressor", "rise"), ("falling aggressor", "fall")):
+            if line.startswith(polarity):
+                words = line.split()
+                values[edge] = (float(words[5]), " ".join(words[6:]))
+    return values
+
+
+@pytest.fixture(scope="module")
+def full(build):
+    return printed(build, "out0", "--aggr", "out1", "--length", "1000", "--layer", "met2")
+
+
+@pytest.fixture(scope="module")
+def gathered(build, full):
+    edges, ports, wire = inputs.gather(MACRO, "out0", "out1", "met2", 1000.0, build=build)
+    return edges, ports, wire
+
+
+def test_first_line_names_the_case_and_its_runs(full, gathered):
+    edges, _, wire = gathered
+    first = full.splitlines()[0]
+    assert first.startswith("victim out0, aggressor out1")
+    assert "met2 at spacing 0.32 um, 1000 um, tt" in first
+    devices_run = dict(edges["rise"].runs)["devices"]
+    assert f"runs: devices {devices_run}, wire met2 {wire.run}, tr out1 " in first
+
+
+def test_every_model_input_is_printed(full, gathered):
+    edges, _, _ = gathered
+    rows = rows_of(full)
+    names = ["N", "ladder factor", "victim holder", "Rdrv", "line R", "Rv", "Ra", "victim Cout",
+             "Cout weight Rdrv/Rv", "receiver C", "line ground C, middle", "line ground C, outer", "line coupling C",
+             "Cv", "Ca", "Cc (unscaled)", "CL", "chi", "Tr", "tau0 for alpha", "alpha", "alpha Cc", "tau0", "tau1",
+             "tau2"]
+    assert [name for name in names if name not in rows] == []
+    assert rows["N"][:2] == ("20", "20")
+    assert rows["victim holder"][0].startswith("XN2 ") and rows["victim holder"][1].startswith("XP2 ")
+    for edge, column in (("rise", 0), ("fall", 1)):
+        assert float(rows["Rv"][column]) == pytest.approx(edges[edge].rv_ohm, rel=1e-4)
+        assert float(rows["CL"][column]) == pytest.approx(edges[edge].cl_f * 1e15, rel=1e-4)
+    assert "near-end 20 to 80 % over 0.6, run tr out1 " in rows["Tr"][2] and "0.1 ns input" in rows["Tr"][2]
+
+
+def test_printed_vmax_is_the_model_at_the_printed_tr(full, gathered):
+    edges, _, _ = gathered
+    rows = rows_of(full)
+    vmax = vmax_of(full)
+    for edge, column in (("rise", 0), ("fall", 1)):
+        tr_s = float(rows["Tr"][column]) * 1e-12
+        expected = inputs.evaluate(edges[edge], tr_s)
+        assert vmax[edge][0] == pytest.approx(expected.vmax_over_vdd, rel=1e-4)
+        assert vmax[edge][1] == PENDING
+        assert float(rows["alpha"][column]) == pytest.approx(expected.alpha, rel=1e-4)
+
+
+def test_ladder_holds_the_line_r_and_the_load_less_the_receiver(gathered):
+    line = gathered[0]["rise"]
+    text = transition.ladder(line)
+    resistors = [float(words[3]) for words in map(str.split, text.splitlines()) if words[0].startswith("R")]
+    capacitors = [float(words[3]) for words in map(str.split, text.splitlines()) if words[0].startswith("C")]
+    assert len(resistors) == len(capacitors) == line.sections
+    assert sum(resistors) == pytest.approx(line.line_ohm, rel=1e-8)
+    assert sum(capacitors) == pytest.approx(line.ground_outer_f + line.coupling_f, rel=1e-8)
+    assert text.splitlines()[-1].split()[1] == "far"
+
+
+def test_given_tr_runs_no_tr_deck(build, gathered, monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("the Tr run started")
+
+    monkeypatch.setattr(transition, "transition_times", refuse)
+    text = printed(build, "out0", "--aggr", "out1", "--length", "1000", "--layer", "met2", "--tr", "300")
+    assert " tr " not in text.splitlines()[0]
+    rows = rows_of(text)
+    assert rows["Tr"] == ("300", "300", "ps    given with --tr")
+    edges = gathered[0]
+    vmax = vmax_of(text)
+    for edge in ("rise", "fall"):
+        assert vmax[edge][0] == pytest.approx(inputs.evaluate(edges[edge], 300e-12).vmax_over_vdd, rel=1e-4)
+
+
+# JUST PAST EACH LIMIT
+
+def test_short_line_and_fast_input_run(build):
+    text = printed(build, "out0", "--aggr", "out1", "--length", "1", "--layer", "met2", "--slew", "0.001")
+    rows = rows_of(text)
+    assert "0.001 ns input" in rows["Tr"][2]
+    assert all(float(value) > 0.0 for value in rows["Tr"][:2])
+
+
+def test_small_given_tr_runs(build, full):
+    text = printed(build, "out0", "--aggr", "out1", "--length", "1000", "--layer", "met2", "--tr", "0.001")
+    assert all(0.0 < value < 1.0 for value, _ in vmax_of(text).values())
+
+
+def test_minimum_spacing_runs(build, full):
+    text = printed(build, "out0", "--aggr", "out1", "--length", "1000", "--layer", "met2", "--spacing", "0.14",
+                   "--tr", "300")
+    assert "met2 at spacing 0.14 um" in text.splitlines()[0]
+
+
+def test_stop_before_the_near_end_settles_names_the_deck(build, gathered, monkeypatch):
+    edges, ports, _ = gathered
+    monkeypatch.setattr(transition, "PRE_DRIVER_S", 0.0)
+    monkeypatch.setattr(transition, "SETTLING", 0.1)
+    with pytest.raises(TransitionError, match=r"tr_out1_met2_0.32um_1000um_0.1ns/deck.sp point tr_rise, "
+                                              r"stop time .* s: rise near end: .*no rising crossing"):
+        transition.transition_times(macro.load(MACRO), ports["out1"], edges["rise"], 0.1, build=build)
+
+
+# SECOND METHOD
+
+def section_lines(wire, length_um, sections):
+    """The same line built from the wire data per micron."""
+    resistance = wire.r_ohm_per_um * length_um / sections
+    capacitance = (wire.c_ground_outer_af_per_um + wire.c_coupling_af_per_um) * 1e-18 * length_um / sections
+    nodes = ["out"] + [f"n{number}" for number in range(1, sections)] + ["far"]
+    lines = []
+    for number in range(sections):
+        lines += [f"Rs{number} {nodes[number]} {nodes[number + 1]} {resistance:.9g}",
+                  f"Cs{number} {nodes[number + 1]} 0 {capacitance:.9g}"]
+    return "\n".join(lines)
+
+
+def test_tr_by_ngspice_meas(build, gathered, tmp_path):
+    edges, ports, wire = gathered
+    design = macro.load(MACRO)
+    setup = transition.plan(design, ports["out1"], edges["rise"], 0.1, build=build)
+    measured = transition.measure_edges(setup)
+    points = setup.points
+    netlist = design.subckt_text("ivex_port1") + "\n" + devices.receiver_subckt()[0]
+    deck = DECK.read_text().format(
+        subckt="ivex_port1", layer="met2", length_um="1000", header=setup.setting.header_path, netlist=netlist,
+        vdd=f"{VDD:g}", ladder=section_lines(wire, 1000.0, edges["rise"].sections),
+        pwl_rise=points["rise"].get("pwl"), pwl_fall=points["fall"].get("pwl"),
+        tmax_rise=points["rise"].get("tmax"), tstop_rise=points["rise"].get("tstop"),
+        tmax_fall=points["fall"].get("tmax"), tstop_fall=points["fall"].get("tstop"),
+        v20=f"{0.2 * VDD:g}", v80=f"{0.8 * VDD:g}")
+    (tmp_path / "deck.sp").write_text(deck)
+    kit.write_spice_init(tmp_path)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    assert kit.modes_in_log(result.stdout) == "hsa"
+    found = dict(re.findall(r"^(tr_rise|tr_fall)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE))
+    assert set(found) == {"tr_rise", "tr_fall"}, result.stdout[-2000:]
+    for edge in ("rise", "fall"):
+        assert float(found[f"tr_{edge}"]) == pytest.approx(measured[edge], rel=0.01)
+        assert math.isfinite(measured[edge]) and measured[edge] > 0.0

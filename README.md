@@ -35,6 +35,7 @@ CI builds into `.ci/build`, which it empties at the start, and leaves the cache 
 | `ivex bench ecsm --corner tt --header build/sweep/tt/header.spice` | signoff's bench `ecsm`: plays each interpolated waveform back in ngspice against the transistor run at the check points and prints `out0_dv_mv` to `out3_dv_mv` | the sweep and the Liberty, ngspice, the PDK |
 | `ivex device out0 [--corner tt]` | prints the port's output nfet and pfet (resistance at the origin, Idsat, Vt, per device and per micron of width), its output capacitance held low and held high, and the input capacitance of the sky130_fd_sc_hd__inv_2 receiver | ngspice, the PDK |
 | `ivex wire met2 [--spacing 0.32] [--corner tt]` | prints the layer's R per micron and the ground and coupling capacitance per micron of three parallel lines extracted by Magic | Magic, the PDK |
+| `ivex xtalk out0 --aggr out1 --length 1000 --layer met2 [--spacing 0.32] [--corner tt] [--tr 300] [--slew 0.1]` | prints the crosstalk model's inputs for both aggressor edges with their values, units and sources (device, wire and Tr runs), and Vmax/VDD of the victim from the model, for a rising aggressor against a victim held low and a falling one against a victim held high. The ngspice column waits on the ladder reference | ngspice, Magic, the PDK |
 | `ivex pending [signoff/pending]` | prints signoff/pending and fails when a row parks an accuracy gate | nothing |
 
 IVEX runs ngspice under `stdbuf` from GNU coreutils, which keeps its log line-buffered. `emit` runs ngspice only to compare its version with the one the sweep recorded. OpenSTA, Yosys, Icarus Verilog and `signoff` are needed only for the sign-off.
@@ -42,6 +43,10 @@ IVEX runs ngspice under `stdbuf` from GNU coreutils, which keeps its log line-bu
 signoff runs `ivex bench ecsm` with its corner, model header, netlist and work folder in `SIGNOFF_CORNER`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_DIR`. Run by hand, the bench needs `--corner` and `--header` (or those two variables). The sweep's own model header is `build/sweep/tt/header.spice`. The netlist defaults to the one that macro.yaml names and the work folder to `build/bench/tt`.
 
 The spacing of `ivex wire` is the edge-to-edge spacing of the three lines in um. It must lie on the 5 nm manufacturing grid, at or above the layer's minimum spacing and below 8 um, the side halo of the kit's extract style, because Magic extracts no coupling at or past it. Without `--spacing` the lines are placed at the layer's pitch.
+
+The crosstalk model of `ivex xtalk` takes the victim's driver and both lines from `ivex device` and `ivex wire`. Both aggressor lines are driven by the port named in `--aggr`. The length is in um and must be above 0, and the spacing follows the rules of `ivex wire`.
+
+Until the Tr macromodel lands, the aggressor's Tr is measured in one ngspice run per aggressor port, layer, spacing, length, input slew and corner. The aggressor port, wired as in the sweep, is driven by an ideal ramp whose 20 to 80 % time is `--slew` (0.1 ns by default). It drives one line of N L-sections, which hold the line's R and its outer ground and coupling capacitance to ground, with a sky130_fd_sc_hd__inv_2 at the far end. Tr is the near end's 20 to 80 % time over 0.6, for the rising and the falling edge, and both edges are cached like every other point. Each edge is simulated until 1 ns plus ten settling time constants after its input ramp, the time constant being VDD/Idsat of the switching output device plus the line R, times CL and the port's own output capacitance. The 1 ns allows for the pre-driver, which the device data does not cover. A near end that has not passed 80 % by then fails, naming its deck. `--tr` sets Tr in ps for both edges and skips the run.
 
 Simulated points are cached under `build/cache`, keyed by content. A second sweep with nothing changed runs no ngspice. The sweep prints a line as each stage starts, with its decks, the points to simulate and the points already cached, or one line when the whole stage is cached. While ngspice runs, a line follows every tenth of the stage's points (every ten points at least). The last line gives the ngspice processes, the points simulated and the points found in the cache, and a point that several refinement rounds look up is counted once. Magic extractions of `ivex wire` are cached under `build/cache/wires`, keyed by the content of the tech file and the Magic version.
 
