@@ -432,4 +432,4 @@ The table gives ``ivex xtalk`` for every ordered pair of ports on met2 at its pi
 
 At 200 um, victim port 0 with aggressor port 1 rising gives 0.107 of VDD. Design-review finding 16 found 0.108 for the model with the same measure and 0.137 from a transistor ladder, so the first test of the reference is expected to show that miss.
 
-The falling aggressor gives more noise than the rising one at every point. The victim is then held by its pfet, whose resistance at the origin is about twice the nfet's, and the aggressor's falling edge, which its nfet drives, is the faster one. At 4000 um every pair comes to between 0.51 and 0.56 of VDD. There the coupling capacitance is about ten times the victim's ground capacitance (80.6 against 7.9 aF/um on met2 at its pitch), so the victim follows its neighbours.
+The falling aggressor gives more noise than the rising one at every point. The victim is then held by its pfet, whose resistance at the origin is about twice the nfet's, and the aggressor's falling edge, which its nfet drives, is the faster one everywhere except port 3 at 200 um. At 4000 um every pair comes to between 0.51 and 0.56 of VDD. There the coupling capacitance is about ten times the victim's ground capacitance (80.6 against 7.9 aF/um on met2 at its pitch), so the victim follows its neighbours.
