@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -249,7 +250,7 @@ def test_committed_list_reads_with_no_accuracy_row():
     assert main([str(COMMITTED)]) == 0
 
 
-def test_committed_list_holds_open_findings():
-    present = set(keys(read_pending(COMMITTED)))
-    for finding in (1, 6, 8, 9, 10, 13, 14, 16, 19, 20):
-        assert f"plan:review:finding{finding}" in present
+def test_committed_list_holds_the_open_findings_of_the_review_table():
+    present = {key for key in keys(read_pending(COMMITTED)) if key.startswith("plan:review:")}
+    named = set(re.findall(r"plan:review:finding\d+", (ROOT / "doc" / "design_review.rst").read_text()))
+    assert named and present == named
