@@ -280,9 +280,10 @@ def _xtalk(args):
           "crosstalk paper, Model Derivation); tau0 to tau2 are of that circuit.")
     print()
     reference = "not built (pending plan:xtalk:reference)"
-    _table(("Vmax/VDD", "model", "ngspice"),
-           [("rising aggressor, victim held low", f"{results['rise'].vmax_over_vdd:.5g}", reference),
-            ("falling aggressor, victim held high", f"{results['fall'].vmax_over_vdd:.5g}", reference)],
+    waveform = "not built (pending plan:xtalk:ecsm_aggressor)"
+    _table(("Vmax/VDD", "model, ramp", "model, ECSM aggressor", "ngspice"),
+           [("rising aggressor, victim held low", f"{results['rise'].vmax_over_vdd:.5g}", waveform, reference),
+            ("falling aggressor, victim held high", f"{results['fall'].vmax_over_vdd:.5g}", waveform, reference)],
            right=(1,))
     return 0
 

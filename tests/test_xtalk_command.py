@@ -17,6 +17,7 @@ MACRO = ROOT / "macro" / "macro.yaml"
 DECK = Path(__file__).parent / "cases" / "transition_meas.sp"
 VDD = 1.8
 PENDING = "not built (pending plan:xtalk:reference)"
+ECSM_PENDING = "not built (pending plan:xtalk:ecsm_aggressor)"
 
 
 # TR MEASURE
@@ -188,7 +189,7 @@ def test_printed_vmax_is_the_model_at_the_printed_tr(full, gathered):
         tr_s = float(rows["Tr"][column]) * 1e-12
         expected = inputs.evaluate(edges[edge], tr_s)
         assert vmax[edge][0] == pytest.approx(expected.vmax_over_vdd, rel=1e-4)
-        assert vmax[edge][1] == PENDING
+        assert vmax[edge][1] == f"{ECSM_PENDING} {PENDING}"
         assert float(rows["alpha"][column]) == pytest.approx(expected.alpha, rel=1e-4)
 
 

@@ -35,7 +35,7 @@ CI builds into `.ci/build`, which it empties at the start, and leaves the cache 
 | `ivex bench ecsm --corner tt --header build/sweep/tt/header.spice` | signoff's bench `ecsm`: plays each interpolated waveform back in ngspice against the transistor run at the check points and prints `out0_dv_mv` to `out3_dv_mv` | the sweep and the Liberty, ngspice, the PDK |
 | `ivex device out0 [--corner tt]` | prints the port's output nfet and pfet (resistance at the origin, Idsat, Vt, per device and per micron of width), its output capacitance held low and held high, and the input capacitance of the sky130_fd_sc_hd__inv_2 receiver | ngspice, the PDK |
 | `ivex wire met2 [--spacing 0.32] [--corner tt]` | prints the layer's R per micron and the ground and coupling capacitance per micron of three parallel lines extracted by Magic | Magic, the PDK |
-| `ivex xtalk out0 --aggr out1 --length 1000 --layer met2 [--spacing 0.32] [--corner tt] [--tr 300] [--slew 0.1]` | prints the crosstalk model's inputs for both aggressor edges with their values, units and sources (device, wire and Tr runs), and Vmax/VDD of the victim from the model, for a rising aggressor against a victim held low and a falling one against a victim held high. The ngspice column waits on the ladder reference | ngspice, Magic, the PDK |
+| `ivex xtalk out0 --aggr out1 --length 1000 --layer met2 [--spacing 0.32] [--corner tt] [--tr 300] [--slew 0.1]` | prints the crosstalk model's inputs for both aggressor edges with their values, units and sources (device, wire and Tr runs), and Vmax/VDD of the victim from the model, for a rising aggressor against a victim held low and a falling one against a victim held high. The ECSM-aggressor column waits on the ECSM aggressor and the ngspice column on the ladder reference | ngspice, Magic, the PDK |
 | `ivex pending [signoff/pending]` | prints signoff/pending and fails when a row parks an accuracy gate | nothing |
 
 IVEX runs ngspice under `stdbuf` from GNU coreutils, which keeps its log line-buffered. `emit` runs ngspice only to compare its version with the one the sweep recorded. OpenSTA, Yosys, Icarus Verilog and `signoff` are needed only for the sign-off.
