@@ -121,7 +121,7 @@ tests/test_xtalk_model.py holds the formulas to the cases below, and tests/test_
 - With Ra = Rv, Ca = Cv and a step, (3) gives Sakurai's closed form for two equal coupled lines, which the paper's Model Derivation section names as its special case. At R = 1 kohm, C = 60 fF and Cc = 20 fF the hand value is 0.167313 V at VDD = 1.8 V.
 - The peak and its time equal the maximum of (2) found on a grid of 2000 points refined by golden-section search, to 1e-9 in value and 1e-6 in time, at four ramp times, with Ra above Rv and below it, and at Tr = 1e4 tau1.
 - Cc = 0 gives zero, and Ra = 0 gives the limit of a small Ra.
-- ngspice on the paper's Fig. 1 circuit (ivex/decks/lumped.sp, an ideal ramp, a maximum step of Tr/2000) agrees with (3) and with (1) and (2) at three times during the ramp and three after it. The point is victim port 0 and aggressor port 1 at 1000 um of met2 at tt with alpha = 1 and Tr = 150 ps. The peak is 0.857060 V rising and 0.931547 V falling in both, with differences of 6e-9 and 4e-8 of the peak against a bound of 0.5 %.
+- ngspice on the paper's Fig. 1 circuit (ivex/decks/lumped.sp, an ideal ramp, a maximum step of Tr/2000) agrees with (3) and with (1) and (2) at three times during the ramp and three after it. The point is victim port 0 and aggressor port 1 at 1000 um of met2 at tt with alpha = 1 and Tr = 150 ps. The peak is 0.857060 V rising and 0.931547 V falling in both. The worst difference at the peak and the six times is 5e-8 of the peak, against a bound of 0.5 %, and the cache's float32 vectors limit it.
 
 Results at tt
 -------------

@@ -452,3 +452,9 @@ def test_element_line_that_ngspice_ignores_fails(tmp_path):
     with pytest.raises(RunError, match=r"ngspice reported .*not a valid capacitor instance line, ignored"):
         simulate(tmp_path / "run", deck, points, tmp_path / "cache", ("time", "v(out)"))
     assert not Cache(tmp_path / "cache").has("p1" * 32)
+
+
+def test_missing_tools_on_path_fail_naming_the_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(RunError, match=r"run/deck\.sp: stdbuf is not on PATH"):
+        simulate(tmp_path / "run", FAILING_DECK, [("p1", "p1" * 32, 2e-9)], tmp_path / "cache", ("time", "v(out)"))

@@ -4,6 +4,7 @@ import re
 import numpy as np
 import pytest
 
+from ivex.spice import runner
 from ivex.spice.deck import template
 from ivex.xtalk import lumped, model
 
@@ -50,12 +51,13 @@ def test_victim_voltage_follows_ngspice(simulated):
 def test_victim_starts_at_its_quiet_level(simulated):
     _, response, _ = simulated
     assert response.time_s[0] == 0.0
-    assert abs(response.excursion_v[0]) < 1e-9
+    # the cache files vectors as float32, whose step at 1.8 V is 1.2e-7 V
+    assert abs(response.excursion_v[0]) < 1e-6
 
 
 def test_deck_step_and_count_limit(simulated):
     edge, _, folder = simulated
-    text = (folder / "lumped.sp").read_text()
+    text = (folder / "deck.sp").read_text()
     assert text.startswith("* ivex lumped crosstalk circuit, ")
     assert "set num_threads=1" in text
     tstop, tmax = (float(value) for value in re.search(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.M).group(2, 3))
@@ -70,13 +72,13 @@ def test_deck_step_and_count_limit(simulated):
 
 def test_run_that_reaches_its_count_limit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(lumped, "LIMIT_FACTOR", 0.05)
-    with pytest.raises(lumped.LumpedError, match=r"lumped\.sp: the transient reached its limit of \d+ time points"):
+    with pytest.raises(lumped.LumpedError, match=r"deck\.sp: point lumped reached its limit of \d+ time points"):
         lumped.simulate(CIRCUITS["rise"], TR_S, VDD, "rise", tmp_path)
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", "")
-    with pytest.raises(lumped.LumpedError, match=r"lumped\.sp: ngspice is not on PATH"):
+    with pytest.raises(lumped.LumpedError, match=r"deck\.sp: (stdbuf|ngspice) is not on PATH"):
         lumped.simulate(CIRCUITS["rise"], TR_S, VDD, "rise", tmp_path)
 
 
@@ -88,27 +90,27 @@ def edited_template(old, new):
 
 @pytest.mark.parametrize("old, new, message", [
     ("tran {tmax} {tstop} 0 {tmax}", "tran {tmax} 0", r"ngspice reported 'Error: TSTOP is invalid"),
-    ("write {raw} v(victim) v(aggressor)", "", r"ngspice wrote no raw file lumped\.raw"),
+    ("write {raw} v(victim) v(aggressor)", "", r"point lumped wrote no raw file"),
     ("Cv victim 0 {cv}", "Cv victim", r"ngspice reported 'Warning: 'cv victim' is not a valid"),
     ("quit\n.endc", "quit 1\n.endc", r"ngspice exited 1"),
 ])
 def test_failed_run_names_the_deck(tmp_path, monkeypatch, old, new, message):
     monkeypatch.setattr(lumped, "template", edited_template(old, new))
-    with pytest.raises(lumped.LumpedError, match=rf"{re.escape(str(tmp_path / 'lumped.sp'))}: {message}"):
+    with pytest.raises(lumped.LumpedError, match=rf"{re.escape(str(tmp_path / 'deck.sp'))}: {message}"):
         lumped.simulate(CIRCUITS["rise"], TR_S, VDD, "rise", tmp_path)
 
 
 def test_garbled_raw_file_fails(tmp_path, monkeypatch):
     # the raw file is cut short after ngspice writes it, as a full disc would leave it
-    real_read = lumped.read_raw
+    real_read = runner.read_raw
 
     def cut_short(path):
         data = path.read_bytes()
         path.write_bytes(data[:len(data) // 2])
         return real_read(path)
 
-    monkeypatch.setattr(lumped, "read_raw", cut_short)
-    with pytest.raises(lumped.LumpedError, match=r"lumped\.sp: .*file ends early"):
+    monkeypatch.setattr(runner, "read_raw", cut_short)
+    with pytest.raises(lumped.LumpedError, match=r"deck\.sp: .*file ends early"):
         lumped.simulate(CIRCUITS["rise"], TR_S, VDD, "rise", tmp_path)
 
 
@@ -121,7 +123,7 @@ def test_deck_refuses_what_it_cannot_simulate(tmp_path, edge, changes, message):
     values.update(changes)
     with pytest.raises(lumped.LumpedError, match=message):
         lumped.simulate(model.Circuit(**values), TR_S, VDD, edge, tmp_path)
-    assert not (tmp_path / "lumped.sp").exists()
+    assert not (tmp_path / "deck.sp").exists()
 
 
 @pytest.mark.parametrize("tr_s", [0.0, -1e-12, math.nan])

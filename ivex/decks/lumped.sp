@@ -10,6 +10,7 @@ Vquiet quiet 0 {quiet}
 .control
 set num_threads=1
 set filetype=binary
+echo ivex-point {name}
 stop after {limit}
 tran {tmax} {tstop} 0 {tmax}
 if time[length(time) - 1] < {tstop_least}

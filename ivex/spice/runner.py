@@ -72,8 +72,11 @@ class _Live:
         with self.lock:
             if self.stopping.is_set():
                 raise Stopped("stop")
-            process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
-                                       stderr=subprocess.STDOUT)
+            try:
+                process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
+                                           stderr=subprocess.STDOUT)
+            except FileNotFoundError:
+                raise RunError(f"{Path(folder) / 'deck.sp'}: {command[0]} is not on PATH") from None
             self.processes.add(process)
         return process
 

@@ -1,24 +1,22 @@
+import hashlib
+import json
 import math
-import re
-import subprocess
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
 from ivex import kit
-from ivex.spice.deck import template
-from ivex.spice.raw import RawError, read_raw
-from ivex.spice.runner import ERROR_LINE, LIMIT_EXIT, LIMIT_LINE
+from ivex.spice import runner
+from ivex.spice.cache import Cache
+from ivex.spice.deck import DeckError, ngspice_version, template
 from ivex.sweep import LIMIT_FACTOR
 from ivex.xtalk import inputs, model
 
 DECK = "lumped.sp"
 STEPS_PER_RAMP = 2000  # maximum step Tr / 2000 keeps the step error far below the 0.5 % comparison
 TAIL_TAUS = 5.0  # simulated time after the ramp, in tau2
-
-# ngspice drops an element line it cannot read with only a warning and simulates the rest
-IGNORED_LINE = re.compile(r"^\s*warning:.*\bignored\b", re.IGNORECASE)
+VECTORS = ("time", "v(victim)")
 
 
 class LumpedError(RuntimeError):
@@ -70,48 +68,20 @@ def simulate(circuit, tr_s, vdd, edge, folder, name="lumped"):
     """Run the lumped deck in folder under the kit's .spiceinit and return the victim's excursion.
 
     A rising aggressor (0 to VDD) meets a victim held at 0, and a falling one (VDD to 0) a victim
-    held at VDD, whose excursion is VDD - v."""
+    held at VDD, whose excursion is VDD - v. The run goes through the project's runner and files
+    its vectors in folder/cache."""
     text, tstop = deck_text(circuit, tr_s, vdd, edge, name)
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    raw = folder / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    deck.write_text(text)
-    kit.write_spice_init(folder)
-
-    # run
+    deck = folder / "deck.sp"
+    init, modes = kit.spice_init()
     try:
-        with open(log, "w") as stream:
-            status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
-                                    stdout=stream, stderr=subprocess.STDOUT).returncode
-    except FileNotFoundError:
-        raise LumpedError(f"{deck}: ngspice is not on PATH, so the deck cannot run") from None
-    output = log.read_text(errors="replace")
-
-    # outcome
-    limit = LIMIT_LINE.search(output)
-    if status == LIMIT_EXIT and limit:
-        raise LumpedError(f"{deck}: the transient reached its limit of {limit.group(2)} time points before "
-                          f"{_number(tstop)} s; see {log}")
-    if status != 0:
-        raise LumpedError(f"{deck}: ngspice exited {status}; see {log}")
-    errors = [line.strip() for line in output.splitlines() if ERROR_LINE.match(line) or IGNORED_LINE.match(line)]
-    if errors:
-        raise LumpedError(f"{deck}: ngspice reported '{errors[0]}'; see {log}")
-    if not raw.is_file():
-        raise LumpedError(f"{deck}: ngspice wrote no raw file {raw.name}; see {log}")
-    try:
-        plot = read_raw(raw)[-1]
-        time = plot.vector("time").real
-        victim = plot.vector("v(victim)").real
-    except (RawError, KeyError) as error:
+        key = hashlib.sha256(json.dumps([text, init, ngspice_version()]).encode()).hexdigest()
+    except DeckError as error:
         raise LumpedError(f"{deck}: {error}") from None
-    if time.size == 0 or time[-1] < tstop * (1.0 - 1e-6):
-        reached = time[-1] if time.size else 0.0
-        raise LumpedError(f"{deck}: the transient ends at {_number(reached)} s, short of {_number(tstop)} s; "
-                          f"see {log}")
-
-    excursion = victim if edge == "rise" else vdd - victim
-    return Response(time_s=time, excursion_v=excursion)
+    try:
+        runner.simulate(folder, text, [(name, key, tstop)], folder / "cache", VECTORS, init, modes)
+    except runner.RunError as error:
+        raise LumpedError(str(error)) from None
+    found = Cache(folder / "cache").get(key)
+    excursion = found["v(victim)"] if edge == "rise" else vdd - found["v(victim)"]
+    return Response(time_s=found["time"], excursion_v=excursion)
