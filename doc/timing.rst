@@ -1,7 +1,7 @@
 CI time on two cores
 ====================
 
-We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``6b50977``) with an empty HOME and an empty environment apart from PATH and the PDK variables, pinned to two cores with ``taskset -c 0,1``. The test command writes each step's time to ``.ci/build/steps.txt``. The set-up line is the rest of the wall-clock time, which goes to the virtual environment and the pip install.
+We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``74fdd97``) with an empty HOME and an empty environment apart from PATH and the PDK variables, pinned to two cores with ``taskset -c 0,1``. The test command writes each step's time to ``.ci/build/steps.txt``. The set-up line is the rest of the wall-clock time, which goes to the virtual environment and the pip install.
 
 .. list-table::
    :header-rows: 1
@@ -9,22 +9,23 @@ We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``6b5097
    * - Step
      - Time (s)
    * - set-up (virtual environment, pip install)
-     - 56
-   * - pytest
-     - 75
-   * - ``ivex sweep macro/macro.yaml --corner tt`` from an empty cache
-     - 594
-   * - ``ivex emit --liberty --corner tt``
-     - 3
-   * - ``signoff run signoff/ivex_drv4.toml -D build=.ci/build``
      - 41
+   * - pytest
+     - 77
+   * - ``ivex sweep macro/macro.yaml --corner tt`` from an empty cache
+     - 466
+   * - ``ivex emit --liberty --corner tt``
+     - 2
+   * - ``signoff run signoff/ivex_drv4.toml -D build=.ci/build``
+     - 45
    * - whole run
-     - 769
+     - 631
 
-The run ended with exit status 0 and SIGNOFF PASS, with the lock check passed. Its sweep (run ``7cb37503cac4``) ran 40 ngspice processes and 9158 transients, all of the refinement of doc/ecsm.rst. The sweep now probes every cell of each port's grid at five points and costs about five times the transients of the run before, and it takes most of the CI run. The ss and ff corners will add about as much each, so one ngspice process kept alive per port across the rounds stands on signoff/pending as ``plan:sweep:ci_budget``.
+The run ended with exit status 0 and SIGNOFF PASS, with the lock check passed and four planted faults caught. Its sweep (run ``7cb37503cac4``) ran 40 ngspice processes and 9158 transients, all of the refinement of doc/ecsm.rst. pytest now holds the crosstalk model's tests, of which the model-input test, the Tr runs of ``ivex xtalk`` and the lumped ngspice runs simulate. The sweep probes every cell of each port's grid at five points, which costs about five times the transients of commit ``a85df23``, and it takes most of the CI run. The ss and ff corners will add about as much each, so one ngspice process kept alive per port across the rounds stands on signoff/pending as ``plan:sweep:ci_budget``.
 
 Earlier runs on the same two cores:
 
+- Commit ``6b50977`` took 769 s, with 56 s of set-up, 75 s of pytest, 594 s for the same sweep run ``7cb37503cac4`` and 41 s for signoff. Its sweep ran the same 9158 transients as the run above and took 128 s longer. The cause was not traced.
 - Commit ``568f5bc``, with the probes of every cell but with grid points and probes in separate processes, took 803 s, with 634 s for the sweep (62 ngspice processes, 8968 transients).
 - Commit ``a85df23``, which probed 21 cells a port at their midpoints, took 4 min 13 s on a clean clone, and commit ``1130bd1`` took 212 s, with 118 s for the sweep (34 ngspice processes, 1802 transients).
 
