@@ -38,8 +38,10 @@ class Point:
     """One simulated point: its name in the run and the values its control lines need.
 
     Optional keys: circuit (the elements only this point uses, placed in the deck and in its key),
-    template (its own point template), vectors (what it writes, space-separated), and scale with
-    sweep_stop for a point that is not a transient."""
+    source with source_text (a whole circuit, written beside the deck under that name and loaded by the
+    point template's {load} line, with {header} for the model header), template (its own point
+    template), vectors (what it writes, space-separated), and scale with sweep_stop for a point that is
+    not a transient."""
     name: str
     params: tuple  # sorted (key, value) pairs
 
@@ -93,13 +95,28 @@ class Run:
         }, sort_keys=True)
         return hashlib.sha256(blob.encode()).hexdigest()
 
+    def files(self, points):
+        """Circuit files that points load with source, by name, with the model header's path filled in."""
+        written = {}
+        for point in points:
+            name = point.get("source", "")
+            if name:
+                written[name] = point.get("source_text").replace("{header}", str(self.header_path))
+        return written
+
     def text(self, points):
         lines = []
         circuits = [self.netlist.rstrip("\n")] if self.netlist.strip() else []
+        loaded = None
         for point in points:
             fields = dict(point.params)
             fields["raw"] = point.name + ".raw"
             fields["name"] = point.name
+
+            # a point with its own circuit file loads it, unless the point before it did
+            source = fields.get("source", "")
+            fields["load"] = f"remcirc\nsource {source}" if source and source != loaded else ""
+            loaded = source or loaded
             lines.append(template(self.point_template_of(point)).format(**fields).rstrip("\n"))
             circuit = fields.get("circuit", "").rstrip("\n")
             if circuit and circuit not in circuits:

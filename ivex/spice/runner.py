@@ -160,21 +160,26 @@ def _final_steps(lines, points):
     return skipped
 
 
-def simulate(folder, deck_text, points, cache_root, vectors, init=None, modes=None):
+def simulate(folder, deck_text, points, cache_root, vectors, init=None, modes=None, files=None):
     """Run one deck in its own folder and file the vectors of every finished point in the cache.
 
     points are Expected tuples, or (name, key, tstop) for a transient that writes vectors. init is
     the text of the .spiceinit placed beside the deck and modes the compatibility modes that ngspice
-    must then report ('hsa'). Points that finished before a failure stay cached.
+    must then report ('hsa'). files are circuit files that the deck sources, by name. Points that
+    finished before a failure stay cached.
     """
     points = [Expected(*point) for point in points]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*.raw"):
+    for stale in (*folder.glob("*.raw"), *folder.glob("*.cir")):
         stale.unlink()
     deck = folder / "deck.sp"
     log = folder / "deck.log"
     deck.write_text(deck_text)
+    for name, text in (files or {}).items():
+        if Path(name).name != name or not name.endswith(".cir"):
+            raise RunError(f"{deck}: circuit file {name!r} must be a plain file name ending in .cir")
+        (folder / name).write_text(text)
     settings = folder / ".spiceinit"
     if init is not None:
         settings.write_text(init)
@@ -329,7 +334,7 @@ def execute(runs, cache_root, work, jobs=None, progress=None, stage="run"):
         for run, missing in pending:
             points = [run.expected(point) for point in missing]
             future = pool.submit(simulate, Path(work) / run.name, run.text(missing), points, str(cache_root),
-                                 run.vectors, run.init, run.modes)
+                                 run.vectors, run.init, run.modes, run.files(missing))
             futures[future] = run, missing
         waiting = set(futures)
         while waiting:
