@@ -12,9 +12,11 @@ class MacroError(ValueError):
     pass
 
 
-TOP_KEYS = {"macro", "netlist", "supply", "ground", "corner", "ports", "loads"}
+TOP_KEYS = {"macro", "netlist", "supply", "ground", "corner", "ports", "loads", "crosstalk"}
 PORT_KEYS = {"subckt", "input"}
 LOAD_KEYS = {"points", "smallest_pf"}
+CROSSTALK_KEYS = {"layer", "fit", "check"}
+SET_KEYS = {"lengths_um", "slews_ns"}
 DIFFUSION_KEYS = ("ad", "as", "pd", "ps")
 
 
@@ -68,6 +70,20 @@ class Port:
     sub_ground: str
 
 
+@dataclass(frozen=True)
+class PointSet:
+    lengths_um: tuple
+    slews_ns: tuple
+
+
+@dataclass(frozen=True)
+class Crosstalk:
+    """The crosstalk study's layer and its fit and check points, which share no length or slew."""
+    layer: str
+    fit: PointSet
+    check: PointSet
+
+
 @dataclass
 class Macro:
     name: str
@@ -81,6 +97,7 @@ class Macro:
     top_pins: list
     load_points: int
     smallest_load_pf: float
+    crosstalk: Crosstalk = None
 
     def port(self, name):
         if name not in self.ports:
@@ -321,6 +338,42 @@ def _check_keys(mapping, allowed, where):
         raise MacroError(f"{where}: unknown key {unknown[0]!r}")
 
 
+def _numbers(values, where):
+    if not isinstance(values, list) or not values:
+        raise MacroError(f"{where}: expected a list of numbers")
+    for value in values:
+        if isinstance(value, str):
+            raise MacroError(f"{where}: {value!r} is text to YAML, not a number; write it with a point, as 5.0e-2")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise MacroError(f"{where}: {value!r} must be a positive number")
+    if len(set(values)) != len(values):
+        raise MacroError(f"{where}: a value is listed twice")
+    return tuple(float(value) for value in values)
+
+
+def _crosstalk(data, path):
+    where = f"{path}: crosstalk"
+    _check_keys(data, CROSSTALK_KEYS, where)
+    for key in sorted(CROSSTALK_KEYS):
+        if key not in data:
+            raise MacroError(f"{where}: missing key {key!r}")
+    sets = {}
+    for name in ("fit", "check"):
+        _check_keys(data[name], SET_KEYS, f"{where}.{name}")
+        for key in sorted(SET_KEYS):
+            if key not in data[name]:
+                raise MacroError(f"{where}.{name}: missing key {key!r}")
+        sets[name] = PointSet(*(_numbers(data[name][key], f"{where}.{name}.{key}") for key in ("lengths_um",
+                                                                                              "slews_ns")))
+
+    # the check points judge a method chosen on the fit points, so they must be unseen
+    for key, label, unit in (("lengths_um", "length", "um"), ("slews_ns", "input slew", "ns")):
+        shared = sorted(set(getattr(sets["fit"], key)) & set(getattr(sets["check"], key)))
+        if shared:
+            raise MacroError(f"{where}: the {label} {shared[0]:g} {unit} is in both the fit and the check set")
+    return Crosstalk(layer=_text(data, "layer", where), fit=sets["fit"], check=sets["check"])
+
+
 def load(path="macro/macro.yaml", netlist=None):
     """The macro of a macro.yaml; netlist, when given, replaces the file that the yaml names (signoff's copy)."""
     path = Path(path)
@@ -391,6 +444,7 @@ def load(path="macro/macro.yaml", netlist=None):
     if isinstance(smallest, bool) or not isinstance(smallest, (int, float)) or not 0 < smallest < math.inf:
         raise MacroError(f"{path}: loads.smallest_pf must be a positive number in pF, got {smallest!r}")
 
+    crosstalk = _crosstalk(data["crosstalk"], path) if "crosstalk" in data else None
     return Macro(name=top_name, yaml_path=path, netlist_path=netlist_path, supply=supply, ground=ground,
                  corner=data.get("corner", "tt"), ports=ports, subckts=subckts, top_pins=top.pins,
-                 load_points=points, smallest_load_pf=float(smallest))
+                 load_points=points, smallest_load_pf=float(smallest), crosstalk=crosstalk)

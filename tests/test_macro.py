@@ -215,3 +215,38 @@ def test_name_that_is_not_text_fails(tmp_path, old, new, message):
     path.write_text(path.read_text().replace(old, new))
     with pytest.raises(macro.MacroError, match=re.escape(message)):
         macro.load(path)
+
+
+# CROSSTALK SETS
+
+def test_crosstalk_sets_are_read():
+    sets = macro.load(ROOT / "macro" / "macro.yaml").crosstalk
+    assert sets.layer == "met2"
+    assert not set(sets.fit.lengths_um) & set(sets.check.lengths_um)
+    assert sets.check.lengths_um == (200.0, 1000.0, 4000.0)
+    assert sets.check.slews_ns == (0.1, 0.5)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("lengths_um: [100, 500, 2000, 6000]", "lengths_um: [100, 500, 1000, 6000]", "length 1000 um is in both"),
+    ("slews_ns: [0.05, 1.0]", "slews_ns: [0.05, 0.5]", "input slew 0.5 ns is in both"),
+    ("lengths_um: [200, 1000, 4000]", "lengths_um: [200, 1000, 200]", "listed twice"),
+    ("lengths_um: [200, 1000, 4000]", "lengths_um: [200, 1000, -4000]", "must be a positive number"),
+    ("slews_ns: [0.1, 0.5]", "slews_ns: [0.1, 5e-1]", "text to YAML"),
+    ("slews_ns: [0.1, 0.5]", "slews_ns: []", "list of numbers"),
+    ("  layer: met2\n", "", "missing key 'layer'"),
+    ("  check:", "  judge:", "unknown key 'judge'"),
+])
+def test_bad_crosstalk_sets_fail(tmp_path, old, new, message):
+    path = copy_macro(tmp_path)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(macro.MacroError, match=message):
+        macro.load(path)
+
+
+def test_sets_just_apart_pass(tmp_path):
+    path = copy_macro(tmp_path)
+    path.write_text(path.read_text().replace("lengths_um: [100, 500, 2000, 6000]", "lengths_um: [100, 500, 999, 6000]"))
+    assert 999.0 in macro.load(path).crosstalk.fit.lengths_um
