@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from ivex.xtalk import model
 
 EDGES = ("rise", "fall")  # of the aggressor
+COUT = "held"  # the victim's output capacitance in Cv, chosen by the known-Tr study on its fit points
 
 
 class InputError(ValueError):
@@ -52,7 +53,19 @@ def _figure(name, value, source):
     return float(value)
 
 
-def assemble(port_data, receiver, wire, aggressor, length_um, edge, runs=()):
+def victim_cout(port_data, edge, choice=None):
+    """The victim's output capacitance against an aggressor edge, with its gates held or with the
+    pre-driver in place (port), and the name of its figure."""
+    state = "low" if edge == "rise" else "high"
+    choice = choice or COUT
+    names = {"held": f"cout_{state}_f", "port": f"cout_port_{state}_f"}
+    if choice not in names:
+        raise InputError(f"output capacitance {choice!r}; it is held or port")
+    return getattr(port_data, names[choice], None), f"{port_data.port} output capacitance held {state}" + \
+        (" with the pre-driver in place" if choice == "port" else "")
+
+
+def assemble(port_data, receiver, wire, aggressor, length_um, edge, runs=(), cout=None):
     """Model inputs from the victim port's device data, the receiver and the wire data of one layer."""
     if edge not in EDGES:
         raise InputError(f"aggressor edge {edge!r}; edges are {', '.join(EDGES)}")
@@ -64,8 +77,7 @@ def assemble(port_data, receiver, wire, aggressor, length_um, edge, runs=()):
     state = "low" if edge == "rise" else "high"
     source = f"ivex device {port_data.port}"
     driver = _figure(f"{port_data.port} {device.name} resistance at the origin", device.resistance_ohm, source)
-    cout = _figure(f"{port_data.port} output capacitance held {state}",
-                   port_data.cout_low_f if edge == "rise" else port_data.cout_high_f, source)
+    cout = _figure(*reversed(victim_cout(port_data, edge, cout)), source)
     receiver_f = _figure(f"{receiver.cell} input capacitance", receiver.cin_f, source)
 
     # line

@@ -4,6 +4,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from ivex import kit, measure, sweep
 from ivex.spice.cache import Cache
 from ivex.spice.deck import Point, Run
@@ -11,8 +13,6 @@ from ivex.spice.runner import execute
 from ivex.xtalk import devices
 
 EDGES = ("rise", "fall")  # of the aggressor, which follows its input
-LOWER_PCT = 20.0
-UPPER_PCT = 80.0
 STEPS_PER_EDGE = 50  # maximum step: the faster of the input ramp and the driver's time constant over this
 SETTLING = 10  # settling time constants after the input ramp
 
@@ -27,17 +27,57 @@ class TransitionError(ValueError):
     pass
 
 
-# MEASURE
+# MEASURES
 
-def tr_measure(time, volts, vdd, edge):
-    """Tr of the model: the near end's 20 to 80 % time over 0.6, the full time of a ramp of that slope."""
+def _check_edge(edge):
     if edge not in EDGES:
         raise TransitionError(f"edge {edge!r}; edges are {', '.join(EDGES)}")
+
+
+def threshold_tr(time, volts, vdd, edge, lower_pct, upper_pct):
+    """Full time of the ramp whose slope is the waveform's mean slope between two thresholds."""
+    _check_edge(edge)
     try:
-        slew = measure.slew(time, volts, vdd, edge == "rise", LOWER_PCT, UPPER_PCT)
+        slew = measure.slew(time, volts, vdd, edge == "rise", lower_pct, upper_pct)
     except measure.MeasureError as error:
         raise TransitionError(f"{edge} near end: {error}") from None
-    return slew / ((UPPER_PCT - LOWER_PCT) / 100.0)
+    return slew / ((upper_pct - lower_pct) / 100.0)
+
+
+def peak_slope_tr(time, volts, vdd, edge):
+    """VDD over the steepest slope between the 10 and 90 % crossings.
+
+    The slope is taken on 400 equal steps over that span, because the cache's float32 times put
+    rounding of about 0.2 % into the spacing of adjacent samples late in a long record."""
+    _check_edge(edge)
+    try:
+        start, end = measure.fraction_times(time, volts, 0.0 if edge == "rise" else vdd,
+                                            vdd if edge == "rise" else 0.0, [0.1, 0.9])
+    except measure.MeasureError as error:
+        raise TransitionError(f"{edge} near end: {error}") from None
+    grid = np.linspace(start, end, 401)
+    slope = np.abs(np.diff(np.interp(grid, np.asarray(time, dtype=float), np.asarray(volts, dtype=float))))
+    return vdd * (grid[1] - grid[0]) / float(slope.max())
+
+
+# Candidate measures of the aggressor's Tr, by name
+MEASURES = {
+    "20-80": lambda time, volts, vdd, edge: threshold_tr(time, volts, vdd, edge, 20.0, 80.0),
+    "30-70": lambda time, volts, vdd, edge: threshold_tr(time, volts, vdd, edge, 30.0, 70.0),
+    "10-90": lambda time, volts, vdd, edge: threshold_tr(time, volts, vdd, edge, 10.0, 90.0),
+    "peak-slope": peak_slope_tr,
+}
+MEASURE_TEXT = {"20-80": "20 to 80 % time over 0.6", "30-70": "30 to 70 % time over 0.4",
+                "10-90": "10 to 90 % time over 0.8", "peak-slope": "VDD over the peak slope"}
+
+
+# chosen by the Tr-measure study on its fit points
+ADOPTED = "20-80"
+
+
+def tr_measure(time, volts, vdd, edge):
+    """Tr of the model, by the adopted measure of the near-end waveform."""
+    return MEASURES[ADOPTED](time, volts, vdd, edge)
 
 
 def check_slew(slew_ns):

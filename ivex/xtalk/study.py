@@ -1,0 +1,188 @@
+import dataclasses
+import itertools
+from dataclasses import dataclass
+
+import numpy as np
+
+from ivex import macro as macro_module
+from ivex.xtalk import inputs, reference, transition
+from ivex.xtalk.reference import Case
+
+RELATIVE = 0.15  # a point passes within 15 % of the ngspice Vmax
+ABSOLUTE = 0.02  # or within 2 points of VDD
+
+
+class StudyError(ValueError):
+    pass
+
+
+# ERRORS
+
+def normalised_error(model, ngspice):
+    """|model - ngspice| over what a passing point may miss by, max(0.15 ngspice, 0.02), both over VDD."""
+    for name, value in (("model", model), ("ngspice", ngspice)):
+        if not np.isfinite(value) or value < 0.0:
+            raise StudyError(f"{name} Vmax/VDD {value!r}; it must be a number of at least 0")
+    return abs(model - ngspice) / max(RELATIVE * ngspice, ABSOLUTE)
+
+
+def relative_error(model, ngspice):
+    if not np.isfinite(ngspice) or ngspice <= 0.0 or not np.isfinite(model):
+        raise StudyError(f"ngspice Vmax/VDD {ngspice!r} against model {model!r}; no relative error")
+    return model / ngspice - 1.0
+
+
+# SETS
+
+def point_sets(design):
+    if design.crosstalk is None:
+        raise StudyError(f"{design.yaml_path}: no crosstalk section with the fit and check sets")
+    return design.crosstalk
+
+
+def pairs(design):
+    return list(itertools.permutations(design.ports, 2))
+
+
+def contexts(macro_path, corner=None, build="build", jobs=1, header=None, netlist=None, chosen=None):
+    design = macro_module.load(macro_path, netlist=netlist)
+    sets = point_sets(design)
+    return design, sets, {pair: reference.context(macro_path, *pair, sets.layer, None, corner, build, jobs,
+                                                  header, netlist)
+                          for pair in (chosen or pairs(design))}
+
+
+def transistor_plans(ctxs, point_set, label):
+    return {pair: reference.transistor_plan(ctx, point_set.lengths_um, point_set.slews_ns, f"ladder_{label}")
+            for pair, ctx in ctxs.items()}
+
+
+def measured_tr(ctx, case, peak, measure=None):
+    """Tr of a reference point's aggressor near end by the named measure, the model's own by default."""
+    function = transition.MEASURES[measure] if measure else transition.tr_measure
+    try:
+        return function(peak.near_time, peak.near_volts, ctx.vdd, case.edge)
+    except transition.TransitionError as error:
+        raise StudyError(f"{ctx.victim} {ctx.aggressor} {case.name}: {error}") from None
+
+
+# TR-MEASURE STUDY
+
+@dataclass
+class MeasureRow:
+    pair: tuple
+    case: Case
+    ngspice: float  # transistor ladder
+    recorded: float  # ladder on the recorded near-end waveform
+    tr_s: dict  # measure -> Tr
+    ramp: dict  # measure -> ladder on the ramp of that Tr
+    model: dict  # measure -> analytic model with that Tr
+
+
+def measure_study(ctxs, point_set, jobs=1, say=print):
+    """The Tr-measure study at the given points, for every pair of ctxs."""
+    plans = transistor_plans(ctxs, point_set, "fit")
+    reference.simulate(list(plans.values()), jobs, stage="transistor ladders")
+    found = {pair: reference.peaks(plan) for pair, plan in plans.items()}
+
+    recorded, ramps = {}, {}
+    for pair, ctx in ctxs.items():
+        waveforms, trs = {}, {}
+        for case, peak in found[pair].items():
+            point = plans[pair].cases[case]
+            time, volts = peak.near_time, peak.near_volts
+            keep = np.concatenate(([True], np.diff(time) > 0.0))
+            stop = float(point.get("tstop_s"))
+            waveforms[dataclasses.replace(case, drive="recorded")] = (time[keep], volts[keep], stop,
+                                                                      float(point.get("tmax")))
+            for measure in transition.MEASURES:
+                trs[dataclasses.replace(case, drive=measure)] = measured_tr(ctx, case, peak, measure)
+        recorded[pair] = reference.recorded_plan(ctx, waveforms)
+        ramps[pair] = reference.ramp_plan(ctx, trs)
+    reference.simulate([*recorded.values(), *ramps.values()], jobs, stage="recorded and ramp ladders")
+
+    rows = []
+    for pair, ctx in ctxs.items():
+        driven = {**reference.peaks(recorded[pair]), **reference.peaks(ramps[pair])}
+        for case, peak in found[pair].items():
+            model_inputs = ctx.inputs(case.length_um, case.edge)
+            tr_s = {measure: ramps[pair].tr_s[dataclasses.replace(case, drive=measure)]
+                    for measure in transition.MEASURES}
+            rows.append(MeasureRow(
+                pair=pair, case=case, ngspice=peak.vmax_over_vdd,
+                recorded=driven[dataclasses.replace(case, drive="recorded")].vmax_over_vdd, tr_s=tr_s,
+                ramp={measure: driven[dataclasses.replace(case, drive=measure)].vmax_over_vdd
+                      for measure in transition.MEASURES},
+                model={measure: inputs.evaluate(model_inputs, tr).vmax_over_vdd for measure, tr in tr_s.items()}))
+    return rows, {pair: plan.run_id for pair, plan in plans.items()}
+
+
+def worst_normalised(rows, measure):
+    return max(normalised_error(row.model[measure], row.ngspice) for row in rows)
+
+
+def adopt(rows):
+    """The measure whose analytic model has the smallest worst normalised error, and that error.
+
+    A tie keeps the measure listed first. The measure is adopted only where it holds every point."""
+    if not rows:
+        raise StudyError("the Tr-measure study has no points")
+    worst = {measure: worst_normalised(rows, measure) for measure in transition.MEASURES}
+    best = min(worst, key=lambda measure: (worst[measure], list(transition.MEASURES).index(measure)))
+    return best, worst
+
+
+def cout_study(ctxs, rows, measure):
+    """Worst normalised error of the model with each victim Cout against the ramp-driven ladder, both on the
+    Tr of the given measure, and the choice with the smaller."""
+    worst = {}
+    for choice in ("held", "port"):
+        worst[choice] = max(normalised_error(
+            inputs.evaluate(ctxs[row.pair].inputs(row.case.length_um, row.case.edge, choice),
+                            row.tr_s[measure]).vmax_over_vdd, row.ramp[measure]) for row in rows)
+    return min(worst, key=lambda choice: (worst[choice], choice != "held")), worst
+
+
+# KNOWN-TR STUDY
+
+@dataclass
+class KnownRow:
+    pair: tuple
+    case: Case
+    tr_s: float
+    ngspice: float  # linear ladder on ideal ramps of Tr
+    model: float
+
+    @property
+    def error(self):
+        return relative_error(self.model, self.ngspice)
+
+
+def known_tr_study(ctxs, point_set, label, jobs=1):
+    """The model against the linear ladder, both on ideal ramps of the Tr measured on the transistor ladder."""
+    plans = transistor_plans(ctxs, point_set, label)
+    reference.simulate(list(plans.values()), jobs, stage="transistor ladders")
+    linear = {}
+    for pair, ctx in ctxs.items():
+        found = reference.peaks(plans[pair])
+        trs = {dataclasses.replace(case, drive="known"): measured_tr(ctx, case, peak) for case, peak in found.items()}
+        cout = {edge: ctx.inputs(1.0, edge).cout_f for edge in reference.EDGES}
+        linear[pair] = reference.ramp_plan(ctx, trs, victim="resistor", cout_f=cout, name=f"linear_{label}")
+    reference.simulate(list(linear.values()), jobs, stage="linear ladders")
+
+    rows = []
+    for pair, ctx in ctxs.items():
+        for case, peak in reference.peaks(linear[pair]).items():
+            tr_s = linear[pair].tr_s[case]
+            model = inputs.evaluate(ctx.inputs(case.length_um, case.edge), tr_s).vmax_over_vdd
+            rows.append(KnownRow(pair=pair, case=dataclasses.replace(case, drive="transistor"), tr_s=tr_s,
+                                 ngspice=peak.vmax_over_vdd, model=model))
+    runs = {pair: (plans[pair].run_id, linear[pair].run_id) for pair in ctxs}
+    return rows, runs
+
+
+def worst_known(rows):
+    """The row of the largest relative error, by magnitude."""
+    if not rows:
+        raise StudyError("the known-Tr study has no points")
+    return max(rows, key=lambda row: abs(row.error))
