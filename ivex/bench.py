@@ -196,3 +196,38 @@ def run_ecsm(macro_path="macro/macro.yaml", corner=None, build="build", header=N
     for port in design.ports:
         say(f"{port}_dv_mv = {worst[port]:.3f}")
     return worst, misses
+
+
+# CROSSTALK
+
+def run_xtalk(macro_path="macro/macro.yaml", corner=None, build="build", header=None, netlist=None, work=None,
+              jobs=None, say=print):
+    """The known-Tr study over the check set of every ordered port pair, with its worst relative error."""
+    from ivex.xtalk import study
+
+    corner = _env("SIGNOFF_CORNER", corner)
+    header = _env("SIGNOFF_HEADER", header)
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    work = Path(work or os.environ.get("SIGNOFF_DIR") or Path(build) / "bench" / corner)
+    jobs = sweep.check_jobs(jobs) or len(os.sched_getaffinity(0))
+    try:
+        _, sets, ctxs = study.contexts(macro_path, corner, build, jobs, header, netlist)
+        for ctx in ctxs.values():
+            ctx.setting.work = work / "run"
+        rows, runs = study.known_tr_study(ctxs, sets.check, "check", jobs)
+        top = study.worst_known(rows)
+    except (study.StudyError, ValueError) as error:
+        raise BenchError(str(error)) from None
+
+    say(f"known Tr: the model against the linear ladder on ideal ramps of the measured Tr, {len(rows)} points, "
+        f"{sets.layer} at {corner}")
+    for row in rows:
+        say(f"{row.pair[0]} victim, {row.pair[1]} aggressor, {row.case.length_um:g} um, {row.case.slew_ns:g} ns, "
+            f"{row.case.edge}: Tr {row.tr_s * 1e12:.1f} ps, ngspice {row.ngspice:.4f}, model {row.model:.4f}, "
+            f"{100 * row.error:+.2f} %")
+    for (victim, aggressor), (transistor, linear) in runs.items():
+        say(f"runs {victim} {aggressor}: ladder {transistor}, linear {linear}")
+    say(f"worst: {top.pair[0]} victim, {top.pair[1]} aggressor, {top.case.length_um:g} um, {top.case.slew_ns:g} ns, "
+        f"{top.case.edge}, {100 * top.error:+.2f} %")
+    say(f"known_tr_err_pct = {100 * abs(top.error):.3f}")
+    return rows

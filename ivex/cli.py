@@ -26,6 +26,7 @@ macro_module = _Module("ivex.macro")
 pending = _Module("ivex.pending")
 sweep = _Module("ivex.sweep")
 transition = _Module("ivex.xtalk.transition")
+xtalk_reference = _Module("ivex.xtalk.reference")
 wires = _Module("ivex.xtalk.wires")
 xtalk_inputs = _Module("ivex.xtalk.inputs")
 
@@ -35,7 +36,7 @@ ERRORS = (("ivex.macro", "MacroError"), ("ivex.kit", "KitError"), ("ivex.sweep",
           ("ivex.spice.cache", "CacheError"), ("ivex.ecsm", "EcsmError"), ("ivex.bench", "BenchError"),
           ("ivex.xtalk.devices", "DeviceError"), ("ivex.xtalk.wires", "WireError"),
           ("ivex.xtalk.model", "ModelError"), ("ivex.xtalk.inputs", "InputError"),
-          ("ivex.xtalk.transition", "TransitionError"))
+          ("ivex.xtalk.transition", "TransitionError"), ("ivex.xtalk.reference", "ReferenceError"))
 SIMULATING = ("sweep", "device", "bench", "xtalk")  # commands whose stop leaves simulated points cached
 
 # modules that each command loads before it runs
@@ -45,7 +46,7 @@ MODULES = {
     "ecsm": ("ivex.ecsm", "ivex.liberty", "ivex.macro", "liberty.parser"),
     "device": ("ivex.xtalk.devices", "ivex.macro"),
     "wire": ("ivex.xtalk.wires",),
-    "xtalk": ("ivex.xtalk.transition", "ivex.xtalk.inputs", "ivex.xtalk.model", "ivex.xtalk.devices",
+    "xtalk": ("ivex.xtalk.reference", "ivex.xtalk.transition", "ivex.xtalk.inputs", "ivex.xtalk.model", "ivex.xtalk.devices",
               "ivex.xtalk.wires", "ivex.macro"),
     "bench": ("ivex.bench", "liberty.parser"),
     "pending": ("ivex.pending",),
@@ -263,12 +264,17 @@ def _xtalk(args):
     if given_ps is None:
         tr, run = transition.transition_times(design, ports[args.aggr], edges["rise"], slew, build=args.build)
         runs.append((f"tr {args.aggr}", run))
-        tr_source = f"near-end 20 to 80 % over 0.6, run tr {args.aggr} {run}, {slew:g} ns input"
+        tr_source = f"near-end {transition.MEASURE_TEXT[transition.ADOPTED]}, run tr {args.aggr} {run}, " \
+                    f"{slew:g} ns input"
     else:
         tr = dict.fromkeys(transition.EDGES, given_ps * 1e-12)
         tr_source = "given with --tr"
     results = {edge: xtalk_inputs.evaluate(edges[edge], tr[edge]) for edge in transition.EDGES}
     rows = _xtalk_rows(edges, wire, results, tr_source)
+    found, run, _ = xtalk_reference.reference(args.macro, args.victim, args.aggr, args.layer, [length], [slew],
+                                              spacing, corner.name, build=args.build)
+    runs.append(("ladder", run))
+    ladder = {case.edge: peak.vmax_over_vdd for case, peak in found.items()}
 
     print(f"victim {args.victim}, aggressor {args.aggr} on both neighbours, {wire.layer} at spacing "
           f"{wire.spacing_um:g} um, {length:g} um, {corner.name}; runs: "
@@ -279,16 +285,24 @@ def _xtalk(args):
     print("The two aggressors switch together and act as one with Ra/2, 2 Ca and 2 alpha Cc (the Berkeley "
           "crosstalk paper, Model Derivation); tau0 to tau2 are of that circuit.")
     print()
-    reference = "not built (pending plan:xtalk:reference)"
     waveform = "not built (pending plan:xtalk:ecsm_aggressor)"
     _table(("Vmax/VDD", "model, ramp", "model, ECSM aggressor", "ngspice"),
-           [("rising aggressor, victim held low", f"{results['rise'].vmax_over_vdd:.5g}", waveform, reference),
-            ("falling aggressor, victim held high", f"{results['fall'].vmax_over_vdd:.5g}", waveform, reference)],
-           right=(1,))
+           [("rising aggressor, victim held low", f"{results['rise'].vmax_over_vdd:.5g}", waveform,
+             f"{ladder['rise']:.5g}"),
+            ("falling aggressor, victim held high", f"{results['fall'].vmax_over_vdd:.5g}", waveform,
+             f"{ladder['fall']:.5g}")],
+           right=(1, 3))
+    print()
+    print(f"ngspice: the three-line ladder of {edges['rise'].sections} sections with the transistor drivers, "
+          f"aggressor input slew {slew:g} ns, run ladder {run}.")
     return 0
 
 
 def _bench(args):
+    if args.name == "xtalk":
+        bench.run_xtalk(args.macro, corner=args.corner, build=args.build, header=args.header,
+                        netlist=args.netlist, work=args.work, jobs=args.jobs)
+        return 0
     worst, _ = bench.run_ecsm(args.macro, corner=args.corner, build=args.build, header=args.header,
                               netlist=args.netlist, work=args.work, jobs=args.jobs)
     return 0
@@ -360,14 +374,15 @@ def _parser():
     command.add_argument("--corner")
     command.add_argument("--tr", help="aggressor transition time in ps, in place of the measured Tr")
     command.add_argument("--slew", default="0.1", help="aggressor input slew in ns, 20 to 80 %%, for the "
-                                                        "measured Tr; default 0.1")
+                                                        "measured Tr and the ngspice ladder; default 0.1")
     command.add_argument("--macro", default="macro/macro.yaml")
     command.add_argument("--build", default="build")
     command.set_defaults(run=_xtalk)
 
     command = commands.add_parser("bench", help="a signoff bench: ecsm plays each waveform back against "
-                                                "the transistors at the check points")
-    command.add_argument("name", choices=["ecsm"])
+                                                "the transistors at the check points, xtalk judges the "
+                                                "crosstalk model against ngspice ladders")
+    command.add_argument("name", choices=["ecsm", "xtalk"])
     command.add_argument("--corner", help="default: $SIGNOFF_CORNER")
     command.add_argument("--header", help="model header; default: $SIGNOFF_HEADER")
     command.add_argument("--netlist", help="default: $SIGNOFF_NETLIST, else the netlist of macro.yaml")
