@@ -14,6 +14,8 @@ IVEX takes the output devices of a port from ``macro/ivex_drv4.sp``: the nfet an
 
 The output capacitance of a port is the charge over a 0 to VDD swing of its output node, with both output devices in place and their gates held at a rail by an ideal source, as in the resistance sweep. The node is forced up and back down by 100 ps ramps, each followed by a 400 ps hold. The charge conducted by the on device is the same on both ramps, so it cancels in their difference. The settled current of each hold is taken off over the hold. Held low means the nfet is on, and held high means the pfet is on. The run fails if the on device doesn't draw the current or a hold has not settled.
 
+A second figure keeps the pre-driver. The port subcircuit is placed as the netlist draws it, with its supply pin at VDD and its ground pin at 0. Its input is held by an ideal source at 0 V for the output held low and at VDD for the output held high, because every port is a non-inverting buffer. The output is forced through the same ramps and the charge is taken the same way, but each hold lasts 1600 ps. Out3's pre-driver is slow to settle, and over the last quarter of an 800 ps hold its current still moves by 1.3e-3 of the drawn current, above the 1e-3 limit. A pin of the port subcircuit that is not its input, output, supply or ground is an error that names the pin.
+
 The receiver is a sky130_fd_sc_hd__inv_2 from the kit's SPICE netlist. Its input capacitance is the charge into A over a rising and a falling swing, each with its hold, over VDD.
 
 Every analysis runs in one ngspice process per corner, with the kit's init file. Each point is cached on its own circuit, so an edit to one device reruns only that device's sweeps and its port's charge runs. The run name printed by ``ivex device`` is a digest of every point's cache key.
@@ -41,7 +43,7 @@ Commands
    * - Command
      - Prints
    * - ``ivex device PORT [--corner C]``
-     - the port's output devices with their resistance at the origin, Idsat and Vt, per device and per micron of width, the output capacitance held low and held high, and the receiver's input capacitance
+     - the port's output devices with their resistance at the origin, Idsat and Vt, per device and per micron of width, the output capacitance held low and held high with the gates held and with the pre-driver in place, and the receiver's input capacitance
    * - ``ivex wire LAYER [--spacing UM] [--corner C]``
      - R, the middle and outer ground capacitance and the coupling capacitance per micron
 
@@ -50,7 +52,7 @@ An unknown port or layer, a spacing below the layer's minimum or off its grid, a
 Results at tt
 -------------
 
-Devices, run ``248ca313b3b2`` (``ivex device``). R0 is the resistance at the origin.
+Devices, run ``d3ae55d84b2d`` (``ivex device``). R0 is the resistance at the origin.
 
 .. list-table::
    :header-rows: 1
@@ -246,13 +248,44 @@ These run in pytest at every landing.
 - Port 0's nfet Idsat against an operating point at Vds = VDD: equal to four digits (bound 1 %).
 - Port 0's nfet Vt against BSIM4's own ``vth`` at Vgs = Vt and Vds = 50 mV: 0.7163 against 0.7180 V (bound 5 %, because the two are different definitions of the threshold).
 - Port 0's output capacitance against the small-signal capacitance of 1 MHz AC runs at 91 biases over the swing, integrated: 5.9744 against 5.9744 fF held low and 6.4551 against 6.4543 fF held high (bound 2 %).
+- Port 0's output capacitance with the pre-driver in place against a hand-written deck of the same trapezoid, in which ngspice's ``meas tran ... integ`` integrates the forced current over each ramp and hold: 10.4828 against 10.4833 fF held low and 7.8977 against 7.8985 fF held high (bound 2 %).
 - The receiver's input capacitance against the time that a 10 uA current takes to charge the input from 0 to VDD, or to discharge it to 0: 4.111 and 4.104 fF against 4.113 fF on each edge (bound 2 %).
 - Met2 at its pitch: R per micron against 0.125 ohm/sq over 0.14 um (0.8929 ohm/um, exact), and coupling against the tech file's sidewall rule, 50 aF/um over (0.32 + 0.3) um = 80.65 aF/um (exact). Both bounds are 2 %.
 
 Limits of the method
 --------------------
 
-- The output capacitance is taken with ideal gates. With the pre-driver in place its resistance adds charge through the gate-drain capacitance and the output devices' transconductance, which only slow noise sees. Out0 at 0.9 V and 1 MHz shows 10.2 fF against 5.3 fF with ideal gates. Out3's slow pre-driver (time constant about 150 ps) gives a settled charge of 54 and 39 fF against 23 and 24 fF. The known-Tr study of the crosstalk model will show whether this matters.
+We have two output capacitances for every port. With the pre-driver in place its resistance adds charge through the gate-drain capacitance and the output devices' transconductance. Which figure the crosstalk model uses is chosen by the known-Tr study on its fit points. At tt, from device run ``d3ae55d84b2d``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Held low, gates held (fF)
+     - Held low, pre-driver in place (fF)
+     - Held high, gates held (fF)
+     - Held high, pre-driver in place (fF)
+   * - out0
+     - 5.974
+     - 10.483
+     - 6.455
+     - 7.898
+   * - out1
+     - 5.322
+     - 9.442
+     - 8.651
+     - 10.311
+   * - out2
+     - 6.190
+     - 11.520
+     - 6.823
+     - 8.441
+   * - out3
+     - 23.443
+     - 54.224
+     - 24.067
+     - 39.145
+
 - The receiver is the kit's schematic netlist, with no layout parasitics. The extracted kit cells arrive with the ivex_hd library.
 - The tech LEF gives met5 0.0285 ohm/sq and the Magic extract style 0.029 ohm/sq. We use Magic's, as the resistance must belong to the same extract style as the capacitance.
 - Only tt is built. The ss and ff corners take the extract styles ``ngspice(hrhc)`` and ``ngspice(lrlc)`` when they land.

@@ -144,11 +144,13 @@ def _device(args):
               f"{device.resistance_ohm:>8.2f}  {device.resistance_ohm_um:>13.1f}  {device.idsat_a * 1e3:>10.4f}  "
               f"{device.idsat_a_per_um * 1e6:>15.2f}  {device.vt_v:>8.4f}")
     print()
-    print(f"output capacitance, charge over a 0 to {data.vdd:g} V swing, gates held at a rail, "
-          f"{data.width_um:g} um of output width:")
-    print("held  Cout (fF)  Cout/W (fF/um)")
-    for state, value in (("low", data.cout_low_f), ("high", data.cout_high_f)):
-        print(f"{state:<4}  {value * 1e15:>9.3f}  {value * 1e15 / data.width_um:>14.4f}")
+    print(f"output capacitance, charge over a 0 to {data.vdd:g} V swing, {data.width_um:g} um of output width:")
+    print(f"      {'gates held at a rail':<25}  pre-driver in place, input at a rail")
+    print("held  Cout (fF)  Cout/W (fF/um)  Cout (fF)  Cout/W (fF/um)")
+    rows = (("low", data.cout_low_f, data.cout_port_low_f), ("high", data.cout_high_f, data.cout_port_high_f))
+    for state, *values in rows:
+        print(f"{state:<4}" + "".join(f"  {value * 1e15:>9.3f}  {value * 1e15 / data.width_um:>14.4f}"
+                                      for value in values))
     print()
     print(f"receiver {receiver.cell}, charge over swing at its input A, {receiver.width_um:g} um of gate width:")
     print("edge  Cin (fF)  Cin/W (fF/um)")

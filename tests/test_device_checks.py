@@ -97,3 +97,36 @@ def test_receiver_input_capacitance_against_a_constant_current(measured, tmp_pat
     rise = CHARGING_A * (float(times["t_rise"]) - CHARGING_START_S) / corner.vdd
     fall = CHARGING_A * (float(times["t_fall"]) - CHARGING_START_S) / corner.vdd
     assert (receiver.cin_rise_f, receiver.cin_fall_f) == (pytest.approx(rise, rel=0.02), pytest.approx(fall, rel=0.02))
+
+
+PORT_DECK = Path(__file__).parent / "cases" / "devices" / "port0_port_second.sp"
+PORT_RAMPS_S = (100e-12, 200e-12, 1800e-12, 1900e-12, 3500e-12)  # the deck's PWL corners and its stop
+PORT_PARTS = ("up", "top", "down", "bottom")  # rising ramp, high hold, falling ramp, low hold
+
+
+def test_port0_output_capacitance_with_its_predriver_against_meas(measured, tmp_path):
+    ports, _, build = measured
+    corner = kit.corner("tt")
+    corners, _, _, stop = devices.trapezoid(corner.vdd, hold=devices.PORT_HOLD_S)
+    assert [time for time, _ in corners[1:]] + [stop] == pytest.approx(PORT_RAMPS_S, rel=1e-9)
+    hold = PORT_RAMPS_S[2] - PORT_RAMPS_S[1]
+
+    text = (ROOT / "macro" / "ivex_drv4.sp").read_text()
+    subckt = re.search(r"^\.subckt ivex_port0\b.*?^\.ends[^\n]*", text, re.MULTILINE | re.DOTALL).group(0)
+    kit.write_spice_init(tmp_path)
+    (tmp_path / "deck.sp").write_text(PORT_DECK.read_text().format(
+        corner=corner.name, header=build / "devices" / "tt" / "header.spice", subckt=subckt, vdd=f"{corner.vdd:g}"))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.MULTILINE)}
+
+    # i(vlow) and i(vhigh) run out of the node through the source, so every value is negated
+    figures = []
+    for state in ("low", "high"):
+        value = {part: -values[f"{state}_{part}"] for part in PORT_PARTS + ("top_settled", "bottom_settled")}
+        up = value["up"] + value["top"] - value["top_settled"] * hold
+        down = value["down"] + value["bottom"] - value["bottom_settled"] * hold
+        figures.append((up - down) / (2 * corner.vdd))
+    port0 = ports["out0"]
+    assert (port0.cout_port_low_f, port0.cout_port_high_f) == (
+        pytest.approx(figures[0], rel=0.02), pytest.approx(figures[1], rel=0.02))

@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -190,6 +192,68 @@ def test_device_line_keeps_the_netlist_words():
     assert (nfet.width, pfet.width) == (16.0, 32.0)
 
 
+# WHOLE PORT
+
+def port3_points(**edits):
+    design = macro.load()
+    subckt = dataclasses.replace(design.subckts["ivex_port3"], **edits)
+    return devices.port_points("out3", design.port("out3"), subckt, VDD)
+
+
+def test_port_is_placed_with_its_pins_wired_by_name():
+    points = port3_points()
+    circuit = points["low"].get("circuit").splitlines()
+    assert circuit[1] == ".subckt ivex_port3 in out VPWR VGND" and circuit[-5] == ".ends ivex_port3"
+    assert "XP1 mid in VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58" in circuit
+    assert circuit[-4:] == ["Xout3_port out3_port_i out3_port_o out3_port_s 0 ivex_port3",
+                            "Vsource_out3_port out3_port_s 0 0", "Vinput_out3_port out3_port_i 0 0",
+                            "Vforce_out3_port out3_port_o 0 PWL(0 0 1e-9 0)"]
+    assert points["high"].get("circuit") == points["low"].get("circuit")
+
+    reordered = port3_points(pins=["VGND", "out", "VPWR", "in"]).get("low").get("circuit")
+    assert "Xout3_port 0 out3_port_o out3_port_s out3_port_i ivex_port3" in reordered.splitlines()
+
+
+def test_port_input_sits_at_the_rail_of_its_held_output():
+    points = port3_points()
+    assert points["low"].get("setup").splitlines()[:2] == ["alter vsource_out3_port dc = 1.8",
+                                                            "alter vinput_out3_port dc = 0"]
+    assert points["high"].get("setup").splitlines()[:2] == ["alter vsource_out3_port dc = 1.8",
+                                                             "alter vinput_out3_port dc = 1.8"]
+    for point in points.values():
+        assert point.get("reset").splitlines()[:2] == ["alter vsource_out3_port dc = 0", "alter vinput_out3_port dc = 0"]
+        assert point.get("vectors") == "i(vforce_out3_port)"
+        assert point.get("tstop_s") == pytest.approx(100e-12 + 2 * (100e-12 + devices.PORT_HOLD_S))
+    assert "1.8e-09 1.8 1.9e-09 0" in points["low"].get("setup")
+
+
+def test_port_pin_that_is_none_of_its_four_fails():
+    with pytest.raises(DeviceError, match="ivex_port3 of out3 has pin en, which is none of its input in, output out, "
+                                          "supply VPWR or ground VGND"):
+        port3_points(pins=["in", "out", "VPWR", "VGND", "en"])
+
+
+def test_port_without_its_ground_pin_fails():
+    with pytest.raises(DeviceError, match="ivex_port3 of out3 has no pin VGND; its pins are in out VPWR"):
+        port3_points(pins=["in", "out", "VPWR"])
+
+
+def test_port_that_places_another_subcircuit_fails():
+    with pytest.raises(DeviceError, match=r"ivex_port3 of out3 places other subcircuits \(Xbuf\)"):
+        port3_points(instances=[("Xbuf", ["mid", "out"], "ivex_buf")])
+
+
+def test_port_with_a_fifth_pin_in_the_netlist_fails(tmp_path):
+    yaml = copy_macro(tmp_path / "m")
+    netlist = yaml.parent / "ivex_drv4.sp"
+    text = netlist.read_text()
+    edited = text.replace(".subckt ivex_port1 in out VPWR VGND", ".subckt ivex_port1 in out VPWR VGND en")
+    edited = edited.replace("X1 in1 out1 VPWR VGND ivex_port1", "X1 in1 out1 VPWR VGND in0 ivex_port1")
+    netlist.write_text(edited)
+    with pytest.raises(DeviceError, match="ivex_port1 of out1 has pin en, which is none of"):
+        devices.plan(macro.load(yaml), "tt", tmp_path / "build")
+
+
 # RECEIVER
 
 def test_receiver_netlist_without_the_cell_fails(tmp_path):
@@ -224,5 +288,6 @@ def test_one_device_edit_changes_only_its_own_points(tmp_path):
     second = devices.plan(macro.load(yaml), "tt", tmp_path / "build")
     keys = [{point.name: plan.run.key(point) for point in plan.run.points} for plan in (first, second)]
     changed = sorted(name for name in keys[0] if keys[0][name] != keys[1][name])
-    assert changed == ["out2_out_high", "out2_out_low", "out2_xp2_origin", "out2_xp2_output", "out2_xp2_transfer"]
+    assert changed == ["out2_out_high", "out2_out_low", "out2_port_high", "out2_port_low", "out2_xp2_origin",
+                       "out2_xp2_output", "out2_xp2_transfer"]
     assert first.run_id != second.run_id

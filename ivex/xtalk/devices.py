@@ -23,6 +23,11 @@ HOLD_S = 400e-12
 STEPS_PER_RAMP = 100
 SETTLED = 1e-3  # largest move of a hold's current over its last quarter, over the driver's current
 
+# Out3's pre-driver settles slowly, so a whole port's holds are four times as long. At tt its low hold still
+# moves by 1.3e-3 of the drawn current over the last quarter of an 800 ps hold, by 1e-4 at 1200 ps and by
+# 7.6e-6 at 1600 ps, where the charge is within 1e-5 of that with 2000 ps holds.
+PORT_HOLD_S = 1600e-12
+
 
 class DeviceError(ValueError):
     pass
@@ -56,8 +61,10 @@ class PortData:
     vdd: float
     nfet: DeviceData
     pfet: DeviceData
-    cout_low_f: float  # output held low (nfet on), charge over a 0 to VDD swing
+    cout_low_f: float  # output held low (nfet on), charge over a 0 to VDD swing, gates held by a source
     cout_high_f: float  # output held high (pfet on)
+    cout_port_low_f: float = None  # the same with the whole port subcircuit, pre-driver in place
+    cout_port_high_f: float = None
 
     @property
     def width_um(self):
@@ -299,10 +306,9 @@ def device_points(port, device, vdd):
 def output_points(port, nfet, pfet, vdd):
     """Charge runs of a port's output node, output held low and held high.
 
-    Both gates are held by an ideal source, as in the sweeps that give the driver resistance. With
-    the pre-driver in place its resistance adds charge through the gate-drain capacitance and the
-    output devices' transconductance (out0 at 0.9 V and 1 MHz: 10.2 fF against 5.3 fF), which
-    only holds for noise slower than the pre-driver."""
+    Both gates are held by an ideal source, as in the sweeps that give the driver resistance. The
+    runs of port_points keep the pre-driver, whose resistance adds charge through the gate-drain
+    capacitance and the output devices' transconductance."""
     tag = f"{port}_out".lower()
     node, gate, source = f"{tag}_o", f"{tag}_g", f"{tag}_s"
     circuit = "\n".join([
@@ -315,6 +321,39 @@ def output_points(port, nfet, pfet, vdd):
     points = {}
     for state, gate_volts in (("low", vdd), ("high", 0.0)):
         setup = [f"alter vsource_{tag} dc = {vdd:g}", f"alter vgate_{tag} dc = {gate_volts:g}"]
+        points[state] = _tran_point(f"{tag}_{state}", circuit, setup, reset, f"vforce_{tag}", corners, stop,
+                                    f"i(vforce_{tag})")
+    return points
+
+
+def port_points(port, info, subckt, vdd):
+    """Charge runs of a port's output with its whole subcircuit in place, output held low and held high."""
+    where = f"{info.subckt} of {port}"
+    if subckt.instances:
+        names = ", ".join(name for name, _, _ in subckt.instances)
+        raise DeviceError(f"{where} places other subcircuits ({names}), which the device deck does not copy")
+    tag = f"{port}_port".lower()
+    node, source, driven = f"{tag}_o", f"{tag}_s", f"{tag}_i"
+    wiring = {info.sub_input: driven, info.sub_output: node, info.sub_supply: source, info.sub_ground: "0"}
+    for pin in subckt.pins:
+        if pin not in wiring:
+            raise DeviceError(f"{where} has pin {pin}, which is none of its input {info.sub_input}, output "
+                              f"{info.sub_output}, supply {info.sub_supply} or ground {info.sub_ground}")
+    for pin in wiring:
+        if pin not in subckt.pins:
+            raise DeviceError(f"{where} has no pin {pin}; its pins are {' '.join(subckt.pins)}")
+
+    circuit = "\n".join([
+        f"* {port} port subcircuit", subckt.text.strip(),
+        f"X{tag} {' '.join(wiring[pin] for pin in subckt.pins)} {subckt.name}",
+        f"Vsource_{tag} {source} 0 0", f"Vinput_{tag} {driven} 0 0", f"Vforce_{tag} {node} 0 PWL(0 0 1e-9 0)"])
+    corners, _, _, stop = trapezoid(vdd, hold=PORT_HOLD_S)
+    reset = [f"alter vsource_{tag} dc = 0", f"alter vinput_{tag} dc = 0"]
+    points = {}
+
+    # non-inverting buffer, so the input sits at the rail that the output is held at
+    for state, input_volts in (("low", 0.0), ("high", vdd)):
+        setup = [f"alter vsource_{tag} dc = {vdd:g}", f"alter vinput_{tag} dc = {input_volts:g}"]
         points[state] = _tran_point(f"{tag}_{state}", circuit, setup, reset, f"vforce_{tag}", corners, stop,
                                     f"i(vforce_{tag})")
     return points
@@ -343,6 +382,7 @@ class Plan:
     devices: dict  # port -> (nfet, pfet)
     sweeps: dict  # (port, device name) -> {kind: Point}
     outputs: dict  # port -> {state: Point}
+    subcircuits: dict  # port -> {state: Point}, pre-driver in place
     receiver: Point
     receiver_width_um: float
     cache_root: Path
@@ -363,7 +403,7 @@ def plan(macro, corner_name=None, build="build", header=None, cell_netlist=None)
     init, modes = kit.spice_init()
     vdd = corner.vdd
 
-    devices, sweeps, outputs, points = {}, {}, {}, []
+    devices, sweeps, outputs, subcircuits, points = {}, {}, {}, {}, []
     for port in macro.ports:
         nfet, pfet = output_stage(macro, port)
         devices[port] = (nfet, pfet)
@@ -372,6 +412,9 @@ def plan(macro, corner_name=None, build="build", header=None, cell_netlist=None)
             points.extend(sweeps[port, device.name].values())
         outputs[port] = output_points(port, nfet, pfet, vdd)
         points.extend(outputs[port].values())
+        info = macro.port(port)
+        subcircuits[port] = port_points(port, info, macro.subckts[info.subckt], vdd)
+        points.extend(subcircuits[port].values())
     text, pins = receiver_subckt(cell_netlist)
     receiver = receiver_points(vdd, text, pins)
     points.append(receiver)
@@ -379,8 +422,8 @@ def plan(macro, corner_name=None, build="build", header=None, cell_netlist=None)
     run = Run(name="devices", deck="device.sp", point_template="device_dc.point",
               values={"corner": corner.name}, header_path=str(Path(header).resolve()),
               header_digest=kit.header_digest(header), netlist="", points=points, init=init, modes=modes)
-    return Plan(corner=corner, run=run, devices=devices, sweeps=sweeps, outputs=outputs, receiver=receiver,
-                receiver_width_um=receiver_width(text), cache_root=build / "cache",
+    return Plan(corner=corner, run=run, devices=devices, sweeps=sweeps, outputs=outputs, subcircuits=subcircuits,
+                receiver=receiver, receiver_width_um=receiver_width(text), cache_root=build / "cache",
                 work=build / "run" / corner.name)
 
 
@@ -418,14 +461,21 @@ def measure_device(setup, port, device):
 def measure_port(setup, port):
     nfet, pfet = setup.devices[port]
     vdd = setup.corner.vdd
-    _, rise, fall, _ = trapezoid(vdd)
-    try:
-        cout = {state: output_capacitance(*_forced_current(setup, point), vdd, rise, fall, state)
-                for state, point in setup.outputs[port].items()}
-    except DeviceError as error:
-        raise DeviceError(f"{setup.work / setup.run.name / 'deck.sp'} {port}: {error}") from None
+    deck = setup.work / setup.run.name / "deck.sp"
+    runs = (("gates", port, setup.outputs[port], HOLD_S),
+            ("port", f"{port} with its pre-driver", setup.subcircuits[port], PORT_HOLD_S))
+    cout = {}
+    for kind, where, points, hold in runs:
+        _, rise, fall, _ = trapezoid(vdd, hold=hold)
+        try:
+            for state, point in points.items():
+                cout[kind, state] = output_capacitance(*_forced_current(setup, point), vdd, rise, fall, state)
+        except DeviceError as error:
+            raise DeviceError(f"{deck} {where}: {error}") from None
     return PortData(port=port, corner=setup.corner.name, vdd=vdd, nfet=measure_device(setup, port, nfet),
-                    pfet=measure_device(setup, port, pfet), cout_low_f=cout["low"], cout_high_f=cout["high"])
+                    pfet=measure_device(setup, port, pfet), cout_low_f=cout["gates", "low"],
+                    cout_high_f=cout["gates", "high"], cout_port_low_f=cout["port", "low"],
+                    cout_port_high_f=cout["port", "high"])
 
 
 def measure_receiver(setup):

@@ -33,7 +33,7 @@ CI builds into `.ci/build`, which it empties at the start, and leaves the cache 
 | `ivex emit --liberty --corner tt` | writes the macro Liberty of the corner from the sweep | the sweep, ngspice, the PDK |
 | `ivex ecsm out2 --slew 3 --load 4 [--edge rise] [--grid]` | prints the output waveform of a port from the written Liberty: the time from the input's 50 % crossing at each fraction of the swing, interpolated between grid points (positions are 1-based, values take a unit: `0.12ns`, `35ff`) | the Liberty, the PDK |
 | `ivex bench ecsm --corner tt --header build/sweep/tt/header.spice` | signoff's bench `ecsm`: plays each interpolated waveform back in ngspice against the transistor run at the check points and prints `out0_dv_mv` to `out3_dv_mv` | the sweep and the Liberty, ngspice, the PDK |
-| `ivex device out0 [--corner tt]` | prints the port's output nfet and pfet (resistance at the origin, Idsat, Vt, per device and per micron of width), its output capacitance held low and held high, and the input capacitance of the sky130_fd_sc_hd__inv_2 receiver | ngspice, the PDK |
+| `ivex device out0 [--corner tt]` | prints the port's output nfet and pfet (resistance at the origin, Idsat, Vt, per device and per micron of width), its output capacitance held low and held high with the gates held and with the pre-driver in place, and the input capacitance of the sky130_fd_sc_hd__inv_2 receiver | ngspice, the PDK |
 | `ivex wire met2 [--spacing 0.32] [--corner tt]` | prints the layer's R per micron and the ground and coupling capacitance per micron of three parallel lines extracted by Magic | Magic, the PDK |
 | `ivex xtalk out0 --aggr out1 --length 1000 --layer met2 [--spacing 0.32] [--corner tt] [--tr 300] [--slew 0.1]` | prints the crosstalk model's inputs for both aggressor edges with their values, units and sources (device, wire and Tr runs), and Vmax/VDD of the victim from the model, for a rising aggressor against a victim held low and a falling one against a victim held high. The ECSM-aggressor column waits on the ECSM aggressor and the ngspice column on the ladder reference | ngspice, Magic, the PDK |
 | `ivex pending [signoff/pending]` | prints signoff/pending and fails when a row parks an accuracy gate | nothing |
