@@ -37,8 +37,9 @@ whose part is not built yet stands on signoff/pending under
      - tests/test_xtalk_inputs.py holds Ca, Cv, chi and alpha of that point,
        both polarities, to the values worked by hand in doc/crosstalk_model.rst,
        and the [[fault]] entries ``ladder_factor`` and ``chi`` fail it on Ca and
-       Cv and on chi and alpha. The known-Tr study is not built and stands on
-       signoff/pending under ``plan:review:finding1``.
+       Cv and on chi and alpha. The known-Tr study in doc/crosstalk_reference.rst
+       reports the lumping error apart, and the bench ``xtalk`` prints its worst
+       over the check points as ``known_tr_err_pct``.
    * - 2
      - Port 2 at 0.5 fF and tt. Linear interpolation of waveform times in the
        0.65 to 1.5 ns slew interval is 9 ps off at 31 mV/ps, about 200 mV
@@ -190,9 +191,11 @@ whose part is not built yet stands on signoff/pending under
      - high
      - The Tr measure is settled by a study that drives the ladder with the
        recorded waveform and with each candidate ramp at the fit lengths.
-     - The study's figures in doc/ and this case as the first test of the
-       reference, which arrive with the crosstalk model. Stands on
-       signoff/pending under ``plan:review:finding16``.
+     - The Tr-measure study in doc/crosstalk_reference.rst, on all 192 fit
+       points. The 20 to 80 % time over 0.6 holds every one and stays. This
+       case at its nearest fit point (100 um, 0.05 ns) is the first test of
+       tests/test_xtalk_reference.py, with its ladder Vmax and the model's
+       error for each candidate measure.
    * - 17
      - signoff's logic deck stalls at tt. A larger ``step_ns`` only moves the
        vector times off the trap, so a reason that cites settling would be
@@ -230,8 +233,9 @@ whose part is not built yet stands on signoff/pending under
      - Cv holds the victim driver's output capacitance weighted by Rdrv / Rv.
      - tests/test_xtalk_inputs.py holds Cv with the weighted output
        capacitance at 4000 um, by hand, and on made-up figures at 1000 um. The
-       known-Tr study is not built and stands on signoff/pending under
-       ``plan:review:finding20``.
+       known-Tr study in doc/crosstalk_reference.rst puts that capacitance at
+       the near end of a linear ladder. Its worst error is -14.0 % over the
+       fit points and -12.5 % over the check points, with no point past 15 %.
 
 Review of the changes at tt
 ---------------------------
@@ -437,9 +441,13 @@ here with what covers each in the project.
      - The known-Tr study chose the victim's Cout on check lengths, and that
        choice alone moved one point from -19.1 % to a pass.
      - high
-     - Not built yet. Every crosstalk choice is to be made on fit points and
-       frozen.
-     - signoff/pending under ``plan:review:finding37``
+     - Every crosstalk choice is made on fit points and frozen. macro/macro.yaml
+       refuses fit and check sets that share a length or an input slew.
+     - The Tr measure and the victim's output capacitance are chosen on the
+       fit points alone (doc/crosstalk_reference.rst, ``ADOPTED`` and ``COUT``
+       in the code), and tests/test_macro.py refuses shared points. The
+       macromodel's form and the review draws stand on signoff/pending under
+       ``plan:review:finding37``.
    * - 38
      - With out0's rising waveforms withheld, the ECSM-aggressor class has no
        waveform for a pair of the crosstalk sample, and withholding the whole

@@ -46,7 +46,7 @@ def main():
 
     # Tr measures on the fit points
     rows, runs = study.measure_study(ctxs, sets.fit, args.jobs)
-    print("transistor ladder runs (fit): " + ", ".join(f"{v}/{a} {run}" for (v, a), run in runs.items()))
+    print("runs (transistor, recorded, ramps): " + ", ".join(f"{v}/{a} {' '.join(ids)}" for (v, a), ids in runs.items()))
     print()
     best, worst = study.adopt(rows)
     header = ["aggressor", "edge", "recorded", *(f"{m} ladder" for m in transition.MEASURES),

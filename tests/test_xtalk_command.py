@@ -9,14 +9,13 @@ import numpy as np
 import pytest
 
 from ivex import cli, kit, macro
-from ivex.xtalk import devices, inputs, transition
+from ivex.xtalk import devices, inputs, reference, transition
 from ivex.xtalk.transition import TransitionError
 
 ROOT = Path(__file__).resolve().parents[1]
 MACRO = ROOT / "macro" / "macro.yaml"
 DECK = Path(__file__).parent / "cases" / "transition_meas.sp"
 VDD = 1.8
-PENDING = "not built (pending plan:xtalk:reference)"
 ECSM_PENDING = "not built (pending plan:xtalk:ecsm_aggressor)"
 
 
@@ -189,8 +188,17 @@ def test_printed_vmax_is_the_model_at_the_printed_tr(full, gathered):
         tr_s = float(rows["Tr"][column]) * 1e-12
         expected = inputs.evaluate(edges[edge], tr_s)
         assert vmax[edge][0] == pytest.approx(expected.vmax_over_vdd, rel=1e-4)
-        assert vmax[edge][1] == f"{ECSM_PENDING} {PENDING}"
+        assert vmax[edge][1].startswith(f"{ECSM_PENDING} ")
         assert float(rows["alpha"][column]) == pytest.approx(expected.alpha, rel=1e-4)
+
+
+def test_ngspice_column_is_the_ladder_at_the_given_slew(build, full):
+    found, run, _ = reference.reference(MACRO, "out0", "out1", "met2", [1000.0], [0.1], build=build)
+    vmax = vmax_of(full)
+    for case, peak in found.items():
+        assert float(vmax[case.edge][1].split()[-1]) == pytest.approx(peak.vmax_over_vdd, rel=1e-4)
+    assert f"aggressor input slew 0.1 ns, run ladder {run}." in full
+    assert f"ladder {run}" in full.splitlines()[0]
 
 
 def test_ladder_holds_the_line_r_and_the_load_less_the_receiver(gathered):

@@ -17,6 +17,31 @@ ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
 
 
+# DESIGN-REVIEW FINDING 16 AT ITS NEAREST FIT POINT
+
+# Victim out0, aggressor out1, 100 um of met2, rising, tt, 0.05 ns input: the transistor ladder's Vmax/VDD
+# and the model's relative error with each candidate Tr, from the Tr-measure study's run of this point
+FINDING16_VMAX = 0.075199
+FINDING16_ERRORS = {"20-80": -0.2110, "30-70": -0.1064, "10-90": -0.3413, "peak-slope": +0.0128}
+
+
+def test_finding16_case(out0_out1):
+    plan = reference.transistor_plan(out0_out1, [100.0], [0.05])
+    reference.simulate([plan])
+    case = Case(100.0, 0.05, "rise")
+    peak = reference.peaks(plan)[case]
+    assert peak.vmax_over_vdd == pytest.approx(FINDING16_VMAX, rel=1e-4)
+    model_inputs = out0_out1.inputs(100.0, "rise")
+    for measure, recorded in FINDING16_ERRORS.items():
+        tr = study.measured_tr(out0_out1, case, peak, measure)
+        error = study.relative_error(inputs.evaluate(model_inputs, tr).vmax_over_vdd, peak.vmax_over_vdd)
+        assert error == pytest.approx(recorded, abs=5e-4), measure
+
+    # the adopted measure holds this point by the 2 points of VDD, not by 15 %
+    adopted = study.measured_tr(out0_out1, case, peak)
+    assert study.normalised_error(inputs.evaluate(model_inputs, adopted).vmax_over_vdd, peak.vmax_over_vdd) < 1.0
+
+
 # CANDIDATE TR MEASURES
 
 # 20 % at 1 ns, 30 % at 1.5 ns, 70 % at 2 ns, 80 % at 3 ns, so each measure gives its own Tr

@@ -1,3 +1,4 @@
+import dataclasses
 import hashlib
 import math
 import re
@@ -389,6 +390,17 @@ class Plan:
     work: Path
 
     @property
+    def processes(self):
+        """The run split in two ngspice processes, the whole ports apart.
+
+        Every point of a device deck simulates every circuit in it, so the four port subcircuits
+        would slow each sweep of a lone device about threefold."""
+        ports = [point for states in self.subcircuits.values() for point in states.values()]
+        rest = [point for point in self.run.points if point not in ports]
+        return [dataclasses.replace(self.run, points=rest),
+                dataclasses.replace(self.run, name=f"{self.run.name}_ports", points=ports)]
+
+    @property
     def run_id(self):
         """Names the simulated inputs of every point, as the sweep names its run."""
         keys = sorted(self.run.key(point) for point in self.run.points)
@@ -461,11 +473,11 @@ def measure_device(setup, port, device):
 def measure_port(setup, port):
     nfet, pfet = setup.devices[port]
     vdd = setup.corner.vdd
-    deck = setup.work / setup.run.name / "deck.sp"
     runs = (("gates", port, setup.outputs[port], HOLD_S),
             ("port", f"{port} with its pre-driver", setup.subcircuits[port], PORT_HOLD_S))
     cout = {}
     for kind, where, points, hold in runs:
+        deck = setup.work / (setup.run.name + ("_ports" if kind == "port" else "")) / "deck.sp"
         _, rise, fall, _ = trapezoid(vdd, hold=hold)
         try:
             for state, point in points.items():
@@ -491,6 +503,6 @@ def device_data(macro_path="macro/macro.yaml", corner=None, build="build", jobs=
     check_jobs(jobs)
     macro = macro_module.load(macro_path)
     setup = plan(macro, corner, build, header)
-    execute([setup.run], setup.cache_root, setup.work, jobs, stage=f"{setup.corner.name} devices")
+    execute(setup.processes, setup.cache_root, setup.work, jobs, stage=f"{setup.corner.name} devices")
     ports = {port: measure_port(setup, port) for port in macro.ports}
     return ports, measure_receiver(setup), setup.run_id

@@ -114,7 +114,7 @@ def measure_study(ctxs, point_set, jobs=1, say=print):
                 ramp={measure: driven[dataclasses.replace(case, drive=measure)].vmax_over_vdd
                       for measure in transition.MEASURES},
                 model={measure: inputs.evaluate(model_inputs, tr).vmax_over_vdd for measure, tr in tr_s.items()}))
-    return rows, {pair: plan.run_id for pair, plan in plans.items()}
+    return rows, {pair: (plan.run_id, recorded[pair].run_id, ramps[pair].run_id) for pair, plan in plans.items()}
 
 
 def worst_normalised(rows, measure):

@@ -67,8 +67,8 @@ MEASURES = {
     "10-90": lambda time, volts, vdd, edge: threshold_tr(time, volts, vdd, edge, 10.0, 90.0),
     "peak-slope": peak_slope_tr,
 }
-MEASURE_TEXT = {"20-80": "20 to 80 % time over 0.6", "30-70": "30 to 70 % time over 0.4",
-                "10-90": "10 to 90 % time over 0.8", "peak-slope": "VDD over the peak slope"}
+MEASURE_TEXT = {"20-80": "20 to 80 % over 0.6", "30-70": "30 to 70 % over 0.4", "10-90": "10 to 90 % over 0.8",
+                "peak-slope": "VDD over the peak slope"}
 
 
 # chosen by the Tr-measure study on its fit points

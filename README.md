@@ -33,9 +33,10 @@ CI builds into `.ci/build`, which it empties at the start, and leaves the cache 
 | `ivex emit --liberty --corner tt` | writes the macro Liberty of the corner from the sweep | the sweep, ngspice, the PDK |
 | `ivex ecsm out2 --slew 3 --load 4 [--edge rise] [--grid]` | prints the output waveform of a port from the written Liberty: the time from the input's 50 % crossing at each fraction of the swing, interpolated between grid points (positions are 1-based, values take a unit: `0.12ns`, `35ff`) | the Liberty, the PDK |
 | `ivex bench ecsm --corner tt --header build/sweep/tt/header.spice` | signoff's bench `ecsm`: plays each interpolated waveform back in ngspice against the transistor run at the check points and prints `out0_dv_mv` to `out3_dv_mv` | the sweep and the Liberty, ngspice, the PDK |
+| `ivex bench xtalk --corner tt --header build/xtalk/tt/header.spice` | signoff's bench `xtalk`: the known-Tr study over the crosstalk check points of every ordered port pair, the model against a linear ladder on the same ideal ramps, and its worst relative error as `known_tr_err_pct` | ngspice, Magic, the PDK |
 | `ivex device out0 [--corner tt]` | prints the port's output nfet and pfet (resistance at the origin, Idsat, Vt, per device and per micron of width), its output capacitance held low and held high with the gates held and with the pre-driver in place, and the input capacitance of the sky130_fd_sc_hd__inv_2 receiver | ngspice, the PDK |
 | `ivex wire met2 [--spacing 0.32] [--corner tt]` | prints the layer's R per micron and the ground and coupling capacitance per micron of three parallel lines extracted by Magic | Magic, the PDK |
-| `ivex xtalk out0 --aggr out1 --length 1000 --layer met2 [--spacing 0.32] [--corner tt] [--tr 300] [--slew 0.1]` | prints the crosstalk model's inputs for both aggressor edges with their values, units and sources (device, wire and Tr runs), and Vmax/VDD of the victim from the model, for a rising aggressor against a victim held low and a falling one against a victim held high. The ECSM-aggressor column waits on the ECSM aggressor and the ngspice column on the ladder reference | ngspice, Magic, the PDK |
+| `ivex xtalk out0 --aggr out1 --length 1000 --layer met2 [--spacing 0.32] [--corner tt] [--tr 300] [--slew 0.1]` | prints the crosstalk model's inputs for both aggressor edges with their values, units and sources (device, wire and Tr runs), and Vmax/VDD of the victim from the model, for a rising aggressor against a victim held low and a falling one against a victim held high. The ngspice column is the three-line ladder with the transistor drivers at the given `--slew`, with its run. The ECSM-aggressor column waits on the ECSM aggressor | ngspice, Magic, the PDK |
 | `ivex pending [signoff/pending]` | prints signoff/pending and fails when a row parks an accuracy gate | nothing |
 
 IVEX runs ngspice under `stdbuf` from GNU coreutils, which keeps its log line-buffered. `emit` runs ngspice only to compare its version with the one the sweep recorded. OpenSTA, Yosys, Icarus Verilog and `signoff` are needed only for the sign-off.
@@ -44,7 +45,7 @@ signoff runs `ivex bench ecsm` with its corner, model header, netlist and work f
 
 The spacing of `ivex wire` is the edge-to-edge spacing of the three lines in um. It must lie on the 5 nm manufacturing grid, at or above the layer's minimum spacing and below 8 um, the side halo of the kit's extract style, because Magic extracts no coupling at or past it. Without `--spacing` the lines are placed at the layer's pitch.
 
-The crosstalk model of `ivex xtalk` takes the victim's driver and both lines from `ivex device` and `ivex wire`. Both aggressor lines are driven by the port named in `--aggr`. The length is in um and must be above 0, and the spacing follows the rules of `ivex wire`.
+The crosstalk model of `ivex xtalk` takes the victim's driver and both lines from `ivex device` and `ivex wire`. Its ngspice reference, the fit and check points of macro/macro.yaml and the studies that chose the Tr measure and the victim's output capacitance are in doc/crosstalk_reference.rst. Both aggressor lines are driven by the port named in `--aggr`. The length is in um and must be above 0, and the spacing follows the rules of `ivex wire`.
 
 Until the Tr macromodel lands, the aggressor's Tr is measured in one ngspice run per aggressor port, layer, spacing, length, input slew and corner. The aggressor port, wired as in the sweep, is driven by an ideal ramp whose 20 to 80 % time is `--slew` (0.1 ns by default). It drives one line of N L-sections, which hold the line's R and its outer ground and coupling capacitance to ground, with a sky130_fd_sc_hd__inv_2 at the far end. Tr is the near end's 20 to 80 % time over 0.6, for the rising and the falling edge, and both edges are cached like every other point. Each edge is simulated until 1 ns plus ten settling time constants after its input ramp, the time constant being VDD/Idsat of the switching output device plus the line R, times CL and the port's own output capacitance. The 1 ns allows for the pre-driver, which the device data does not cover. A near end that has not passed 80 % by then fails, naming its deck. `--tr` sets Tr in ps for both edges and skips the run.
 
@@ -56,7 +57,7 @@ Ctrl-C or SIGTERM during a sweep ends the running ngspice processes, prints one 
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `signoff run signoff/ivex_drv4.toml` reads the Liberty with OpenSTA and Yosys, simulates the macro netlist again and compares it with the tables, compares the committed sample `lib/ivex_drv4__tt_025C_1v80.lib` with the fresh build, runs the bench `ecsm` against its rows `ecsm_out0` to `ecsm_out3` (20 mV), and plants the fault tests/faults/ecsm_swap_hvt.patch in a copy to see that `ecsm_out2` fails. The bench judges one check point in every cell of each port's first grid, on both edges. The method and its figures are in doc/ecsm.rst. A port and edge whose waveforms still miss after refinement are left out of the Liberty (its NLDM arc stays), `ivex emit` names them, and each must stand on `signoff/pending` as `ecsm:withheld:CORNER_PORT_EDGE`, or the bench fails. It also plants tests/faults/rv_saturation.patch, which takes each driver resistance from the saturation region, and runs the hand checks of tests/test_device_checks.py, which must then fail. The faults ladder_factor.patch and chi.patch set the ladder factor and chi of the crosstalk model to 1, and the model-input test of the 4000 um point in tests/test_xtalk_inputs.py must then fail. The device and wire data for the crosstalk model and their checks are in doc/crosstalk_inputs.rst, and the model, its inputs and its checks in doc/crosstalk_model.rst. Only a last line of `SIGNOFF PASS` is signed off.
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. `signoff run signoff/ivex_drv4.toml` reads the Liberty with OpenSTA and Yosys, simulates the macro netlist again and compares it with the tables, compares the committed sample `lib/ivex_drv4__tt_025C_1v80.lib` with the fresh build, runs the bench `ecsm` against its rows `ecsm_out0` to `ecsm_out3` (20 mV), and plants the fault tests/faults/ecsm_swap_hvt.patch in a copy to see that `ecsm_out2` fails. The bench judges one check point in every cell of each port's first grid, on both edges. The method and its figures are in doc/ecsm.rst. A port and edge whose waveforms still miss after refinement are left out of the Liberty (its NLDM arc stays), `ivex emit` names them, and each must stand on `signoff/pending` as `ecsm:withheld:CORNER_PORT_EDGE`, or the bench fails. It also plants tests/faults/rv_saturation.patch, which takes each driver resistance from the saturation region, and runs the hand checks of tests/test_device_checks.py, which must then fail. The faults ladder_factor.patch and chi.patch set the ladder factor and chi of the crosstalk model to 1, and the model-input test of the 4000 um point in tests/test_xtalk_inputs.py must then fail. The device and wire data for the crosstalk model and their checks are in doc/crosstalk_inputs.rst, and the model, its inputs and its checks in doc/crosstalk_model.rst. The bench `xtalk` prints the known-Tr figure `known_tr_err_pct`, which signoff records as a goal without a bound. Only a last line of `SIGNOFF PASS` is signed off.
 
 The entry `build` of the configuration's `[vars]` names the build folder that the Liberty, the bench and the planted faults use. It is `build` by default, and CI sets it with `-D build=.ci/build`. A planted fault's copy of the project holds that folder too, so its rebuild finds the sweep record and the cache there.
 
