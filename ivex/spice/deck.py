@@ -82,6 +82,12 @@ class Run:
             scale, stop = point.get("scale"), float(point.get("sweep_stop"))
         return point.name, self.key(point), stop, scale, self.vectors_of(point)
 
+    @property
+    def run_id(self):
+        """Names the simulated inputs of every point, as the sweep names its run."""
+        keys = sorted(self.key(point) for point in self.points)
+        return hashlib.sha256("".join(keys).encode()).hexdigest()[:12]
+
     def key(self, point):
         blob = json.dumps({
             "deck": template(self.deck),

@@ -1,5 +1,4 @@
 import dataclasses
-import hashlib
 import math
 import re
 from dataclasses import dataclass
@@ -402,9 +401,7 @@ class Plan:
 
     @property
     def run_id(self):
-        """Names the simulated inputs of every point, as the sweep names its run."""
-        keys = sorted(self.run.key(point) for point in self.run.points)
-        return hashlib.sha256("".join(keys).encode()).hexdigest()[:12]
+        return self.run.run_id
 
 
 def plan(macro, corner_name=None, build="build", header=None, cell_netlist=None):

@@ -1,5 +1,4 @@
 import dataclasses
-import hashlib
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -147,8 +146,7 @@ class Plan:
 
     @property
     def run_id(self):
-        keys = sorted(self.run.key(point) for point in self.run.points)
-        return hashlib.sha256("".join(keys).encode()).hexdigest()[:12]
+        return self.run.run_id
 
     @property
     def deck(self):
