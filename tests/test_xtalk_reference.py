@@ -213,6 +213,25 @@ def test_unsettled_run_names_its_deck(made_up):
         reference.peaks(plan)
 
 
+# RECORDED DRIVE
+
+@pytest.mark.parametrize("tolerance", [1e-4, 1e-3])
+def test_thinned_waveform_stays_within_its_tolerance(tolerance):
+    time = np.linspace(0.0, 2e-9, 4001)
+    volts = VDD / (1.0 + np.exp(-(time - 1e-9) / 0.1e-9))
+    kept = reference.thin(time, volts, tolerance)
+    assert kept[0] == 0 and kept[-1] == time.size - 1
+    assert 10 < kept.size < 400
+    error = np.abs(np.interp(time, time[kept], volts[kept]) - volts)
+    assert error.max() <= tolerance
+    assert error.max() > tolerance / 4  # no more samples than it needs
+
+
+def test_straight_waveform_thins_to_its_ends():
+    time = np.linspace(0.0, 1e-9, 101)
+    assert reference.thin(time, 1.8 * time / 1e-9, 1e-4).tolist() == [0, 100]
+
+
 # STUDY FIGURES
 
 @pytest.mark.parametrize("model, ngspice, expected", [

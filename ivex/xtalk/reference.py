@@ -202,7 +202,7 @@ class Case:
         return f"{self.length_um:g}um_{self.slew_ns:g}ns_{self.edge}_{self.drive}"
 
 
-def point(ctx, case, geometry, source, source_text, setup, drive_s, fastest_s, settling_s):
+def point(case, geometry, source, source_text, setup, drive_s, fastest_s, settling_s):
     """A transient of one case: drive_s is the time the drive takes, fastest_s bounds the step."""
     tmax = float(f"{fastest_s / STEPS_PER_EDGE:.3g}")
     tstop = float(f"{sweep.T_START + drive_s + transition.PRE_DRIVER_S + SETTLING * settling_s:.4g}")
@@ -273,7 +273,7 @@ def transistor_plan(ctx, lengths_um, slews_ns, name="ladder", factor=1):
                                                                       ctx.inputs(length, edge), edge)
                 setup = [f"alter vvictim dc = {held_input(ctx.vdd, edge):g}",
                          f"alter @vaggressor[pwl] = [ {ramp_pwl(low, high, sweep.T_START, ramp)} ]"]
-                cases[case] = point(ctx, case, geometry, source, text, setup, ramp, min(ramp, driver_s),
+                cases[case] = point(case, geometry, source, text, setup, ramp, min(ramp, driver_s),
                                     max(settling_s, victim_settling(ctx, length, edge)))
     return _run(ctx, f"{name}_{_tag(ctx)}", cases)
 
@@ -303,7 +303,7 @@ def ramp_plan(ctx, ramps, victim="transistor", cout_f=None, name="ramp"):
         setup = [f"alter vvictim dc = {held_input(ctx.vdd, case.edge):g}",
                  f"alter @vaggressor[pwl] = [ {ramp_pwl(low, high, sweep.T_START, tr_s)} ]"]
         settling = max(model.time_constants(model_inputs.circuit()).tau2, tr_s)
-        cases[case] = point(ctx, case, geometry, source, text, setup, tr_s, tr_s, settling)
+        cases[case] = point(case, geometry, source, text, setup, tr_s, tr_s, settling)
     plan = _run(ctx, f"{name}_{_tag(ctx)}", cases)
     plan.tr_s = dict(ramps)
     return plan
