@@ -1,7 +1,7 @@
 CI time on two cores
 ====================
 
-We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``74fdd97``) with an empty HOME and an empty environment apart from PATH and the PDK variables, pinned to two cores with ``taskset -c 0,1``. The test command writes each step's time to ``.ci/build/steps.txt``. The set-up line is the rest of the wall-clock time, which goes to the virtual environment and the pip install.
+We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``b5c57af``) with an empty HOME and an empty environment apart from PATH and the PDK variables, pinned to two cores with ``taskset -c 0,1``. The test command writes each step's time to ``.ci/build/steps.txt``. The set-up line is the rest of the wall-clock time, which goes to the virtual environment and the pip install.
 
 .. list-table::
    :header-rows: 1
@@ -9,22 +9,25 @@ We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``74fdd9
    * - Step
      - Time (s)
    * - set-up (virtual environment, pip install)
-     - 41
+     - 42
    * - pytest
-     - 77
+     - 143
    * - ``ivex sweep macro/macro.yaml --corner tt`` from an empty cache
-     - 466
+     - 594
    * - ``ivex emit --liberty --corner tt``
      - 2
    * - ``signoff run signoff/ivex_drv4.toml -D build=.ci/build``
-     - 45
+     - 166
    * - whole run
-     - 631
+     - 947
 
-The run ended with exit status 0 and SIGNOFF PASS, with the lock check passed and four planted faults caught. Its sweep (run ``7cb37503cac4``) ran 40 ngspice processes and 9158 transients, all of the refinement of doc/ecsm.rst. pytest now holds the crosstalk model's tests, of which the model-input test, the Tr runs of ``ivex xtalk`` and the lumped ngspice runs simulate. The sweep probes every cell of each port's grid at five points, which costs about five times the transients of commit ``a85df23``, and it takes most of the CI run. The ss and ff corners will add about as much each, so one ngspice process kept alive per port across the rounds stands on signoff/pending as ``plan:sweep:ci_budget``.
+The run ended with exit status 0 and SIGNOFF PASS, with the lock check passed and four planted faults caught. Its sweep (run ``7cb37503cac4``) ran 40 ngspice processes and 9158 transients. signoff's spec step took 100 s, against 8 s without it in the first run below, so most of it is the bench ``xtalk``: the known-Tr study of doc/crosstalk_reference.rst over the check points of all 12 port pairs, 144 transistor-ladder and 144 linear-ladder transients in 24 ngspice processes, from an empty cache. pytest grew by the ladder reference's tests, which simulate the finding-16 point and the N and 4N ladders at 200 and 4000 um, and by the device runs with the whole port subcircuits.
+
+A first run of commit ``d7b81e5``, one commit earlier and with the same sweep, took 696 s: 116 s of pytest and 474 s for the sweep. Its signoff failed, because signoff runs a bench only for its spec rows and the known-Tr figure then had a goal alone. The same sweep run took 474 s in one run and 594 s in the other, as it took 466 s at ``74fdd97`` and 594 s at ``6b50977``. The cause of that spread was not traced.
 
 Earlier runs on the same two cores:
 
+- Commit ``74fdd97`` took 631 s, with 41 s of set-up, 77 s of pytest, 466 s for the same sweep run ``7cb37503cac4``, 2 s for the Liberty and 45 s for signoff.
 - Commit ``6b50977`` took 769 s, with 56 s of set-up, 75 s of pytest, 594 s for the same sweep run ``7cb37503cac4`` and 41 s for signoff. Its sweep ran the same 9158 transients as the run above and took 128 s longer. The cause was not traced.
 - Commit ``568f5bc``, with the probes of every cell but with grid points and probes in separate processes, took 803 s, with 634 s for the sweep (62 ngspice processes, 8968 transients).
 - Commit ``a85df23``, which probed 21 cells a port at their midpoints, took 4 min 13 s on a clean clone, and commit ``1130bd1`` took 212 s, with 118 s for the sweep (34 ngspice processes, 1802 transients).

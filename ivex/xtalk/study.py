@@ -79,7 +79,7 @@ class MeasureRow:
     model: dict  # measure -> analytic model with that Tr
 
 
-def measure_study(ctxs, point_set, jobs=1, say=print):
+def measure_study(ctxs, point_set, jobs=1):
     """The Tr-measure study at the given points, for every pair of ctxs."""
     plans = transistor_plans(ctxs, point_set, "fit")
     reference.simulate(list(plans.values()), jobs, stage="transistor ladders")
