@@ -202,18 +202,24 @@ class Case:
         return f"{self.length_um:g}um_{self.slew_ns:g}ns_{self.edge}_{self.drive}"
 
 
-def point(case, geometry, source, source_text, setup, drive_s, fastest_s, settling_s):
-    """A transient of one case: drive_s is the time the drive takes, fastest_s bounds the step."""
-    tmax = float(f"{fastest_s / STEPS_PER_EDGE:.3g}")
-    tstop = float(f"{sweep.T_START + drive_s + transition.PRE_DRIVER_S + SETTLING * settling_s:.4g}")
+def timed_point(case, geometry, source, source_text, setup, tmax, tstop, breakpoints=0):
+    """A transient of one case with its step bound and stop time; each PWL breakpoint adds ten steps
+    to the count limit."""
     params = {
         "length_um": case.length_um, "slew_ns": case.slew_ns, "edge": case.edge, "drive": case.drive,
         "sections": geometry.sections, "source": source, "source_text": source_text, "setup": "\n".join(setup),
         "vectors": f"v(a0) v(v{geometry.sections})", "tstep": f"{tmax:.3g}", "tmax": f"{tmax:.3g}",
         "tstop": f"{tstop:.4g}", "tstop_s": tstop, "tstop_least": f"{tstop * (1.0 - 1e-6):.8g}",
-        "limit": math.ceil(round(sweep.LIMIT_FACTOR * tstop / tmax, 6)),
+        "limit": math.ceil(round(sweep.LIMIT_FACTOR * tstop / tmax, 6)) + 10 * breakpoints,
     }
     return Point(case.name, tuple(sorted(params.items())))
+
+
+def point(case, geometry, source, source_text, setup, drive_s, fastest_s, settling_s):
+    """A transient of one case: drive_s is the time the drive takes, fastest_s bounds the step."""
+    tmax = float(f"{fastest_s / STEPS_PER_EDGE:.3g}")
+    tstop = float(f"{sweep.T_START + drive_s + transition.PRE_DRIVER_S + SETTLING * settling_s:.4g}")
+    return timed_point(case, geometry, source, source_text, setup, tmax, tstop)
 
 
 def victim_settling(ctx, length_um, edge):
@@ -332,7 +338,7 @@ def recorded_plan(ctx, waveforms, name="recorded"):
     (time, volts, stop time, step bound), each from its transistor run.
 
     Every breakpoint of a PWL source makes ngspice cut its step, so the waveform is thinned to the
-    samples that keep it within 0.1 mV, and each breakpoint adds ten steps to the point's limit."""
+    samples that keep it within 0.1 mV."""
     cases = {}
     for case, (time, volts, stop_s, tmax_s) in waveforms.items():
         geometry = line(ctx.wire, case.length_um)
@@ -345,14 +351,7 @@ def recorded_plan(ctx, waveforms, name="recorded"):
                             f"victim {ctx.victim} held, recorded near-end waveform of {ctx.aggressor} on lines "
                             f"a and b, {ctx.wire.layer} {case.length_um:g} um")
         setup = [f"alter vvictim dc = {held_input(ctx.vdd, case.edge):g}"]
-        params = {
-            "length_um": case.length_um, "slew_ns": case.slew_ns, "edge": case.edge, "drive": case.drive,
-            "sections": geometry.sections, "source": source, "source_text": text, "setup": "\n".join(setup),
-            "vectors": f"v(a0) v(v{geometry.sections})", "tstep": f"{tmax_s:.3g}", "tmax": f"{tmax_s:.3g}",
-            "tstop": f"{stop_s:.4g}", "tstop_s": stop_s, "tstop_least": f"{stop_s * (1.0 - 1e-6):.8g}",
-            "limit": math.ceil(round(sweep.LIMIT_FACTOR * stop_s / tmax_s, 6)) + 10 * len(time),
-        }
-        cases[case] = Point(case.name, tuple(sorted(params.items())))
+        cases[case] = timed_point(case, geometry, source, text, setup, tmax_s, stop_s, len(time))
     return _run(ctx, f"{name}_{_tag(ctx)}", cases)
 
 
