@@ -328,3 +328,22 @@ def test_peak_against_ngspice_meas(section_counts, tmp_path, edge):
     assert set(values) == {"quiet", "extreme"}, result.stdout
     measured = abs(float(values["extreme"]) - float(values["quiet"])) / VDD
     assert found[case].vmax_over_vdd == pytest.approx(measured, rel=1e-5)
+
+
+def test_linear_ladder_holds_the_driver_resistance_and_capacitances(made_up):
+    case = Case(1000.0, 0.1, "fall", "known")
+    plan = reference.ramp_plan(made_up, {case: 200e-12}, victim="resistor", cout_f={"rise": 6e-15, "fall": 8e-15})
+    text = next(iter(plan.run.files(plan.run.points).values()))
+    assert re.search(r"^Rvictim v0 victim_rail 400$", text, re.MULTILINE)
+    assert re.search(r"^Cvictim v0 0 8e-15$", text, re.MULTILINE)
+    for line in "avb":
+        assert re.search(rf"^Creceiver_{line} {line}20 0 4e-15$", text, re.MULTILINE)
+    assert "sky130_fd_pr" not in text and ".include" not in text
+    assert re.search(r"^Vaggressor a0 0 PWL", text, re.MULTILINE) and "Vtie b0 a0 0" in text
+    assert "alter vvictim dc = 1.8" in plan.cases[case].get("setup")
+    assert "1.8 2e-11 1.8 2.2e-10 0" in plan.cases[case].get("setup")
+
+
+def test_ramp_of_no_time_fails(made_up):
+    with pytest.raises(ReferenceError, match="Tr 0.0 s"):
+        reference.ramp_plan(made_up, {Case(200.0, 0.1, "rise", "known"): 0.0})
