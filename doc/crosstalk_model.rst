@@ -24,7 +24,7 @@ Lumping of the lines
 
 The lines are distributed, and the lumped circuit needs two corrections from the paper's Model Derivation section:
 
-- Each line's ground capacitance is scaled by the ladder factor (N+1)/2N, the Elmore weight of N L-sections, with N = max(20, ceil(length / 50 um)), the section count of the ngspice reference.
+- Each line's ground capacitance is scaled by the ladder factor (N+1)/2N, the Elmore weight of N L-sections, with N = max(100, ceil(length / 50 um)), the section count of the ngspice reference.
 - The coupling capacitance is scaled by alpha = (1 - chi) e^(-Tr/tau0) + chi, equation (4), with chi = (Rdrv + Rline/2) / (Rdrv + Rline) of the victim. That chi is 1 for a device-dominated line and 0.5 for a resistive one, the two values that the paper gives. tau0 for alpha comes from the circuit with the scaled ground capacitances and the unscaled Cc, and the time constants of the peak are then taken again with alpha Cc.
 
 Model inputs
@@ -85,30 +85,30 @@ This point is victim port 0 and aggressor port 1 on met2 at its pitch, 4000 um l
    * - inv_2 input capacitance
      - 4.113 fF
 
-The line gives N = 4000/50 = 80 sections and a ladder factor of 81/160 = 0.50625. Its resistance is 0.89286 x 4000 = 3571.43 ohm, and its capacitances are 31.460 fF to ground for the middle line, 171.760 fF for an outer line and 322.56 fF of coupling.
+The line gives N = max(100, 4000/50) = 100 sections and a ladder factor of 101/200 = 0.505. Its resistance is 0.89286 x 4000 = 3571.43 ohm, and its capacitances are 31.460 fF to ground for the middle line, 171.760 fF for an outer line and 322.56 fF of coupling.
 
 The rising aggressor meets the victim held low by XN2:
 
 - Rv = 190.63 + 3571.43 = 3762.06 ohm.
 - chi = (190.63 + 1785.71) / 3762.06 = 1976.34 / 3762.06 = 0.52534.
-- Cv = 31.460 x 0.50625 + 4.113 + 5.974 x 190.63 / 3762.06 = 15.927 + 4.113 + 0.303 = 20.342 fF.
-- Ca = 171.760 x 0.50625 + 4.113 = 86.953 + 4.113 = 91.066 fF.
-- The equivalent aggressor has Ra/2 = 1785.71 ohm, 2 Ca = 182.133 fF and, for alpha, 2 Cc = 645.12 fF.
-- a = 1785.71 x 3762.06 x (20.342 x 645.12 + 20.342 x 182.133 + 645.12 x 182.133) fF^2 = 6.7180e6 x 134325.9e-30 = 9.0240e-19 s^2.
-- b = 1785.71 x 827.253 fF + 3762.06 x 665.462 fF = 1.47724 + 2.50351 = 3.98075 ns.
-- tau0 = sqrt(15.8463 - 3.6096) ns = 3.49811 ns, so Tr/tau0 = 0.14293 and e^(-Tr/tau0) = 0.86681.
-- alpha = 0.47466 x 0.86681 + 0.52534 = 0.93678.
+- Cv = 31.460 x 0.505 + 4.113 + 5.974 x 190.63 / 3762.06 = 15.887 + 4.113 + 0.303 = 20.303 fF.
+- Ca = 171.760 x 0.505 + 4.113 = 86.739 + 4.113 = 90.852 fF.
+- The equivalent aggressor has Ra/2 = 1785.71 ohm, 2 Ca = 181.704 fF and, for alpha, 2 Cc = 645.12 fF.
+- a = 1785.71 x 3762.06 x (20.303 x 645.12 + 20.303 x 181.704 + 645.12 x 181.704) fF^2 = 6.7180e6 x 134007.6e-30 = 9.0026e-19 s^2.
+- b = 1785.71 x 826.824 fF + 3762.06 x 665.423 fF = 1.47647 + 2.50336 = 3.97983 ns.
+- tau0 = sqrt(15.8391 - 3.6010) ns = 3.49829 ns, so Tr/tau0 = 0.14293 and e^(-Tr/tau0) = 0.86682.
+- alpha = 0.47466 x 0.86682 + 0.52534 = 0.93678.
 
 The falling aggressor meets the victim held high by XP2:
 
 - Rv = 419.34 + 3571.43 = 3990.77 ohm.
 - chi = (419.34 + 1785.71) / 3990.77 = 2205.05 / 3990.77 = 0.55254.
-- Cv = 15.927 + 4.113 + 6.455 x 419.34 / 3990.77 = 15.927 + 4.113 + 0.678 = 20.718 fF.
-- Ca = 91.066 fF, as for the rising edge.
-- a = 1785.71 x 3990.77 x (20.718 x 645.12 + 20.718 x 182.133 + 645.12 x 182.133) fF^2 = 7.1264e6 x 134636.6e-30 = 9.5947e-19 s^2.
-- b = 1.47724 + 3990.77 x 665.838 fF = 1.47724 + 2.65720 = 4.13444 ns.
-- tau0 = sqrt(17.0936 - 3.8379) ns = 3.64084 ns, so Tr/tau0 = 0.13733 and e^(-Tr/tau0) = 0.87168.
-- alpha = 0.44746 x 0.87168 + 0.55254 = 0.94258.
+- Cv = 15.887 + 4.113 + 6.455 x 419.34 / 3990.77 = 15.887 + 4.113 + 0.678 = 20.679 fF.
+- Ca = 90.852 fF, as for the rising edge.
+- a = 1785.71 x 3990.77 x (20.679 x 645.12 + 20.679 x 181.704 + 645.12 x 181.704) fF^2 = 7.1264e6 x 134318.2e-30 = 9.5720e-19 s^2.
+- b = 1.47647 + 3990.77 x 665.799 fF = 1.47647 + 2.65705 = 4.13352 ns.
+- tau0 = sqrt(17.0860 - 3.8288) ns = 3.64104 ns, so Tr/tau0 = 0.13732 and e^(-Tr/tau0) = 0.87169.
+- alpha = 0.44746 x 0.87169 + 0.55254 = 0.94259.
 
 With the ladder factor at 1, Ca becomes 175.9 fF and Cv 35.9 fF, about twice the values above. With chi fixed at 1, alpha becomes 1, 6 to 7 % above them.
 

@@ -5,7 +5,7 @@ from collections import defaultdict
 
 import numpy as np
 
-from ivex.xtalk import inputs, study, transition
+from ivex.xtalk import inputs, reference, study, transition
 
 
 def table(header, rows):
@@ -30,6 +30,14 @@ def by_flavour(rows, error):
         values = np.array(values)
         result[key] = (values[np.argmax(np.abs(values))], np.median(np.abs(values)), len(values))
     return result
+
+
+def settling_residue(ctxs, point_set, label, jobs):
+    """The largest distance of a victim from its quiet level at the stop time, over VDD."""
+    plans = study.transistor_plans(ctxs, point_set, label)
+    reference.simulate(list(plans.values()), jobs, stage="transistor ladders")
+    return max(abs(peak.final_v - peak.quiet_v) / ctxs[pair].vdd
+               for pair, plan in plans.items() for peak in reference.peaks(plan).values())
 
 
 def main():
@@ -81,6 +89,9 @@ def main():
 
     # known-Tr study
     for label, point_set in (("fit", sets.fit), ("check", sets.check)):
+        residue = settling_residue(ctxs, point_set, label, args.jobs)
+        print(f"largest settling residue of the transistor ladders at their stop time, {label} points: "
+              f"{residue:.2g} of VDD")
         known, runs = study.known_tr_study(ctxs, point_set, label, args.jobs)
         errors = by_flavour(known, lambda row: row.error)
         print(f"known-Tr error, model against the linear ladder, {label} points, worst / median (%)")

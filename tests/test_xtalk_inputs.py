@@ -15,8 +15,8 @@ TR_S = 500e-12  # given, so that alpha depends on the lumping alone
 # Victim out0, aggressor out1, met2 at its pitch, 4000 um, tt, worked by hand in doc/crosstalk_model.rst
 # from the rounded figures of doc/crosstalk_inputs.rst.
 HAND = {
-    "rise": {"Ca": 91.066e-15, "Cv": 20.342e-15, "chi": 0.52534, "alpha": 0.93678},
-    "fall": {"Ca": 91.066e-15, "Cv": 20.718e-15, "chi": 0.55254, "alpha": 0.94258},
+    "rise": {"Ca": 90.852e-15, "Cv": 20.303e-15, "chi": 0.52534, "alpha": 0.93678},
+    "fall": {"Ca": 90.852e-15, "Cv": 20.679e-15, "chi": 0.55254, "alpha": 0.94259},
 }
 
 
@@ -46,8 +46,8 @@ def test_4000um_inputs_against_the_hand_values(gathered, edge):
 
 def test_4000um_sections_and_load(gathered):
     assembled = gathered["rise"]
-    assert assembled.sections == 80
-    assert assembled.ladder == pytest.approx(81 / 160)
+    assert assembled.sections == 100
+    assert assembled.ladder == pytest.approx(101 / 200)
     assert assembled.ra_ohm == pytest.approx(0.125 / 0.14 * 4000.0)
     assert assembled.cl_f == pytest.approx(assembled.ground_outer_f + assembled.coupling_f + assembled.receiver_f)
 
@@ -70,19 +70,19 @@ WIRE = WireData(layer="met2", corner="tt", style="ngspice()", width_um=0.14, pit
 
 
 def test_assembly_worked_by_hand():
-    # 1000 um: N = 20, factor 21/40, line 1000 ohm, lines 10, 40 and 80 fF
+    # 1000 um: N = 100, factor 101/200, line 1000 ohm, lines 10, 40 and 80 fF
     rise = inputs.assemble(PORT, RECEIVER, WIRE, "out1", 1000.0, "rise")
     assert rise.rv_ohm == pytest.approx(1200.0)
     assert rise.ra_ohm == pytest.approx(1000.0)
-    assert rise.cv_f == pytest.approx(10e-15 * 21 / 40 + 4e-15 + 6e-15 * 200 / 1200)
-    assert rise.ca_f == pytest.approx(40e-15 * 21 / 40 + 4e-15)
+    assert rise.cv_f == pytest.approx(10e-15 * 101 / 200 + 4e-15 + 6e-15 * 200 / 1200)
+    assert rise.ca_f == pytest.approx(40e-15 * 101 / 200 + 4e-15)
     assert rise.coupling_f == pytest.approx(80e-15)
     assert rise.chi == pytest.approx(700.0 / 1200.0)
     assert rise.cl_f == pytest.approx(124e-15)
 
     fall = inputs.assemble(PORT, RECEIVER, WIRE, "out1", 1000.0, "fall")
     assert fall.holder.startswith("XP2")
-    assert fall.cv_f == pytest.approx(10e-15 * 21 / 40 + 4e-15 + 8e-15 * 400 / 1400)
+    assert fall.cv_f == pytest.approx(10e-15 * 101 / 200 + 4e-15 + 8e-15 * 400 / 1400)
 
 
 def test_equivalent_circuit_of_both_aggressors():
@@ -95,10 +95,10 @@ def test_equivalent_circuit_of_both_aggressors():
 
 
 def test_ladder_factor_follows_the_section_count():
-    at_limit = inputs.assemble(PORT, RECEIVER, WIRE, "out1", 1000.0, "rise")
-    past = inputs.assemble(PORT, RECEIVER, WIRE, "out1", 1000.5, "rise")
-    assert (at_limit.sections, past.sections) == (20, 21)
-    assert past.ladder == pytest.approx(22 / 42)
+    at_limit = inputs.assemble(PORT, RECEIVER, WIRE, "out1", 5000.0, "rise")
+    past = inputs.assemble(PORT, RECEIVER, WIRE, "out1", 5000.5, "rise")
+    assert (at_limit.sections, past.sections) == (100, 101)
+    assert past.ladder == pytest.approx(102 / 202)
 
 
 def test_alpha_uses_the_unscaled_coupling():

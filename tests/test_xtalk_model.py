@@ -214,9 +214,10 @@ def test_ramp_of_no_duration_fails(tr_s):
 # LUMPING
 
 def test_sections_just_past_each_limit():
-    assert model.sections(1000.0) == 20
-    assert model.sections(1000.001) == 21
-    assert model.sections(4000.0) == 80
+    assert model.sections(1.0) == 100
+    assert model.sections(5000.0) == 100
+    assert model.sections(5000.001) == 101
+    assert model.sections(8000.0) == 160
     for length in (0.0, -50.0, math.nan):
         with pytest.raises(model.ModelError, match="length"):
             model.sections(length)

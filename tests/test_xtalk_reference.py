@@ -8,7 +8,7 @@ import pytest
 
 from ivex import kit, macro, sweep
 from ivex.spice.cache import Cache
-from ivex.xtalk import inputs, reference, study, transition
+from ivex.xtalk import inputs, model, reference, study, transition
 from ivex.xtalk.devices import DeviceData, PortData, ReceiverData
 from ivex.xtalk.reference import Case, ReferenceError
 from ivex.xtalk.wires import WireData
@@ -21,8 +21,8 @@ VDD = 1.8
 
 # Victim out0, aggressor out1, 100 um of met2, rising, tt, 0.05 ns input: the transistor ladder's Vmax/VDD
 # and the model's relative error with each candidate Tr, from the Tr-measure study's run of this point
-FINDING16_VMAX = 0.075199
-FINDING16_ERRORS = {"20-80": -0.2110, "30-70": -0.1064, "10-90": -0.3413, "peak-slope": +0.0128}
+FINDING16_VMAX = 0.074726
+FINDING16_ERRORS = {"20-80": -0.2055, "30-70": -0.1004, "10-90": -0.3367, "peak-slope": +0.0192}
 
 
 def test_finding16_case(out0_out1):
@@ -119,7 +119,7 @@ def test_deck_totals_against_the_wire_figures(made_up, length):
     files = plan.run.files(plan.run.points)
     assert len(files) == 1
     text = next(iter(files.values()))
-    count = max(20, int(np.ceil(length / 50.0)))
+    count = model.sections(length)
     expected = {"Ra": WIRE.r_ohm_per_um * length, "Rv": WIRE.r_ohm_per_um * length, "Rb": WIRE.r_ohm_per_um * length,
                 "Ca": 43e-18 * length, "Cb": 43e-18 * length, "Cv": 8e-18 * length,
                 "Cav": 37e-18 * length, "Cvb": 37e-18 * length}
@@ -138,7 +138,8 @@ def test_deck_places_the_drivers_and_receivers(made_up):
     assert re.search(r"^Xaggressor_a aggressor_in a0 vpwr vgnd ivex_port1$", text, re.MULTILINE)
     assert re.search(r"^Xaggressor_b aggressor_in b0 vpwr vgnd ivex_port1$", text, re.MULTILINE)
     for line in "avb":
-        assert re.search(rf"^Xreceiver_{line} .*\b{line}20\b.* sky130_fd_sc_hd__inv_2$", text, re.MULTILINE)
+        assert re.search(rf"^Xreceiver_{line} .*\b{line}{model.sections(200.0)}\b.* sky130_fd_sc_hd__inv_2$", text,
+                         re.MULTILINE)
     setups = {case.edge: plan.cases[case].get("setup") for case in plan.cases}
     assert "alter vvictim dc = 0\n" in setups["rise"] + "\n"
     assert "alter vvictim dc = 1.8\n" in setups["fall"] + "\n"
@@ -151,8 +152,8 @@ def test_missing_wire_figure_fails(made_up):
 
 
 def test_missing_device_figure_fails(made_up):
-    made_up.ports = made_up_ports(cout_low=None)
-    with pytest.raises(inputs.InputError, match="out0 output capacitance held low"):
+    made_up.ports = dict(made_up_ports(), out0=made_up_ports(cout_low=None)["out0"])
+    with pytest.raises(ReferenceError, match="out0 output capacitance held low from ivex device is None"):
         reference.transistor_plan(made_up, [200.0], [0.1])
 
 
@@ -287,29 +288,56 @@ def out0_out1(tmp_path_factory):
     return reference.context(ROOT / "macro" / "macro.yaml", "out0", "out1", "met2", corner="tt", build=build)
 
 
+# the shortest length of the sets, the length where the section study found the ladder furthest from its
+# 4N run, and the longest length on the floor of the section rule
+SECOND_LENGTHS_UM = (100.0, 1000.0, 5000.0)
+SECTION_LIMIT = 0.005
+
+
 @pytest.fixture(scope="module")
-def section_counts(out0_out1):
-    plans = [reference.transistor_plan(out0_out1, [200.0, 4000.0], [0.1], f"ladder_{factor}n", factor)
-             for factor in (1, 4)]
+def out2_out3(tmp_path_factory):
+    build = tmp_path_factory.mktemp("reference_sections")
+    return reference.context(ROOT / "macro" / "macro.yaml", "out2", "out3", "met2", corner="tt", build=build)
+
+
+@pytest.fixture(scope="module")
+def section_counts(out2_out3):
+    plans = [reference.transistor_plan(out2_out3, SECOND_LENGTHS_UM, [0.1], "ladder_1n"),
+             reference.transistor_plan(out2_out3, SECOND_LENGTHS_UM, [0.1], "ladder_4n",
+                                       lambda length: 4 * model.sections(length))]
     reference.simulate(plans, jobs=2)
     return plans, [reference.peaks(plan) for plan in plans]
 
 
+def test_section_rule_ends_its_floor_at_the_last_length():
+    assert model.sections(SECOND_LENGTHS_UM[-1]) == model.MIN_SECTIONS
+    assert model.sections(SECOND_LENGTHS_UM[-1] + 1.0) == model.MIN_SECTIONS + 1
+    assert model.sections(SECOND_LENGTHS_UM[0]) == model.MIN_SECTIONS
+
+
 def test_ladder_against_four_times_its_sections(section_counts):
-    _, (plain, fine) = section_counts
+    (plan, fine_plan), (plain, fine) = section_counts
     misses = []
     for case, peak in plain.items():
         error = peak.vmax_over_vdd / fine[case].vmax_over_vdd - 1.0
-        if not abs(error) <= 0.01:
-            misses.append(f"{case.name}: {peak.vmax_over_vdd:.5f} at N against {fine[case].vmax_over_vdd:.5f} "
-                          f"at 4N ({error:+.2%})")
-    assert len(plain) == 4 and not misses, "\n".join(misses)
+        print(f"{case.name}: {peak.vmax_over_vdd:.5f} at N = {plan.cases[case].get('sections')} against "
+              f"{fine[case].vmax_over_vdd:.5f} at {fine_plan.cases[case].get('sections')} ({error:+.3%})")
+        if not abs(error) <= SECTION_LIMIT:
+            misses.append(f"{case.name}: {error:+.3%} against the 4N ladder, limit {SECTION_LIMIT:.1%}")
+    assert len(plain) == 2 * len(SECOND_LENGTHS_UM) and not misses, "\n".join(misses)
+
+
+def test_finer_ladder_is_asked_for_by_count(out2_out3):
+    plan = reference.transistor_plan(out2_out3, [5000.0], [0.1], "ladder_4n", lambda length: 4 * model.sections(length))
+    assert {point.get("sections") for point in plan.cases.values()} == {400}
+    with pytest.raises(ReferenceError, match="0 ladder sections"):
+        reference.transistor_plan(out2_out3, [5000.0], [0.1], "ladder_none", lambda length: 0)
 
 
 @pytest.mark.parametrize("edge", transition.EDGES)
 def test_peak_against_ngspice_meas(section_counts, tmp_path, edge):
     (plan, _), (found, _) = section_counts
-    case = Case(200.0, 0.1, edge)
+    case = Case(100.0, 0.1, edge)
     point = plan.cases[case]
     files = plan.run.files([point])
     for name, text in files.items():
@@ -337,7 +365,7 @@ def test_linear_ladder_holds_the_driver_resistance_and_capacitances(made_up):
     assert re.search(r"^Rvictim v0 victim_rail 400$", text, re.MULTILINE)
     assert re.search(r"^Cvictim v0 0 8e-15$", text, re.MULTILINE)
     for line in "avb":
-        assert re.search(rf"^Creceiver_{line} {line}20 0 4e-15$", text, re.MULTILINE)
+        assert re.search(rf"^Creceiver_{line} {line}{model.sections(1000.0)} 0 4e-15$", text, re.MULTILINE)
     assert "sky130_fd_pr" not in text and ".include" not in text
     assert re.search(r"^Vaggressor a0 0 PWL", text, re.MULTILINE) and "Vtie b0 a0 0" in text
     assert "alter vvictim dc = 1.8" in plan.cases[case].get("setup")

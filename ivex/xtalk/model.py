@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-MIN_SECTIONS = 20
+MIN_SECTIONS = 100  # within 0.5 % of the 4N ladder at every length
 SECTION_UM = 50.0
 
 

@@ -3,6 +3,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import sparse
+from scipy.sparse.linalg import eigsh
 
 from ivex import kit, macro as macro_module, sweep
 from ivex.spice.cache import Cache
@@ -13,7 +15,7 @@ from ivex.xtalk import devices, inputs, model, transition, wires
 EDGES = inputs.EDGES  # of the aggressor
 CIRCUIT = "ladder.cir"
 SETTLED = 0.01  # of VDD, the victim's far end against its quiet level at the stop time
-SETTLING = 5  # of the slower of the aggressor's settling and the victim's tau2, after the drive
+SETTLING = 5  # slowest time constants of the ladder's linear bound, after the drive
 STEPS_PER_EDGE = transition.STEPS_PER_EDGE
 RECORDED_TOLERANCE_V = 1e-4
 
@@ -35,16 +37,20 @@ class Line:
     c_coupling_f: float  # victim to one aggressor line
 
 
-def line(wire, length_um, factor=1):
-    """factor multiplies the section count, for the check of the ladder against a finer one."""
+def line(wire, length_um, sections=None):
+    """sections: a section count in place of the model's rule, for the check against a finer ladder."""
     inputs.check_length(length_um)
+    count = model.sections(length_um) if sections is None else sections
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ReferenceError(f"{count!r} ladder sections at {length_um:g} um; there must be a whole number of at "
+                             "least one")
     figures = (("R per um", wire.r_ohm_per_um), ("middle ground C per um", wire.c_ground_middle_af_per_um),
                ("outer ground C per um", wire.c_ground_outer_af_per_um),
                ("coupling C per um", wire.c_coupling_af_per_um))
     for name, value in figures:
         if value is None or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0.0:
             raise ReferenceError(f"{wire.layer} {name} from ivex wire is {value!r}; it must be a positive number")
-    return Line(length_um=float(length_um), sections=factor * model.sections(length_um), r_ohm=wire.r_ohm_per_um * length_um,
+    return Line(length_um=float(length_um), sections=count, r_ohm=wire.r_ohm_per_um * length_um,
                 c_middle_f=wire.c_ground_middle_af_per_um * 1e-18 * length_um,
                 c_outer_f=wire.c_ground_outer_af_per_um * 1e-18 * length_um,
                 c_coupling_f=wire.c_coupling_af_per_um * 1e-18 * length_um)
@@ -222,9 +228,81 @@ def point(case, geometry, source, source_text, setup, drive_s, fastest_s, settli
     return timed_point(case, geometry, source, source_text, setup, tmax, tstop)
 
 
-def victim_settling(ctx, length_um, edge):
-    """tau2 of the model's own circuit, the slowest decay of the victim."""
-    return model.time_constants(ctx.inputs(length_um, edge).circuit()).tau2
+# TIME BOUNDS
+
+def _figure(name, value):
+    if value is None or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0.0:
+        raise ReferenceError(f"{name} from ivex device is {value!r}; it must be a positive number")
+    return value
+
+
+def bounding_network(ctx, geometry, edge):
+    """Conductance and capacitance matrices of the ladder's linear bound, aggressor nodes a0 to aN, then
+    victim nodes v0 to vN.
+
+    Lines a and b switch together, so they are folded into one line of twice their conductance and
+    capacitance; the victim answers only to that symmetric mode. Each driver is VDD / Idsat of its
+    device, which is above its V / I at every drain voltage up to VDD, with the larger of its port's two output
+    capacitances, and each receiver is its input capacitance."""
+    aggressor, victim = ctx.ports[ctx.aggressor], ctx.ports[ctx.victim]
+    switching = aggressor.pfet if edge == "rise" else aggressor.nfet
+    holder = victim.nfet if edge == "rise" else victim.pfet
+    for port, device in ((aggressor, switching), (victim, holder)):
+        _figure(f"{port.port} {device.name} Idsat", device.idsat_a)
+        for state in ("low", "high"):
+            _figure(f"{port.port} output capacitance held {state}", getattr(port, f"cout_{state}_f"))
+    _figure(f"{ctx.receiver.cell} input capacitance", ctx.receiver.cin_f)
+    count = geometry.sections
+    size = 2 * (count + 1)
+    stamps = {"conductance": ([], [], []), "capacitance": ([], [], [])}
+
+    def stamp(matrix, first, second, value):
+        rows, columns, values = stamps[matrix]
+        rows.append(first)
+        columns.append(first)
+        values.append(value)
+        if second is not None:
+            rows += [second, first, second]
+            columns += [second, second, first]
+            values += [value, -value, -value]
+
+    section_g = count / geometry.r_ohm
+    for offset, lines, device, cout, ground in (
+            (0, 2.0, switching, max(aggressor.cout_low_f, aggressor.cout_high_f), geometry.c_outer_f),
+            (count + 1, 1.0, holder, max(victim.cout_low_f, victim.cout_high_f), geometry.c_middle_f)):
+        stamp("conductance", offset, None, lines * device.idsat_a / ctx.vdd)
+        stamp("capacitance", offset, None, lines * cout)
+        for number in range(1, count + 1):
+            stamp("conductance", offset + number, offset + number - 1, lines * section_g)
+            stamp("capacitance", offset + number, None, lines * ground / count)
+        stamp("capacitance", offset + count, None, lines * ctx.receiver.cin_f)
+    for number in range(1, count + 1):
+        stamp("capacitance", number, count + 1 + number, 2.0 * geometry.c_coupling_f / count)
+    return tuple(sparse.csc_matrix((values, (rows, columns)), shape=(size, size))
+                 for rows, columns, values in stamps.values())
+
+
+def time_bounds(ctx, geometry, edge):
+    """(driver, settling) time constants of one ladder and aggressor edge, in s, from the line figures and
+    the device data alone, so that no lumping of the model moves a reference.
+
+    The driver's is VDD / Idsat of the switching device into its line, receiver and output capacitance,
+    and bounds the step. The settling one is the slowest time constant of the bounding network, which no
+    time constant of the ladder at its quiet levels exceeds, because a larger resistance or capacitance
+    never makes an RC network faster."""
+    conductance, capacitance = bounding_network(ctx, geometry, edge)
+    aggressor = ctx.ports[ctx.aggressor]
+    switching = aggressor.pfet if edge == "rise" else aggressor.nfet
+    load = geometry.c_outer_f + geometry.c_coupling_f + ctx.receiver.cin_f + \
+        max(aggressor.cout_low_f, aggressor.cout_high_f)
+    driver = ctx.vdd / switching.idsat_a * load
+
+    # the slowest pole is the smallest rate, found by shift-invert about zero
+    rate = eigsh(conductance, k=1, M=capacitance, sigma=0.0, which="LM", return_eigenvectors=False)[0]
+    if not math.isfinite(rate) or rate <= 0.0:
+        raise ReferenceError(f"{ctx.victim} victim, {ctx.aggressor} aggressor, {geometry.length_um:g} um, {edge}: "
+                             f"the bounding network's slowest rate is {rate!r} /s")
+    return float(driver), 1.0 / float(rate)
 
 
 # RUNS
@@ -260,11 +338,13 @@ def _tag(ctx):
     return f"{ctx.victim}_{ctx.aggressor}_{ctx.wire.layer}_{ctx.wire.spacing_um:g}um"
 
 
-def transistor_plan(ctx, lengths_um, slews_ns, name="ladder", factor=1):
-    """The reference: both aggressor ports driven from one input ramp, the victim port held."""
+def transistor_plan(ctx, lengths_um, slews_ns, name="ladder", sections=None):
+    """The reference: both aggressor ports driven from one input ramp, the victim port held.
+
+    sections maps a length to a section count in place of the model's rule."""
     cases = {}
     for length in lengths_um:
-        geometry = line(ctx.wire, length, factor)
+        geometry = line(ctx.wire, length, None if sections is None else sections(length))
         source = f"ladder_{length:g}um_{geometry.sections}.cir"
         text = circuit_text(ctx, geometry, transistor_victim(ctx), transistor_aggressors(ctx),
                             f"victim {ctx.victim} held, aggressor {ctx.aggressor} on lines a and b, "
@@ -275,12 +355,10 @@ def transistor_plan(ctx, lengths_um, slews_ns, name="ladder", factor=1):
                 case = Case(float(length), slew, edge)
                 ramp = ctx.setting.ramp_s(slew, edge)
                 low, high = (0.0, ctx.vdd) if edge == "rise" else (ctx.vdd, 0.0)
-                driver_s, settling_s = transition.edge_time_constants(ctx.ports[ctx.aggressor],
-                                                                      ctx.inputs(length, edge), edge)
+                driver_s, settling_s = time_bounds(ctx, geometry, edge)
                 setup = [f"alter vvictim dc = {held_input(ctx.vdd, edge):g}",
                          f"alter @vaggressor[pwl] = [ {ramp_pwl(low, high, sweep.T_START, ramp)} ]"]
-                cases[case] = point(case, geometry, source, text, setup, ramp, min(ramp, driver_s),
-                                    max(settling_s, victim_settling(ctx, length, edge)))
+                cases[case] = point(case, geometry, source, text, setup, ramp, min(ramp, driver_s), settling_s)
     return _run(ctx, f"{name}_{_tag(ctx)}", cases)
 
 
@@ -308,7 +386,7 @@ def ramp_plan(ctx, ramps, victim="transistor", cout_f=None, name="ramp"):
         low, high = (0.0, ctx.vdd) if case.edge == "rise" else (ctx.vdd, 0.0)
         setup = [f"alter vvictim dc = {held_input(ctx.vdd, case.edge):g}",
                  f"alter @vaggressor[pwl] = [ {ramp_pwl(low, high, sweep.T_START, tr_s)} ]"]
-        settling = max(model.time_constants(model_inputs.circuit()).tau2, tr_s)
+        settling = max(time_bounds(ctx, geometry, case.edge)[1], tr_s)
         cases[case] = point(case, geometry, source, text, setup, tr_s, tr_s, settling)
     plan = _run(ctx, f"{name}_{_tag(ctx)}", cases)
     plan.tr_s = dict(ramps)
