@@ -551,3 +551,98 @@ worked the rules with PCHIP calculations. It reported six faults.
        reviewer's own example was not in order at one node, so the test uses
        an ordered pair found by a seeded search.
      - tests/test_refine.py (crossing waveforms)
+
+Findings of the fourth review
+-----------------------------
+
+The plan's review tables add findings 46 to 54, from crosstalk points drawn at
+random and simulated on ladders written apart from IVEX, from a review of the
+fourth round of plan changes worked in NumPy, and from the corner-choice
+pre-study. We carry them here with what covers each in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 46
+     - Victim out2, aggressor out1, 255 um of met2, 0.719 ns, falling, tt: the
+       model gives 0.229 of VDD against 0.270, -15.2 % and -4.1 points, so
+       it misses both bounds. The model is low at every drawn falling point,
+       and the ramp class passes its check points by cancelling errors.
+     - high
+     - The drawn point is a recorded case, and with N = 100 IVEX's ladder
+       gives 0.2704 against the draw's 0.2702, with the model at -15.2 %.
+       The lumping study of the falling edges is not built yet.
+     - tests/test_xtalk_draw.py with tests/cases/xtalk_draw, whose row
+       ``xtalk:draw:tt_out2_out1_met2_255um_0.719ns_fall`` stands on
+       signoff/pending with its error; the lumping study under
+       ``plan:review:finding46``
+   * - 47
+     - A held-out case on met3 is 17.9 % low rising and 20.7 % low falling,
+       while the fit and check sets hold met2 alone.
+     - high
+     - Not built yet. The sets and the gate's sample are to cover met2 and
+       met3.
+     - signoff/pending under ``plan:review:finding47``
+   * - 48
+     - The section rule max(20, ceil(length / 50 um)) reads 1.5 % high at
+       647 um against 60 sections (victim out2, aggressor out3, 0.257 ns,
+       rising), while the N against 4N check ran at 200 and 4000 um only.
+     - medium
+     - N = max(100, ceil(length / 50 um)), from a section study of four port
+       pairs on met2 and met3 whose worst coefficient, 0.356 at 1000 um on
+       met2, asks for 72 sections. The case now reads +0.35 % against 400
+       sections.
+     - tests/test_xtalk_reference.py (N against 4N within 0.5 % at 100, 1000
+       and 5000 um, both polarities); doc/crosstalk_reference.rst
+   * - 49
+     - At 4000 um on met2 the chi, Cout and ladder-factor terms together
+       cannot bring the falling known-Tr error under 9.5 %, while the
+       aggressor's lumped line resistance can.
+     - high
+     - Not built yet. The lumping study is to weigh the line resistance in Ra
+       and Rv as well.
+     - signoff/pending under ``plan:review:finding49``
+   * - 50
+     - With an Akima second interpolant, a cell passes its midpoint probe at
+       13.6 mV and is 21.2 mV off at its three-quarter point.
+     - medium
+     - Not built yet. The error estimate of the probes is to use a
+       not-a-knot cubic spline, with the lone probe at its peak.
+     - signoff/pending under ``plan:review:finding50``
+   * - 51
+     - Each ladder stopped at five times the model's tau2, so the Rv fault
+       moved the keys of 234 of 320 tt ladders and every change of lumping
+       would move every reference key.
+     - medium
+     - The stop time is five times the slowest time constant of the ladder's
+       own linear circuit with each driver at VDD / Idsat, which bounds it
+       from above and holds no lumped input of the model.
+     - tests/test_reference_keys.py (the ``rv_saturation``,
+       ``ladder_factor`` and ``chi`` patches move no reference or Tr key);
+       the bench ``xtalk`` step in doc/timing.rst
+   * - 52
+     - One alpha for a whole erf-shaped edge gives 0.110 of VDD at 200 um,
+       an alpha per PWL segment 0.128.
+     - medium
+     - Not built yet. The ECSM aggressor is to fix alpha once per waveform.
+     - signoff/pending under ``plan:review:finding52``
+   * - 53
+     - Extracted kit cells as receivers would move every device, ladder and Tr
+       run id, and inv_2's pin capacitance by 8 %.
+     - low
+     - The receiver stays the schematic inv_2. The run-id tests of the kit
+       package are not built yet.
+     - signoff/pending under ``plan:review:finding53``
+   * - 54
+     - No fast candidate corner meets the 10 % kit median (ff_100C_1v95
+       16.2 %, ff_n40C_1v95 16.5 %), and ss_n40C_1v60 only just does.
+     - high
+     - Not built yet. The macro is to run at the lower-median candidate of
+       each end, and a kit-cell corner that misses is left out of ivex_hd.
+     - signoff/pending under ``plan:review:finding54``
