@@ -8,7 +8,7 @@ import numpy as np
 from ivex import ecsm, liberty, macro as macro_module, measure, pending, sweep
 from ivex.spice.cache import Cache
 from ivex.spice.deck import Point, Run
-from ivex.spice.runner import execute
+from ivex.spice.runner import execute, progress_to
 
 PLAYBACK_STEPS = 400  # time points of a playback run between its start and stop
 
@@ -25,6 +25,11 @@ class Miss:
     load_pf: float
     fraction: float
     error_mv: float
+
+
+def _say(line):
+    # flushed, so that signoff's log of the bench fills while it runs
+    print(line, flush=True)
 
 
 def _env(name, given):
@@ -105,7 +110,7 @@ def playback_run(setting, port, points):
 
 
 def run_ecsm(macro_path="macro/macro.yaml", corner=None, build="build", header=None, netlist=None, work=None,
-             jobs=None, say=print, pending_path=None):
+             jobs=None, say=_say, pending_path=None):
     corner = _env("SIGNOFF_CORNER", corner)
     header = _env("SIGNOFF_HEADER", header)
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
@@ -129,7 +134,8 @@ def run_ecsm(macro_path="macro/macro.yaml", corner=None, build="build", header=N
         if port not in waveforms:
             raise BenchError(f"{path}: pin {port} has no ecsm_waveform groups on either edge")
         transistor[port] = sweep.port_run(setting, port, "check", check_points(result, port, waveforms[port]))
-    execute(transistor.values(), setting.cache_root, setting.work, setting.jobs, stage=f"{corner} check points")
+    execute(transistor.values(), setting.cache_root, setting.work, setting.jobs, progress=say,
+            stage=f"{corner} check points")
 
     # model waveforms from the Liberty, played back into the same loads
     cache = Cache(setting.cache_root)
@@ -153,7 +159,8 @@ def run_ecsm(macro_path="macro/macro.yaml", corner=None, build="build", header=N
             points.append(playback_point(point, model_s, volts, start))
             models[(port, point.name)] = model_s
         playback[port] = playback_run(setting, port, points)
-    execute(playback.values(), setting.cache_root, setting.work, setting.jobs, stage=f"{corner} playback")
+    execute(playback.values(), setting.cache_root, setting.work, setting.jobs, progress=say,
+            stage=f"{corner} playback")
 
     # transistor output against the played-back model at the model's own times
     worst = {}
@@ -201,7 +208,7 @@ def run_ecsm(macro_path="macro/macro.yaml", corner=None, build="build", header=N
 # CROSSTALK
 
 def run_xtalk(macro_path="macro/macro.yaml", corner=None, build="build", header=None, netlist=None, work=None,
-              jobs=None, say=print):
+              jobs=None, say=_say):
     """The known-Tr study over the check set of every ordered port pair, with its worst relative error."""
     from ivex.xtalk import study
 
@@ -211,10 +218,11 @@ def run_xtalk(macro_path="macro/macro.yaml", corner=None, build="build", header=
     work = Path(work or os.environ.get("SIGNOFF_DIR") or Path(build) / "bench" / corner)
     jobs = sweep.check_jobs(jobs) or len(os.sched_getaffinity(0))
     try:
-        _, sets, ctxs = study.contexts(macro_path, corner, build, jobs, header, netlist)
-        for ctx in ctxs.values():
-            ctx.setting.work = work / "run"
-        rows, runs = study.known_tr_study(ctxs, sets.check, "check", jobs)
+        with progress_to(say):
+            _, sets, ctxs = study.contexts(macro_path, corner, build, jobs, header, netlist)
+            for ctx in ctxs.values():
+                ctx.setting.work = work / "run"
+            rows, runs = study.known_tr_study(ctxs, sets.check, "check", jobs)
         top = study.worst_known(rows)
     except (study.StudyError, ValueError) as error:
         raise BenchError(str(error)) from None

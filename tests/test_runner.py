@@ -395,10 +395,12 @@ def test_each_point_is_counted_once_and_said(setting):
     assert said == ["tt count: all 2 points cached"]
 
 
-def stage_lines(folder, sizes):
+def stage_lines(folder, sizes, clock=None):
     said = []
     pending = [(SimpleNamespace(name=name), [None] * size) for name, size in sizes.items()]
-    return runner._Progress(said.append, "tt grid 1", folder, pending), said
+    clock = clock or SimpleNamespace(now=0.0)
+    lines = runner._Progress(said.append, "tt grid 1", folder, pending, interval=10.0, now=lambda: clock.now)
+    return lines, said
 
 
 def started_points(folder, name, count):
@@ -443,6 +445,65 @@ def test_cached_stage_says_one_line(tmp_path):
     lines, said = stage_lines(tmp_path, {})
     lines.start(0)
     assert said == []
+
+
+def test_stage_lines_come_at_least_every_interval(tmp_path):
+    clock = SimpleNamespace(now=100.0)
+    lines, said = stage_lines(tmp_path, {"out0_grid": 60, "out1_grid": 60}, clock)
+    lines.start(0)
+
+    # a line once 10 s have passed without one, even with no point finished
+    clock.now = 109.99
+    lines.follow()
+    assert len(said) == 1
+    clock.now = 110.0
+    lines.follow()
+    assert said[1:] == ["tt grid 1: 0 of 120 points, 0 of 2 decks done"]
+
+    # the interval runs from the last line, whichever made it
+    started_points(tmp_path, "out0_grid", 6)
+    clock.now = 115.0
+    lines.follow()
+    assert len(said) == 2
+    started_points(tmp_path, "out0_grid", 13)
+    clock.now = 116.0
+    lines.follow()
+    assert said[2:] == ["tt grid 1: 12 of 120 points, 0 of 2 decks done"]
+    clock.now = 125.99
+    lines.follow()
+    assert len(said) == 3
+    clock.now = 126.0
+    lines.follow()
+    assert said[3:] == ["tt grid 1: 12 of 120 points, 0 of 2 decks done"]
+
+    # the next tenth still counts from the points last said
+    started_points(tmp_path, "out0_grid", 24)
+    clock.now = 127.0
+    lines.follow()
+    assert len(said) == 4
+    started_points(tmp_path, "out0_grid", 25)
+    lines.follow()
+    assert said[4:] == ["tt grid 1: 24 of 120 points, 0 of 2 decks done"]
+
+
+def test_a_running_stage_is_never_silent_for_10_s():
+    assert runner.PROGRESS_EVERY_S + runner.POLL_S <= 10.0
+
+
+def test_progress_to_takes_the_lines_of_an_execute_without_its_own(setting):
+    point = healthy(setting, "default_lines", 0.00125)
+    run = sweep.port_run(setting, "out0", "default_lines", [point])
+    said = []
+    with runner.progress_to(said.append):
+        execute([run], setting.cache_root, setting.work, jobs=1, stage="tt lines")
+    assert said == ["tt lines: 1 deck, 1 points to simulate, 0 cached", "tt lines: 1 of 1 points, 1 of 1 decks done"]
+
+    own = []
+    with runner.progress_to(said.append):
+        execute([run], setting.cache_root, setting.work, jobs=1, progress=own.append, stage="tt lines")
+    execute([run], setting.cache_root, setting.work, jobs=1, stage="tt lines")
+    assert own == ["tt lines: all 1 points cached"]
+    assert len(said) == 2
 
 
 def test_element_line_that_ngspice_ignores_fails(tmp_path):

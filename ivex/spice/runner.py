@@ -4,6 +4,7 @@ import signal
 import subprocess
 import threading
 import time as clock
+from contextlib import contextmanager
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -31,6 +32,10 @@ POINT_LINE = re.compile(r"^ivex-point (\S+)\s*$")
 POINT_MARKS = re.compile(rb"^ivex-point ", re.MULTILINE)
 LIMIT_EXIT = 3  # the exit status that the point template gives a transient stopped at its limit
 KILL_GRACE_S = 2.0
+
+# The wait loop looks at the logs every 0.5 s, so a stage that runs prints a line at least every 10 s.
+PROGRESS_EVERY_S = 9.5
+POLL_S = 0.5
 
 # ngspice ended by SIGINT or SIGTERM (a Ctrl-C at the terminal reaches it too) counts as a stop
 SIGNAL_EXITS = {130: "SIGINT", 143: "SIGTERM", -signal.SIGINT: "SIGINT", -signal.SIGTERM: "SIGTERM"}
@@ -247,12 +252,13 @@ def simulate(folder, deck_text, points, cache_root, vectors, init=None, modes=No
 # MANY DECKS
 
 class _Progress:
-    """Lines of one stage: its size, then the points done after every tenth of them (ten at least) and at its end.
+    """Lines of one stage: its size, then the points done after every tenth of them (ten at least), after
+    every interval without a line, and at its end.
 
     Each point template echoes an ivex-point marker as its point starts, and stdbuf keeps the log
     line-buffered, so every marker but the last in a running deck's log is a finished point."""
 
-    def __init__(self, say, stage, work, pending):
+    def __init__(self, say, stage, work, pending, interval=PROGRESS_EVERY_S, now=clock.monotonic):
         self.say = say
         self.stage = stage
         self.logs = {run.name: Path(work) / run.name / "deck.log" for run, _ in pending}
@@ -262,13 +268,20 @@ class _Progress:
         self.step = max(self.total // 10, 10)
         self.shown = 0
         self.decks = 0
+        self.interval = interval
+        self.now = now
+        self.last = now()
+
+    def _line(self, text):
+        self.say(text)
+        self.last = self.now()
 
     def start(self, cached):
         if self.total:
             decks = f"{len(self.sizes)} deck{'s' if len(self.sizes) > 1 else ''}"
-            self.say(f"{self.stage}: {decks}, {self.total} points to simulate, {cached} cached")
+            self._line(f"{self.stage}: {decks}, {self.total} points to simulate, {cached} cached")
         elif cached:
-            self.say(f"{self.stage}: all {cached} points cached")
+            self._line(f"{self.stage}: all {cached} points cached")
 
     def deck_done(self, name):
         self.finished[name] = self.sizes[name]
@@ -287,9 +300,24 @@ class _Progress:
 
     def _report(self):
         done = sum(self.finished.values())
-        if done > self.shown and done >= min(self.shown + self.step, self.total):
-            self.shown = done
-            self.say(f"{self.stage}: {done} of {self.total} points, {self.decks} of {len(self.sizes)} decks done")
+        tenth = done > self.shown and done >= min(self.shown + self.step, self.total)
+        if tenth or self.now() - self.last >= self.interval:
+            self.shown = max(self.shown, done)
+            self._line(f"{self.stage}: {done} of {self.total} points, {self.decks} of {len(self.sizes)} decks done")
+
+
+_DEFAULT = {"progress": None}
+
+
+@contextmanager
+def progress_to(say):
+    """Stage lines of every execute in the block that is given no progress of its own go to say."""
+    previous = _DEFAULT["progress"]
+    _DEFAULT["progress"] = say
+    try:
+        yield
+    finally:
+        _DEFAULT["progress"] = previous
 
 
 def execute(runs, cache_root, work, jobs=None, progress=None, stage="run"):
@@ -302,6 +330,7 @@ def execute(runs, cache_root, work, jobs=None, progress=None, stage="run"):
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise RunError(f"jobs must be a whole number of at least 1, got {jobs!r}")
 
+    progress = progress or _DEFAULT["progress"]
     cache = Cache(cache_root)
     stats = Stats()
     pending = []
@@ -338,7 +367,7 @@ def execute(runs, cache_root, work, jobs=None, progress=None, stage="run"):
             futures[future] = run, missing
         waiting = set(futures)
         while waiting:
-            finished, waiting = wait(waiting, timeout=0.5, return_when=FIRST_COMPLETED)
+            finished, waiting = wait(waiting, timeout=POLL_S, return_when=FIRST_COMPLETED)
             for future in finished:
                 run, missing = futures[future]
                 stats.transients += future.result()

@@ -49,7 +49,7 @@ The crosstalk model of `ivex xtalk` takes the victim's driver and both lines fro
 
 Until the Tr macromodel lands, the aggressor's Tr is measured in one ngspice run per aggressor port, layer, spacing, length, input slew and corner. The aggressor port, wired as in the sweep, is driven by an ideal ramp whose 20 to 80 % time is `--slew` (0.1 ns by default). It drives one line of N L-sections, which hold the line's R and its outer ground and coupling capacitance to ground, with a sky130_fd_sc_hd__inv_2 at the far end. Tr is the near end's 20 to 80 % time over 0.6, for the rising and the falling edge, and both edges are cached like every other point. Each edge is simulated until 1 ns plus ten settling time constants after its input ramp, the time constant being VDD/Idsat of the switching output device plus the line R, times CL and the port's own output capacitance. The 1 ns allows for the pre-driver, which the device data does not cover. A near end that has not passed 80 % by then fails, naming its deck. `--tr` sets Tr in ps for both edges and skips the run.
 
-Simulated points are cached under `build/cache`, keyed by content. A second sweep with nothing changed runs no ngspice. The sweep prints a line as each stage starts, with its decks, the points to simulate and the points already cached, or one line when the whole stage is cached. While ngspice runs, a line follows every tenth of the stage's points (every ten points at least). The last line gives the ngspice processes, the points simulated and the points found in the cache, and a point that several refinement rounds look up is counted once. Magic extractions of `ivex wire` are cached under `build/cache/wires`, keyed by the content of the tech file and the Magic version.
+Simulated points are cached under `build/cache`, keyed by content. A second sweep with nothing changed runs no ngspice. The sweep prints a line as each stage starts, with its decks, the points to simulate and the points already cached, or one line when the whole stage is cached. While ngspice runs, a line follows every tenth of the stage's points (every ten points at least), and at least every 10 s when no tenth has come. The last line gives the ngspice processes, the points simulated and the points found in the cache, and a point that several refinement rounds look up is counted once. The benches `ecsm` and `xtalk` print the same stage lines as they go, so signoff's log of a bench fills while it runs. Magic extractions of `ivex wire` are cached under `build/cache/wires`, keyed by the content of the tech file and the Magic version.
 
 Every deck runs in the simulator mode that the kit's ngspice init file sets (`ngbehavior=hsa`), which IVEX writes beside the deck as `.spiceinit`, so a user's own `~/.spiceinit` is not read. Each transient stops at four times its stop time over its maximum step in time points, and a run that reaches that limit fails, naming its deck and log.
 
