@@ -338,7 +338,7 @@ def execute(runs, cache_root, work, jobs=None, progress=None, stage="run"):
         missing = []
         for point in run.points:
             key = run.key(point)
-            if cache.has(key):
+            if cache.intact(key):
                 stats.found.add(key)
             else:
                 missing.append(point)

@@ -51,6 +51,8 @@ Until the Tr macromodel lands, the aggressor's Tr is measured in one ngspice run
 
 Simulated points are cached under `build/cache`, keyed by content. A second sweep with nothing changed runs no ngspice. The sweep prints a line as each stage starts, with its decks, the points to simulate and the points already cached, or one line when the whole stage is cached. While ngspice runs, a line follows every tenth of the stage's points (every ten points at least), and at least every 10 s when no tenth has come. The last line gives the ngspice processes, the points simulated and the points found in the cache, and a point that several refinement rounds look up is counted once. The benches `ecsm` and `xtalk` print the same stage lines as they go, so signoff's log of a bench fills while it runs. Magic extractions of `ivex wire` are cached under `build/cache/wires`, keyed by the content of the tech file and the Magic version.
 
+A cache entry that is cut short or otherwise unreadable is renamed to `KEY.npz.damaged` beside it, one line on stderr names it, and its point is simulated again. Every lookup reads the zip directory at the end of each entry, which finds a file cut at any length. Damage inside a whole file is found only when the point is read, and then the command fails naming the entry, which has been moved aside, so the next run simulates it again.
+
 Every deck runs in the simulator mode that the kit's ngspice init file sets (`ngbehavior=hsa`), which IVEX writes beside the deck as `.spiceinit`, so a user's own `~/.spiceinit` is not read. Each transient stops at four times its stop time over its maximum step in time points, and a run that reaches that limit fails, naming its deck and log.
 
 Ctrl-C or SIGTERM during a sweep ends the running ngspice processes, prints one line and exits with status 130. A signal that comes while the command still loads NumPy, SciPy and liberty-parser stops it as soon as they are loaded. Every point simulated before the stop stays cached, so the next sweep continues from there. `ivex emit` refuses a sweep whose netlist, `macro.yaml`, model header, simulator mode, deck templates or ngspice version has changed since, and names what changed. `ivex ecsm` refuses a Liberty in the same case, and also one written from another sweep run than the one recorded.
