@@ -1,9 +1,12 @@
 import argparse
 import importlib
 import math
+import os
+import shlex
 import sys
 from pathlib import Path
 
+from ivex import lock
 from ivex.spice.stop import Stopped, note_signals, restore_signals, stop_on_signals
 
 
@@ -401,36 +404,84 @@ def _parser():
     return parser
 
 
+LOCKED = ("sweep", "emit", "device", "wire", "xtalk", "bench")  # commands that write into the build folder
+
+
+def _tell(line):
+    """One line on stderr, which may be a pipe that is already closed."""
+    try:
+        print(line, file=sys.stderr, flush=True)
+    except BrokenPipeError:
+        _silence(sys.stderr)
+
+
+def _silence(stream):
+    # Python flushes stdout and stderr again as it exits, so a closed pipe is replaced by /dev/null to
+    # keep that flush from failing
+    try:
+        descriptor = stream.fileno()
+    except (AttributeError, OSError, ValueError):
+        return
+    null = os.open(os.devnull, os.O_WRONLY)
+    os.dup2(null, descriptor)
+    os.close(null)
+
+
+def _os_error(error):
+    if error.filename is None:
+        return str(error)
+    where = str(error.filename) if error.filename2 is None else f"{error.filename} to {error.filename2}"
+    return f"{where}: {error.strerror or error}"
+
+
 def main(argv=None):
     name = "ivex"
     noted = []
     previous = {}
+    holder = None
     try:
         # A signal is only noted while the command's modules load, because an exception raised into the
         # init of a compiled module (SciPy's HiGHS) comes out as an ImportError.
         previous = note_signals(noted)
-        args = _parser().parse_args(argv)
+        words = sys.argv[1:] if argv is None else list(argv)
+        args = _parser().parse_args(words)
         name = f"ivex {args.command}"
         for module in MODULES[args.command]:
             importlib.import_module(module)
         stop_on_signals()
         if noted:
             raise Stopped(noted[0])
+        if args.command in LOCKED:
+            holder = lock.hold(args.build, shlex.join(["ivex", *words]), lambda line: _tell(f"{name}: {line}"))
         return args.run(args)
     except Stopped as stop:
         note = "; every point simulated before it stays cached" if name[5:] in SIMULATING else ""
-        print(f"{name}: stopped by {stop.signal_name}{note}", file=sys.stderr, flush=True)
+        _tell(f"{name}: stopped by {stop.signal_name}{note}")
         return 130
     except KeyboardInterrupt:
         # a Ctrl-C that came before the handlers
-        print(f"{name}: stopped by SIGINT", file=sys.stderr, flush=True)
+        _tell(f"{name}: stopped by SIGINT")
         return 130
+    except BrokenPipeError:
+        # the reader of the output left (ivex sweep | head -1); the runner has ended its ngspice processes
+        _silence(sys.stdout)
+        note = "; every point simulated before it stays cached" if name[5:] in SIMULATING else ""
+        _tell(f"{name}: stopped, because its output was closed{note}")
+        return 1
+    except OSError as error:
+        _tell(f"{name}: {_os_error(error)}")
+        return 1
+    except lock.LockError as error:
+        _tell(f"{name}: {error}")
+        return 1
     except Exception as error:
         if not _reported(error):
             raise
-        print(f"{name}: {error}", file=sys.stderr)
+        _tell(f"{name}: {error}")
         return 1
     finally:
+        if holder is not None:
+            holder.release()
         restore_signals(previous)
 
 

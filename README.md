@@ -53,9 +53,11 @@ Simulated points are cached under `build/cache`, keyed by content. A second swee
 
 A cache entry that is cut short or otherwise unreadable is renamed to `KEY.npz.damaged` beside it, one line on stderr names it, and its point is simulated again. Every lookup reads the zip directory at the end of each entry, which finds a file cut at any length. Damage inside a whole file is found only when the point is read, and then the command fails naming the entry, which has been moved aside, so the next run simulates it again.
 
+The commands that write into the build folder (`sweep`, `emit`, `device`, `wire`, `xtalk` and `bench`) lock it for their whole run with `flock` on `ivex.lock` in the folder, which holds the pid and command line of the holder. A second command on the same folder prints one line naming the holder and waits for it, so two benches, or a sweep and `ivex device`, can be started side by side. The lock file is removed as its holder ends. `ivex ecsm` and `ivex pending` only read and take no lock. A build folder that can't be written ends the command in one line naming it.
+
 Every deck runs in the simulator mode that the kit's ngspice init file sets (`ngbehavior=hsa`), which IVEX writes beside the deck as `.spiceinit`, so a user's own `~/.spiceinit` is not read. Each transient stops at four times its stop time over its maximum step in time points, and a run that reaches that limit fails, naming its deck and log.
 
-Ctrl-C or SIGTERM during a sweep ends the running ngspice processes, prints one line and exits with status 130. A signal that comes while the command still loads NumPy, SciPy and liberty-parser stops it as soon as they are loaded. Every point simulated before the stop stays cached, so the next sweep continues from there. `ivex emit` refuses a sweep whose netlist, `macro.yaml`, model header, simulator mode, deck templates or ngspice version has changed since, and names what changed. `ivex ecsm` refuses a Liberty in the same case, and also one written from another sweep run than the one recorded.
+Ctrl-C or SIGTERM during a sweep ends the running ngspice processes, prints one line and exits with status 130. An output that is closed early (`ivex sweep | head -1`) stops the sweep in the same way, with status 1. A signal that comes while the command still loads NumPy, SciPy and liberty-parser stops it as soon as they are loaded. Every point simulated before the stop stays cached, so the next sweep continues from there. `ivex emit` refuses a sweep whose netlist, `macro.yaml`, model header, simulator mode, deck templates or ngspice version has changed since, and names what changed. `ivex ecsm` refuses a Liberty in the same case, and also one written from another sweep run than the one recorded.
 
 ## Sign-off
 
