@@ -172,7 +172,7 @@ def test_every_model_input_is_printed(full, gathered):
              "Cv", "Ca", "Cc (unscaled)", "CL", "chi", "Tr", "tau0 for alpha", "alpha", "alpha Cc", "tau0", "tau1",
              "tau2"]
     assert [name for name in names if name not in rows] == []
-    assert rows["N"][:2] == ("20", "20")
+    assert rows["N"][:2] == ("100", "100")
     assert rows["victim holder"][0].startswith("XN2 ") and rows["victim holder"][1].startswith("XP2 ")
     for edge, column in (("rise", 0), ("fall", 1)):
         assert float(rows["Rv"][column]) == pytest.approx(edges[edge].rv_ohm, rel=1e-4)
