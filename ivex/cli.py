@@ -183,11 +183,12 @@ def _number(text):
         return math.nan
 
 
-def _amount(text, option, unit, what=""):
-    """A number above 0 from the command line."""
+def _within(text, option, unit, least, greatest, what=""):
+    """A number from the command line in a closed range."""
     value = _number(text)
-    if not math.isfinite(value) or value <= 0.0:
-        raise xtalk_inputs.InputError(f"{option} {text}: it must be a number of {unit} above 0{what}")
+    if not least <= value <= greatest:
+        raise xtalk_inputs.InputError(f"{option} {text}: it must be a number of {unit} from {least:g} to "
+                                      f"{greatest:g}{what}")
     return value
 
 
@@ -215,7 +216,8 @@ def _xtalk_rows(edges, wire, results, tr_source):
         ("line R", *both("line_ohm"), "ohm", f"{wire_source}, {wire.r_ohm_per_um:.5g} ohm/um x {rise.length_um:g} um"),
         ("Rv", *both("rv_ohm"), "ohm", "Rdrv + line R"),
         ("Ra", *both("ra_ohm"), "ohm", "line R; the aggressor's driver is in Tr"),
-        ("victim Cout", *both("cout_f", 1e15), "fF", f"ivex device {victim}, held low / held high"),
+        ("victim Cout", *both("cout_f", 1e15), "fF",
+         f"ivex device {victim}, {xtalk_inputs.COUT_TEXT[xtalk_inputs.COUT]}, held low / held high"),
         ("Cout weight Rdrv/Rv", *weight, "", "Rdrv / Rv"),
         ("receiver C", *both("receiver_f", 1e15), "fF", "ivex device, input of sky130_fd_sc_hd__inv_2"),
         ("line ground C, middle", *both("ground_middle_f", 1e15), "fF",
@@ -248,16 +250,26 @@ def _table(header, rows, right=()):
 
 def _xtalk(args):
     # cheap checks ahead of any ngspice or Magic run
-    length = _amount(args.length, "--length", "um")
+    least, greatest = xtalk_inputs.length_range(args.layer)
+    length = _within(args.length, "--length", "um", least, greatest, f" on {args.layer}")
     spacing = None if args.spacing is None else _number(args.spacing)
     if spacing is not None and math.isnan(spacing):
         raise xtalk_inputs.InputError(f"--spacing {args.spacing}: it must be a number of um, at or above the "
                                       "layer's minimum spacing")
-    given_ps = None if args.tr is None else _amount(args.tr, "--tr", "ps")
-    slew = _amount(args.slew, "--slew", "ns", " (the aggressor's input slew, 20 to 80 %)")
+    given_ps = None
+    if args.tr is not None:
+        given_ps = _within(args.tr, "--tr", "ps", xtalk_inputs.MIN_TR_PS, xtalk_inputs.MAX_TR_PS)
+        if args.slew is not None:
+            raise xtalk_inputs.InputError(f"--slew {args.slew}: it has no use with --tr, which replaces the "
+                                          "measured Tr and leaves out the ngspice ladder")
     design = macro_module.load(args.macro)
     xtalk_inputs.check_pair(design, args.victim, args.aggr)
     corner = kit.corner(args.corner or design.corner)
+    slew = None
+    if given_ps is None:
+        least, greatest = transition.slew_range(kit.read_kit_liberty(corner).slew_index)
+        slew = _within(args.slew or f"{transition.DEFAULT_SLEW_NS:g}", "--slew", "ns", least, greatest,
+                       f" (the aggressor's input slew, 20 to 80 %, within the {corner.name} slew grid)")
     wires.geometry(args.layer, spacing, corner.name)
 
     edges, ports, wire = xtalk_inputs.gather(args.macro, args.victim, args.aggr, args.layer, length, spacing,
@@ -273,10 +285,14 @@ def _xtalk(args):
         tr_source = "given with --tr"
     results = {edge: xtalk_inputs.evaluate(edges[edge], tr[edge]) for edge in transition.EDGES}
     rows = _xtalk_rows(edges, wire, results, tr_source)
-    found, run, _ = xtalk_reference.reference(args.macro, args.victim, args.aggr, args.layer, [length], [slew],
-                                              spacing, corner.name, build=args.build)
-    runs.append(("ladder", run))
-    ladder = {case.edge: peak.vmax_over_vdd for case, peak in found.items()}
+
+    # The ladder's aggressors are the ports driven at an input slew, which a given Tr does not describe.
+    ladder = None
+    if given_ps is None:
+        found, run, _ = xtalk_reference.reference(args.macro, args.victim, args.aggr, args.layer, [length], [slew],
+                                                  spacing, corner.name, build=args.build)
+        runs.append(("ladder", run))
+        ladder = {case.edge: peak.vmax_over_vdd for case, peak in found.items()}
 
     print(f"victim {args.victim}, aggressor {args.aggr} on both neighbours, {wire.layer} at spacing "
           f"{wire.spacing_um:g} um, {length:g} um, {corner.name}; runs: "
@@ -288,15 +304,20 @@ def _xtalk(args):
           "crosstalk paper, Model Derivation); tau0 to tau2 are of that circuit.")
     print()
     waveform = "not built (pending plan:xtalk:ecsm_aggressor)"
-    _table(("Vmax/VDD", "model, ramp", "model, ECSM aggressor", "ngspice"),
-           [("rising aggressor, victim held low", f"{results['rise'].vmax_over_vdd:.5g}", waveform,
-             f"{ladder['rise']:.5g}"),
-            ("falling aggressor, victim held high", f"{results['fall'].vmax_over_vdd:.5g}", waveform,
-             f"{ladder['fall']:.5g}")],
-           right=(1, 3))
+    header = ("Vmax/VDD", "model, ramp", "model, ECSM aggressor") + (("ngspice",) if ladder is not None else ())
+    table = []
+    for polarity, edge in (("rising aggressor, victim held low", "rise"),
+                           ("falling aggressor, victim held high", "fall")):
+        row = (polarity, f"{results[edge].vmax_over_vdd:.5g}", waveform)
+        table.append(row + ((f"{ladder[edge]:.5g}",) if ladder is not None else ()))
+    _table(header, table, right=(1, 3))
     print()
-    print(f"ngspice: the three-line ladder of {edges['rise'].sections} sections with the transistor drivers, "
-          f"aggressor input slew {slew:g} ns, run ladder {run}.")
+    if ladder is not None:
+        print(f"ngspice: the three-line ladder of {edges['rise'].sections} sections with the transistor drivers, "
+              f"aggressor input slew {slew:g} ns, run ladder {run}.")
+    else:
+        print(f"ngspice: not run, because its aggressors are the {args.aggr} ports driven at an input slew, "
+              f"not ramps of the {given_ps:g} ps given with --tr.")
     return 0
 
 
@@ -374,9 +395,10 @@ def _parser():
     command.add_argument("--layer", required=True)
     command.add_argument("--spacing", help="edge-to-edge spacing in um; default: pitch less width")
     command.add_argument("--corner")
-    command.add_argument("--tr", help="aggressor transition time in ps, in place of the measured Tr")
-    command.add_argument("--slew", default="0.1", help="aggressor input slew in ns, 20 to 80 %%, for the "
-                                                        "measured Tr and the ngspice ladder; default 0.1")
+    command.add_argument("--tr", help="aggressor transition time in ps, in place of the measured Tr; leaves out "
+                                      "the ngspice ladder")
+    command.add_argument("--slew", help="aggressor input slew in ns, 20 to 80 %%, for the measured Tr and the "
+                                        "ngspice ladder, within the corner's slew grid; default 0.1")
     command.add_argument("--macro", default="macro/macro.yaml")
     command.add_argument("--build", default="build")
     command.set_defaults(run=_xtalk)

@@ -58,14 +58,19 @@ def test_unknown_edge_fails():
         transition.tr_measure([0.0, 1e-9], [0.0, VDD], VDD, "up")
 
 
-@pytest.mark.parametrize("slew_ns, passes", [(0.0, False), (-0.1, False), (math.nan, False), (None, False),
-                                             (1e-6, True)])
-def test_input_slew_must_be_above_zero(slew_ns, passes):
+@pytest.mark.parametrize("slew_ns, passes", [(0.0099, False), (0.01, True), (1.5, True), (1.501, False),
+                                             (0.0, False), (math.nan, False), (None, False), ("0.1", False)])
+def test_input_slew_within_the_slew_grid(slew_ns, passes):
+    index = (0.01, 0.05, 1.5)
     if passes:
-        assert transition.check_slew(slew_ns) == slew_ns
+        assert transition.check_slew(slew_ns, index) == slew_ns
     else:
-        with pytest.raises(TransitionError, match="must be a number of ns above 0"):
-            transition.check_slew(slew_ns)
+        with pytest.raises(TransitionError, match=r"must be from 0.01 to 1.5 ns \(20 to 80 %\), the corner's slew grid"):
+            transition.check_slew(slew_ns, index)
+
+
+def test_slew_range_is_the_kit_index_at_tt():
+    assert transition.slew_range(kit.read_kit_liberty("tt").slew_index) == (0.01, 1.5)
 
 
 # REFUSALS
@@ -74,11 +79,24 @@ def xtalk(build, *words):
     return cli.main(["xtalk", *words, "--macro", str(MACRO), "--build", str(build)])
 
 
+LINE = ["out0", "--aggr", "out1", "--length", "100", "--layer", "met2"]
+LENGTHS = "it must be a number of um from 1 to 6000 on met2"
+TRS = "it must be a number of ps from 10 to 5000"
+SLEWS = "it must be a number of ns from 0.01 to 1.5 (the aggressor's input slew, 20 to 80 %, within the tt slew grid)"
+
+
 @pytest.mark.parametrize("words, message", [
-    (["out0", "--aggr", "out1", "--length", "0", "--layer", "met2"], "--length 0: it must be a number of um above 0"),
-    (["out0", "--aggr", "out1", "--length", "-5", "--layer", "met2"], "--length -5: it must be a number of um above 0"),
-    (["out0", "--aggr", "out1", "--length", "1mm", "--layer", "met2"], "--length 1mm: it must be a number of um"),
-    (["out0", "--aggr", "out1", "--length", "nan", "--layer", "met2"], "--length nan: it must be a number of um"),
+    (["out0", "--aggr", "out1", "--length", "0", "--layer", "met2"], f"--length 0: {LENGTHS}"),
+    (["out0", "--aggr", "out1", "--length", "-5", "--layer", "met2"], f"--length -5: {LENGTHS}"),
+    (["out0", "--aggr", "out1", "--length", "1mm", "--layer", "met2"], f"--length 1mm: {LENGTHS}"),
+    (["out0", "--aggr", "out1", "--length", "nan", "--layer", "met2"], f"--length nan: {LENGTHS}"),
+    (["out0", "--aggr", "out1", "--length", "1e-6", "--layer", "met2"], f"--length 1e-6: {LENGTHS}"),
+    (["out0", "--aggr", "out1", "--length", "0.999", "--layer", "met2"], f"--length 0.999: {LENGTHS}"),
+    (["out0", "--aggr", "out1", "--length", "6000.5", "--layer", "met2"], f"--length 6000.5: {LENGTHS}"),
+    (["out0", "--aggr", "out1", "--length", "1e9", "--layer", "met2"], f"--length 1e9: {LENGTHS}"),
+    (["out0", "--aggr", "out1", "--length", "inf", "--layer", "met2"], f"--length inf: {LENGTHS}"),
+    (["out0", "--aggr", "out1", "--length", "1000.5", "--layer", "li1"],
+     "--length 1000.5: it must be a number of um from 1 to 1000 on li1"),
     (["out0", "--aggr", "out1", "--length", "100", "--layer", "met6"],
      "unknown layer 'met6' (layers: li1, met1, met2, met3, met4, met5)"),
     (["out9", "--aggr", "out1", "--length", "100", "--layer", "met2"],
@@ -87,18 +105,24 @@ def xtalk(build, *words):
      "no aggressor port 'out9'; ports are out0, out1, out2, out3"),
     (["out2", "--aggr", "out2", "--length", "100", "--layer", "met2"],
      "out2 cannot be its own aggressor; the aggressor is another of out0, out1, out2, out3"),
-    (["out0", "--aggr", "out1", "--length", "100", "--layer", "met2", "--spacing", "0.135"],
-     "spacing 0.135 um of layer met2 is below its minimum of 0.14 um"),
-    (["out0", "--aggr", "out1", "--length", "100", "--layer", "met2", "--spacing", "wide"],
-     "--spacing wide: it must be a number of um"),
-    (["out0", "--aggr", "out1", "--length", "100", "--layer", "met2", "--tr", "0"],
-     "--tr 0: it must be a number of ps above 0"),
-    (["out0", "--aggr", "out1", "--length", "100", "--layer", "met2", "--tr", "-300"],
-     "--tr -300: it must be a number of ps above 0"),
-    (["out0", "--aggr", "out1", "--length", "100", "--layer", "met2", "--slew", "0"],
-     "--slew 0: it must be a number of ns above 0 (the aggressor's input slew, 20 to 80 %)"),
-    (["out0", "--aggr", "out1", "--length", "100", "--layer", "met2", "--corner", "nokit"],
-     "unknown corner 'nokit' (known corners: tt)"),
+    (LINE + ["--spacing", "0.135"], "spacing 0.135 um of layer met2 is below its minimum of 0.14 um"),
+    (LINE + ["--spacing", "wide"], "--spacing wide: it must be a number of um"),
+    (LINE + ["--tr", "0"], f"--tr 0: {TRS}"),
+    (LINE + ["--tr", "-300"], f"--tr -300: {TRS}"),
+    (LINE + ["--tr", "9.99"], f"--tr 9.99: {TRS}"),
+    (LINE + ["--tr", "5000.5"], f"--tr 5000.5: {TRS}"),
+    (LINE + ["--tr", "1e12"], f"--tr 1e12: {TRS}"),
+    (LINE + ["--tr", "nan"], f"--tr nan: {TRS}"),
+    (LINE + ["--tr", "fast"], f"--tr fast: {TRS}"),
+    (LINE + ["--tr", "300", "--slew", "0.1"],
+     "--slew 0.1: it has no use with --tr, which replaces the measured Tr and leaves out the ngspice ladder"),
+    (LINE + ["--slew", "0"], f"--slew 0: {SLEWS}"),
+    (LINE + ["--slew", "0.0099"], f"--slew 0.0099: {SLEWS}"),
+    (LINE + ["--slew", "1.501"], f"--slew 1.501: {SLEWS}"),
+    (LINE + ["--slew", "1e6"], f"--slew 1e6: {SLEWS}"),
+    (LINE + ["--slew", "nan"], f"--slew nan: {SLEWS}"),
+    (LINE + ["--slew", "slow"], f"--slew slow: {SLEWS}"),
+    (LINE + ["--corner", "nokit"], "unknown corner 'nokit' (known corners: tt)"),
 ])
 def test_refusal_is_one_line_before_any_run(tmp_path, capsys, words, message):
     assert xtalk(tmp_path / "build", *words) == 1
@@ -107,6 +131,37 @@ def test_refusal_is_one_line_before_any_run(tmp_path, capsys, words, message):
     assert len(error) == 1 and error[0].startswith("ivex xtalk: ") and message in error[0], error
     assert captured.out == ""
     assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("words, length", [
+    (["--length", "1"], 1.0),
+    (["--length", "6000"], 6000.0),
+    (["--length", "1000", "--layer", "li1"], 1000.0),
+    (["--slew", "0.01"], 100.0),
+    (["--slew", "1.5"], 100.0),
+    (["--tr", "10"], 100.0),
+    (["--tr", "5000"], 100.0),
+])
+def test_values_at_each_limit_pass_the_checks(tmp_path, capsys, monkeypatch, words, length):
+    seen = []
+
+    def stop(macro_path, victim, aggressor, layer, length_um, *args, **kwargs):
+        seen.append(length_um)
+        raise inputs.InputError("stopped after the checks")
+
+    monkeypatch.setattr(inputs, "gather", stop)
+    options = dict(zip(LINE[1::2], LINE[2::2]))
+    options.update(zip(words[::2], words[1::2]))
+    assert xtalk(tmp_path / "build", LINE[0], *[word for pair in options.items() for word in pair]) == 1
+    assert one_line_of(capsys) == "ivex xtalk: stopped after the checks"
+    assert seen == [length]
+    assert not (tmp_path / "build").exists()
+
+
+def one_line_of(capsys):
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1, error
+    return error[0]
 
 
 # ONE BUILD
@@ -212,32 +267,45 @@ def test_ladder_holds_the_line_r_and_the_load_less_the_receiver(gathered):
     assert text.splitlines()[-1].split()[1] == "far"
 
 
-def test_given_tr_runs_no_tr_deck(build, gathered, monkeypatch):
+def test_given_tr_runs_neither_the_tr_deck_nor_the_ladder(build, gathered, monkeypatch):
     def refuse(*args, **kwargs):
-        raise AssertionError("the Tr run started")
+        raise AssertionError("a Tr or ladder run started")
 
     monkeypatch.setattr(transition, "transition_times", refuse)
+    monkeypatch.setattr(reference, "reference", refuse)
     text = printed(build, "out0", "--aggr", "out1", "--length", "1000", "--layer", "met2", "--tr", "300")
-    assert " tr " not in text.splitlines()[0]
+    assert " tr " not in text.splitlines()[0] and "ladder" not in text.splitlines()[0]
     rows = rows_of(text)
     assert rows["Tr"] == ("300", "300", "ps    given with --tr")
     edges = gathered[0]
     vmax = vmax_of(text)
     for edge in ("rise", "fall"):
         assert vmax[edge][0] == pytest.approx(inputs.evaluate(edges[edge], 300e-12).vmax_over_vdd, rel=1e-4)
+        assert vmax[edge][1] == ECSM_PENDING
+    header = [line for line in text.splitlines() if line.startswith("Vmax/VDD")]
+    assert header[0].split("  ")[-1] == "model, ECSM aggressor"
+    assert ("ngspice: not run, because its aggressors are the out1 ports driven at an input slew, not ramps of "
+            "the 300 ps given with --tr.") in text
+
+
+def test_victim_cout_names_the_gates_held_figure(full):
+    assert inputs.COUT == "held"
+    assert rows_of(full)["victim Cout"][2] == "fF    ivex device out0, gates held at a rail, held low / held high"
 
 
 # JUST PAST EACH LIMIT
 
-def test_short_line_and_fast_input_run(build):
-    text = printed(build, "out0", "--aggr", "out1", "--length", "1", "--layer", "met2", "--slew", "0.001")
+def test_shortest_line_and_fastest_input_run(build):
+    text = printed(build, "out0", "--aggr", "out1", "--length", "1", "--layer", "met2", "--slew", "0.01")
     rows = rows_of(text)
-    assert "0.001 ns input" in rows["Tr"][2]
+    assert "0.01 ns input" in rows["Tr"][2]
     assert all(float(value) > 0.0 for value in rows["Tr"][:2])
+    assert all(0.0 < float(ngspice.split()[-1]) < 1.0 for _, ngspice in vmax_of(text).values())
 
 
-def test_small_given_tr_runs(build, full):
-    text = printed(build, "out0", "--aggr", "out1", "--length", "1000", "--layer", "met2", "--tr", "0.001")
+@pytest.mark.parametrize("tr", ["10", "5000"])
+def test_given_tr_at_its_limits_runs(build, full, tr):
+    text = printed(build, "out0", "--aggr", "out1", "--length", "1000", "--layer", "met2", "--tr", tr)
     assert all(0.0 < value < 1.0 for value, _ in vmax_of(text).values())
 
 

@@ -6,6 +6,7 @@ import pytest
 
 from ivex.xtalk import inputs, model
 from ivex.xtalk.devices import DeviceData, PortData, ReceiverData
+from ivex.xtalk import wires
 from ivex.xtalk.wires import WireData
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -144,3 +145,28 @@ def test_missing_output_capacitance_fails_naming_it():
     inputs.assemble(port, RECEIVER, WIRE, "out1", 1000.0, "rise")
     with pytest.raises(inputs.InputError, match="out0 output capacitance held high"):
         inputs.assemble(port, RECEIVER, WIRE, "out1", 1000.0, "fall")
+
+
+# LENGTH LIMITS
+
+@pytest.mark.parametrize("layer, length, passes", [
+    ("met5", 1.0, True), ("met5", 0.999, False), ("met2", 6000.0, True), ("met2", 6000.5, False),
+    ("li1", 1000.0, True), ("li1", 1000.5, False), ("met2", float("nan"), False), ("met2", float("inf"), False),
+    ("met2", "100", False), ("met2", None, False), ("met2", True, False),
+])
+def test_length_within_the_layer_limits(layer, length, passes):
+    if passes:
+        assert inputs.check_length(length, layer) == length
+    else:
+        least, greatest = inputs.length_range(layer)
+        with pytest.raises(inputs.InputError, match=f"um on {layer}; it must be from {least:g} to {greatest:g} um"):
+            inputs.check_length(length, layer)
+
+
+def test_length_on_an_unknown_layer_fails():
+    with pytest.raises(inputs.InputError, match=r"unknown layer 'met9' \(layers: li1, met1, met2, met3, met4, met5\)"):
+        inputs.check_length(100.0, "met9")
+
+
+def test_every_layer_of_ivex_wire_has_a_length_limit():
+    assert list(inputs.MAX_LENGTH_UM) == list(wires.LAYERS)

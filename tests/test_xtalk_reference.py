@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from macro_copy import copy_macro
 
 from ivex import kit, macro, sweep
 from ivex.spice.cache import Cache
@@ -347,3 +348,24 @@ def test_linear_ladder_holds_the_driver_resistance_and_capacitances(made_up):
 def test_ramp_of_no_time_fails(made_up):
     with pytest.raises(ReferenceError, match="Tr 0.0 s"):
         reference.ramp_plan(made_up, {Case(200.0, 0.1, "rise", "known"): 0.0})
+
+
+# SLEWS OF THE POINT SETS
+
+@pytest.mark.parametrize("old, new, message", [
+    ("slews_ns: [0.05, 1.0]", "slews_ns: [0.0099, 1.0]", "crosstalk.fit.slews_ns: input slew 0.0099 ns"),
+    ("slews_ns: [0.1, 0.5]", "slews_ns: [0.1, 1.501]", "crosstalk.check.slews_ns: input slew 1.501 ns"),
+])
+def test_set_slew_outside_the_slew_grid_fails_before_any_run(tmp_path, old, new, message):
+    path = copy_macro(tmp_path / "macro")
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(study.StudyError, match=re.escape(f"{path}: {message}; it must be from 0.01 to 1.5 ns")):
+        study.contexts(path, build=tmp_path / "build")
+    assert not (tmp_path / "build").exists()
+
+
+def test_set_slews_at_the_grid_ends_pass(tmp_path):
+    path = copy_macro(tmp_path / "macro")
+    path.write_text(path.read_text().replace("slews_ns: [0.05, 1.0]", "slews_ns: [0.01, 1.5]"))
+    design = macro.load(path)
+    study.check_slews(design, design.crosstalk)

@@ -5,6 +5,24 @@ from ivex.xtalk import model
 
 EDGES = ("rise", "fall")  # of the aggressor
 COUT = "held"  # the victim's output capacitance in Cv, chosen by the known-Tr study on its fit points
+COUT_TEXT = {"held": "gates held at a rail", "port": "pre-driver in place, input at a rail"}  # as ivex device
+
+# LIMITS
+# Shorter lines make the ladder so stiff that ngspice cuts its step below the float32 resolution of the
+# cached times. On met5, the layer of least R, that starts at 0.1 um with 20 sections and at 0.3 um with
+# 60, and 0.02 um reaches the point-count limit. 1 um runs clean with 60 sections at 0.01 and 1.5 ns.
+MIN_LENGTH_UM = 1.0
+
+# The ladder's run time and memory grow with about the cube of the length. Victim out1 against aggressor
+# out0 at 0.01 ns, the longest stop time, takes 82 s and 0.9 GB at 6000 um of met2 with 120 sections and
+# 219 s and 2.4 GB with 360. At 10000 um it took 362 s with 200 sections, and with 600 it passed 7 GB.
+# li1 takes 69 s and 0.6 GB at 1000 um (93 s and 1.0 GB with 60 sections), and 178 s and 1.4 GB at 1500 um.
+MAX_LENGTH_UM = {"li1": 1000.0, "met1": 6000.0, "met2": 6000.0, "met3": 6000.0, "met4": 6000.0, "met5": 6000.0}
+
+# The measured near-end Tr over those lengths and the tt slew grid runs from 27.6 ps (out0 falling, 1 um,
+# 0.01 ns) to 2.0 ns (out3 rising, 6000 um of met3, 1.5 ns), and the range leaves a factor of 2.5 or more.
+MIN_TR_PS = 10.0
+MAX_TR_PS = 5000.0
 
 
 class InputError(ValueError):
@@ -129,9 +147,21 @@ def evaluate(inputs, tr_s):
 
 # FROM THE DEVICE AND WIRE DATA
 
-def check_length(length_um):
-    if length_um is None or not math.isfinite(length_um) or length_um <= 0.0:
-        raise InputError(f"length {length_um!r} um; it must be a number of um above 0")
+def length_range(layer):
+    """The least and greatest line length in um on a layer."""
+    if layer not in MAX_LENGTH_UM:
+        raise InputError(f"unknown layer {layer!r} (layers: {', '.join(MAX_LENGTH_UM)})")
+    return MIN_LENGTH_UM, MAX_LENGTH_UM[layer]
+
+
+def check_length(length_um, layer):
+    least, greatest = length_range(layer)
+    if (isinstance(length_um, bool) or not isinstance(length_um, (int, float)) or not math.isfinite(length_um)
+            or not least <= length_um <= greatest):
+        shown = f"{length_um:g}" if isinstance(length_um, (int, float)) else repr(length_um)
+        raise InputError(f"length {shown} um on {layer}; it must be from {least:g} to {greatest:g} um")
+    return float(length_um)
+
 
 
 def check_pair(design, victim, aggressor):
@@ -148,7 +178,7 @@ def gather(macro_path, victim, aggressor, layer, length_um, spacing_um=None, cor
     from ivex import macro as macro_module
     from ivex.xtalk import devices, wires
 
-    check_length(length_um)
+    check_length(length_um, layer)
     design = macro_module.load(macro_path)
     check_pair(design, victim, aggressor)
     corner = corner or design.corner

@@ -37,7 +37,7 @@ class Line:
 
 def line(wire, length_um, factor=1):
     """factor multiplies the section count, for the check of the ladder against a finer one."""
-    inputs.check_length(length_um)
+    inputs.check_length(length_um, wire.layer)
     figures = (("R per um", wire.r_ohm_per_um), ("middle ground C per um", wire.c_ground_middle_af_per_um),
                ("outer ground C per um", wire.c_ground_outer_af_per_um),
                ("coupling C per um", wire.c_coupling_af_per_um))
@@ -270,7 +270,7 @@ def transistor_plan(ctx, lengths_um, slews_ns, name="ladder", factor=1):
                             f"victim {ctx.victim} held, aggressor {ctx.aggressor} on lines a and b, "
                             f"{ctx.wire.layer} {length:g} um")
         for slew in slews_ns:
-            slew = transition.check_slew(slew)
+            slew = transition.check_slew(slew, ctx.setting.library.slew_index)
             for edge in EDGES:
                 case = Case(float(length), slew, edge)
                 ramp = ctx.setting.ramp_s(slew, edge)

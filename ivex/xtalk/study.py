@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ivex import macro as macro_module
+from ivex import kit, macro as macro_module
 from ivex.xtalk import inputs, reference, transition
 from ivex.xtalk.reference import Case
 
@@ -44,9 +44,21 @@ def pairs(design):
     return list(itertools.permutations(design.ports, 2))
 
 
+def check_slews(design, sets, corner=None):
+    """Refuse an input slew of the fit or check set outside the corner's slew grid, before any run."""
+    index = kit.read_kit_liberty(kit.corner(corner or design.corner)).slew_index
+    for name in ("fit", "check"):
+        for slew in getattr(sets, name).slews_ns:
+            try:
+                transition.check_slew(slew, index)
+            except transition.TransitionError as error:
+                raise StudyError(f"{design.yaml_path}: crosstalk.{name}.slews_ns: {error}") from None
+
+
 def contexts(macro_path, corner=None, build="build", jobs=1, header=None, netlist=None, chosen=None):
     design = macro_module.load(macro_path, netlist=netlist)
     sets = point_sets(design)
+    check_slews(design, sets, corner)
     return design, sets, {pair: reference.context(macro_path, *pair, sets.layer, None, corner, build, jobs,
                                                   header, netlist)
                           for pair in (chosen or pairs(design))}

@@ -79,9 +79,20 @@ def tr_measure(time, volts, vdd, edge):
     return MEASURES[ADOPTED](time, volts, vdd, edge)
 
 
-def check_slew(slew_ns):
-    if slew_ns is None or not math.isfinite(slew_ns) or slew_ns <= 0.0:
-        raise TransitionError(f"input slew {slew_ns!r} ns; it must be a number of ns above 0 (20 to 80 %)")
+# The aggressor's input slew is held to the corner's slew grid of the sweep (the kit's delay-table index),
+# because the Tr macromodel will read the pre-driver's ramp from the sweep's tables at that slew.
+def slew_range(index):
+    """The least and greatest input slew in ns of a corner's slew index."""
+    return index[0], index[-1]
+
+
+def check_slew(slew_ns, index):
+    least, greatest = slew_range(index)
+    if (isinstance(slew_ns, bool) or not isinstance(slew_ns, (int, float)) or not math.isfinite(slew_ns)
+            or not least <= slew_ns <= greatest):
+        shown = f"{slew_ns:g}" if isinstance(slew_ns, (int, float)) else repr(slew_ns)
+        raise TransitionError(f"input slew {shown} ns; it must be from {least:g} to {greatest:g} ns "
+                              "(20 to 80 %), the corner's slew grid")
     return float(slew_ns)
 
 
@@ -157,10 +168,10 @@ def plan(macro, port_data, line, slew_ns, build="build", header=None, cell_netli
     """Both edges of the aggressor port driving its line, in one ngspice run.
 
     port_data is the aggressor's own device data and line the ModelInputs of either edge."""
-    slew_ns = check_slew(slew_ns)
     if port_data.port != line.aggressor:
         raise TransitionError(f"device data of {port_data.port} given for aggressor {line.aggressor}")
     corner = kit.corner(line.corner)
+    slew_ns = check_slew(slew_ns, kit.read_kit_liberty(corner).slew_index)
     build = Path(build)
     if header is None:
         header = kit.write_model_header(corner, build / "xtalk" / corner.name / "header.spice")
