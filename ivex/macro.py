@@ -5,7 +5,8 @@ from pathlib import Path
 
 import yaml
 
-from ivex import kit
+from ivex import ecsm, kit, sweep
+from ivex.xtalk import inputs as xtalk_inputs, wires
 
 
 class MacroError(ValueError):
@@ -351,7 +352,19 @@ def _numbers(values, where):
     return tuple(float(value) for value in values)
 
 
-def _crosstalk(data, path):
+def _routing_layer(name, corner, where):
+    try:
+        lef = wires.tech_lef_path(corner)
+        layers = [layer for layer in wires.routing_layers(lef) if layer in wires.LAYERS]
+    except wires.WireError as error:
+        raise MacroError(f"{where}.layer: {error}") from None
+    if name not in layers:
+        raise MacroError(f"{where}.layer {name!r} is not a routing layer of the kit's tech LEF {lef} "
+                         f"(layers: {', '.join(layers)})")
+    return name
+
+
+def _crosstalk(data, path, corner):
     where = f"{path}: crosstalk"
     _check_keys(data, CROSSTALK_KEYS, where)
     for key in sorted(CROSSTALK_KEYS):
@@ -365,13 +378,22 @@ def _crosstalk(data, path):
                 raise MacroError(f"{where}.{name}: missing key {key!r}")
         sets[name] = PointSet(*(_numbers(data[name][key], f"{where}.{name}.{key}") for key in ("lengths_um",
                                                                                               "slews_ns")))
+    layer = _routing_layer(_text(data, "layer", where), corner, where)
+
+    # The slews are held to the corner's slew grid in ivex.xtalk.study, which reads the kit's Liberty.
+    for name in ("fit", "check"):
+        for length in sets[name].lengths_um:
+            try:
+                xtalk_inputs.check_length(length, layer)
+            except xtalk_inputs.InputError as error:
+                raise MacroError(f"{where}.{name}.lengths_um: {error}") from None
 
     # the check points judge a method chosen on the fit points, so they must be unseen
     for key, label, unit in (("lengths_um", "length", "um"), ("slews_ns", "input slew", "ns")):
         shared = sorted(set(getattr(sets["fit"], key)) & set(getattr(sets["check"], key)))
         if shared:
             raise MacroError(f"{where}: the {label} {shared[0]:g} {unit} is in both the fit and the check set")
-    return Crosstalk(layer=_text(data, "layer", where), fit=sets["fit"], check=sets["check"])
+    return Crosstalk(layer=layer, fit=sets["fit"], check=sets["check"])
 
 
 def load(path="macro/macro.yaml", netlist=None):
@@ -385,6 +407,10 @@ def load(path="macro/macro.yaml", netlist=None):
     for key in ("macro", "netlist", "supply", "ground", "corner"):
         if key in data:
             _text(data, key, str(path))
+    corner = data.get("corner", "tt")
+    if corner not in kit.CORNERS:
+        raise MacroError(f"{path}: corner {corner!r} is not a known corner (known corners: "
+                         f"{', '.join(sorted(kit.CORNERS))})")
 
     netlist_path = (path.parent / data["netlist"]).resolve() if netlist is None else Path(netlist).resolve()
     subckts = parse_netlist(netlist_path)
@@ -434,17 +460,23 @@ def load(path="macro/macro.yaml", netlist=None):
     _check_keys(loads, LOAD_KEYS, f"{path}: loads")
     points = loads.get("points", 7)
     smallest = loads.get("smallest_pf", 0.0005)
-    if isinstance(points, bool) or not isinstance(points, int) or points < 2:
-        raise MacroError(f"{path}: loads.points must be an integer of at least 2, got {points!r}")
+    # the refinement stops splitting an index at INDEX_LIMIT points, so a first grid can hold no more
+    if isinstance(points, bool) or not isinstance(points, int) or not 2 <= points <= ecsm.INDEX_LIMIT:
+        raise MacroError(f"{path}: loads.points must be an integer from 2 to {ecsm.INDEX_LIMIT}, got {points!r}")
 
     # PyYAML reads YAML 1.1, where 5e-4 is text because a float needs a point (5.0e-4)
     if isinstance(smallest, str):
         raise MacroError(f"{path}: loads.smallest_pf {smallest!r} is text to YAML, not a number; "
                          "write it with a point, as 0.0005 or 5.0e-4")
-    if isinstance(smallest, bool) or not isinstance(smallest, (int, float)) or not 0 < smallest < math.inf:
-        raise MacroError(f"{path}: loads.smallest_pf must be a positive number in pF, got {smallest!r}")
 
-    crosstalk = _crosstalk(data["crosstalk"], path) if "crosstalk" in data else None
+    # The sweep sets each transient's step and stop time from the coarse runs, which it holds flat
+    # outside their loads, so the smallest load must lie among them.
+    lightest, heaviest = sweep.COARSE_LOADS_PF[0], sweep.COARSE_LOADS_PF[-1]
+    if isinstance(smallest, bool) or not isinstance(smallest, (int, float)) or not lightest <= smallest <= heaviest:
+        raise MacroError(f"{path}: loads.smallest_pf must be a number of pF from {lightest:g} to {heaviest:g}, "
+                         f"got {smallest!r}")
+
+    crosstalk = _crosstalk(data["crosstalk"], path, corner) if "crosstalk" in data else None
     return Macro(name=top_name, yaml_path=path, netlist_path=netlist_path, supply=supply, ground=ground,
-                 corner=data.get("corner", "tt"), ports=ports, subckts=subckts, top_pins=top.pins,
+                 corner=corner, ports=ports, subckts=subckts, top_pins=top.pins,
                  load_points=points, smallest_load_pf=float(smallest), crosstalk=crosstalk)

@@ -466,6 +466,14 @@ def check_jobs(jobs):
     return jobs
 
 
+def check_smallest_load(macro, max_caps):
+    """Refuse a first load grid that would not rise from loads.smallest_pf to a port's max_capacitance."""
+    for port, load in max_caps.items():
+        if not macro.smallest_load_pf < load:
+            raise SweepError(f"{macro.yaml_path}: loads.smallest_pf {macro.smallest_load_pf:g} pF is not below the "
+                             f"max_capacitance of {port}, {load:g} pF")
+
+
 def make_setting(macro, corner_name, build="build", jobs=None, header=None):
     jobs = check_jobs(jobs)
     corner = kit.corner(corner_name)
@@ -498,6 +506,7 @@ def sweep(macro, corner_name, build="build", jobs=None, progress=_say):
     guesses = estimates(setting, coarse, coarse_slews)
 
     max_caps, history = max_capacitance(setting, ports, slews, guesses, stats, progress)
+    check_smallest_load(macro, max_caps)
     loads = {port: geometric(macro.smallest_load_pf, max_caps[port], macro.load_points) for port in ports}
     first_loads = dict(loads)
 

@@ -88,6 +88,19 @@ def test_smallest_load_in_exponent_form_fails_in_one_line(tmp_path, capsys):
     assert "loads.smallest_pf '5e-4' is text to YAML, not a number" in one_line(capsys)
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("smallest_pf: 0.0005", "smallest_pf: 500", "loads.smallest_pf must be a number of pF from 0.0005 to 5, got 500"),
+    ("layer: met2", "layer: met9", "crosstalk.layer 'met9' is not a routing layer of the kit's tech LEF"),
+    ("corner: tt", "corner: nokit", "corner 'nokit' is not a known corner (known corners: tt)"),
+])
+def test_macro_value_out_of_range_fails_in_one_line_naming_the_file_and_key(tmp_path, capsys, old, new, message):
+    status, yaml_path = sweep_of(tmp_path, lambda text: text.replace(old, new))
+    assert status == 1
+    line = one_line(capsys)
+    assert line.startswith(f"ivex sweep: {yaml_path}: ") and message in line
+    assert not (tmp_path / "build").exists()
+
+
 def test_pending_without_its_file_fails_with_the_prefix(tmp_path, capsys):
     assert cli.main(["pending", str(tmp_path / "nosuchfile")]) == 2
     assert one_line(capsys) == f"ivex pending: {tmp_path / 'nosuchfile'}: no such file"

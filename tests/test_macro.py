@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from ivex import macro
+from ivex.xtalk import wires
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -175,35 +176,51 @@ def test_repeated_key_fails(tmp_path, old, new, message):
 
 @pytest.mark.parametrize("value, message", [
     ("5e-4", "loads.smallest_pf '5e-4' is text to YAML, not a number"),
-    ("0", "loads.smallest_pf must be a positive number in pF, got 0"),
+    ("0", "loads.smallest_pf must be a number of pF from 0.0005 to 5, got 0"),
+    ("0.000499", "got 0.000499"),
+    ("5.001", "got 5.001"),
+    ("500", "got 500"),
     ("-0.0005", "got -0.0005"),
     (".nan", "got nan"),
     (".inf", "got inf"),
     ("true", "got True"),
 ])
-def test_smallest_load_that_is_not_a_positive_number_fails(tmp_path, value, message):
+def test_smallest_load_outside_the_coarse_loads_fails(tmp_path, value, message):
     path = copy_macro(tmp_path)
     path.write_text(path.read_text().replace("smallest_pf: 0.0005", f"smallest_pf: {value}"))
-    with pytest.raises(macro.MacroError, match=re.escape(message)):
+    with pytest.raises(macro.MacroError, match=re.escape(f"{path}: {message}" if "must" in message else message)):
         macro.load(path)
 
 
-@pytest.mark.parametrize("value", ["5.0e-4", "0.0005"])
-def test_smallest_load_with_a_point_reads(tmp_path, value):
+@pytest.mark.parametrize("value, load", [("5.0e-4", 0.0005), ("0.0005", 0.0005), ("5.0", 5.0)])
+def test_smallest_load_within_the_coarse_loads_reads(tmp_path, value, load):
     path = copy_macro(tmp_path)
     path.write_text(path.read_text().replace("smallest_pf: 0.0005", f"smallest_pf: {value}"))
-    assert macro.load(path).smallest_load_pf == 0.0005
+    assert macro.load(path).smallest_load_pf == load
 
 
-@pytest.mark.parametrize("value, good", [("2", True), ("1", False), ("true", False), ("2.0", False)])
-def test_load_points_from_two(tmp_path, value, good):
+@pytest.mark.parametrize("value, good", [("2", True), ("15", True), ("1", False), ("16", False), ("true", False),
+                                         ("2.0", False), ("seven", False)])
+def test_load_points_from_two_to_the_index_limit(tmp_path, value, good):
     path = copy_macro(tmp_path)
     path.write_text(path.read_text().replace("points: 7", f"points: {value}"))
     if good:
-        assert macro.load(path).load_points == 2
+        assert macro.load(path).load_points == int(value)
     else:
-        with pytest.raises(macro.MacroError, match=re.escape(f"at least 2, got {value.title()}")):
+        shown = {"true": "True", "seven": "'seven'"}.get(value, value)
+        with pytest.raises(macro.MacroError, match=re.escape(f"loads.points must be an integer from 2 to 15, "
+                                                             f"got {shown}")):
             macro.load(path)
+
+
+@pytest.mark.parametrize("value", ["nokit", "TT", "[tt]"])
+def test_unknown_corner_names_the_file_and_the_key(tmp_path, value):
+    path = copy_macro(tmp_path)
+    path.write_text(path.read_text().replace("corner: tt", f"corner: {value}"))
+    message = f"{path}: corner must be a name" if value == "[tt]" else \
+        f"{path}: corner {value!r} is not a known corner (known corners: tt)"
+    with pytest.raises(macro.MacroError, match=re.escape(message)):
+        macro.load(path)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -236,6 +253,11 @@ def test_crosstalk_sets_are_read():
     ("slews_ns: [0.1, 0.5]", "slews_ns: []", "list of numbers"),
     ("  layer: met2\n", "", "missing key 'layer'"),
     ("  check:", "  judge:", "unknown key 'judge'"),
+    ("lengths_um: [200, 1000, 4000]", "lengths_um: [0.999, 1000, 4000]",
+     r"crosstalk.check.lengths_um: length 0.999 um on met2; it must be from 1 to 6000 um"),
+    ("lengths_um: [100, 500, 2000, 6000]", "lengths_um: [100, 500, 2000, 6000.5]",
+     r"crosstalk.fit.lengths_um: length 6000.5 um on met2; it must be from 1 to 6000 um"),
+    ("layer: met2", "layer: li1", r"crosstalk.fit.lengths_um: length 2000 um on li1; it must be from 1 to 1000 um"),
 ])
 def test_bad_crosstalk_sets_fail(tmp_path, old, new, message):
     path = copy_macro(tmp_path)
@@ -244,6 +266,28 @@ def test_bad_crosstalk_sets_fail(tmp_path, old, new, message):
     path.write_text(text.replace(old, new))
     with pytest.raises(macro.MacroError, match=message):
         macro.load(path)
+
+
+@pytest.mark.parametrize("layer", ["met9", "nwell", "mcon", "metal2", "[met2]"])
+def test_crosstalk_layer_not_routed_in_the_tech_lef_fails(tmp_path, layer):
+    path = copy_macro(tmp_path)
+    path.write_text(path.read_text().replace("layer: met2", f"layer: {layer}"))
+    if layer == "[met2]":
+        message = f"{path}: crosstalk: layer must be a name"
+    else:
+        message = (f"{path}: crosstalk.layer {layer!r} is not a routing layer of the kit's tech LEF "
+                   f"{wires.tech_lef_path('tt')} (layers: li1, met1, met2, met3, met4, met5)")
+    with pytest.raises(macro.MacroError, match=re.escape(message)):
+        macro.load(path)
+
+
+@pytest.mark.parametrize("old, new", [("lengths_um: [200, 1000, 4000]", "lengths_um: [1.0, 1000, 4000]"),
+                                      ("lengths_um: [100, 500, 2000, 6000]", "lengths_um: [100, 500, 2000, 6000.0]"),
+                                      ("layer: met2", "layer: met5")])
+def test_crosstalk_lengths_at_their_limits_pass(tmp_path, old, new):
+    path = copy_macro(tmp_path)
+    path.write_text(path.read_text().replace(old, new))
+    assert macro.load(path).crosstalk.layer in ("met2", "met5")
 
 
 def test_sets_just_apart_pass(tmp_path):

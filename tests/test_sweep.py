@@ -250,3 +250,18 @@ def test_added_index_points_come_from_the_written_index():
 
     # a slew that differs from the kit's only in its seventh digit is the kit's own
     assert sweep.added_points([kit_index[3] * (1 + 1e-7)], kit_index) == []
+
+
+# FIRST LOAD GRID
+
+@pytest.mark.parametrize("max_caps", [{"out0": 1.5, "out1": 0.5}, {"out1": 0.5, "out0": 1.5}])
+@pytest.mark.parametrize("smallest, passes", [(0.4999, True), (0.5, False), (0.6, False)])
+def test_smallest_load_below_every_max_capacitance(max_caps, smallest, passes):
+    design = macro.load(ROOT / "macro" / "macro.yaml")
+    design.smallest_load_pf = smallest
+    if passes:
+        sweep.check_smallest_load(design, max_caps)
+    else:
+        with pytest.raises(sweep.SweepError, match=re.escape(
+                f"macro.yaml: loads.smallest_pf {smallest:g} pF is not below the max_capacitance of out1, 0.5 pF")):
+            sweep.check_smallest_load(design, max_caps)

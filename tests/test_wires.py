@@ -80,6 +80,31 @@ def test_unreadable_lef_width_fails(tmp_path):
     assert wires.read_lef(lef, ["met2"])[1]["met2"].width_um == 0.14
 
 
+def test_routing_layers_leave_out_wells_and_cuts():
+    assert wires.routing_layers(CASES / "three_layers.tlef") == ["li1", "met1", "met2"]
+    assert wires.routing_layers(wires.tech_lef_path("tt")) == ["li1", "met1", "met2", "met3", "met4", "met5"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("END met1", "END metal1", "LAYER met1 has no END met1"),
+    ("TYPE ROUTING ;\n  DIRECTION HORIZONTAL", "TYPE ROUTING\n  DIRECTION HORIZONTAL",
+     "TYPE of layer met1 is not one word"),
+    ("  TYPE CUT ;\n", "", "TYPE of layer via is missing"),
+])
+def test_garbled_lef_fails_to_list_its_routing_layers(tmp_path, old, new, message):
+    text = (CASES / "three_layers.tlef").read_text()
+    assert old in text
+    lef = tmp_path / "bad.tlef"
+    lef.write_text(text.replace(old, new, 1))
+    with pytest.raises(WireError, match=message):
+        wires.routing_layers(lef)
+
+
+def test_missing_lef_fails_to_list_its_routing_layers(tmp_path):
+    with pytest.raises(WireError, match="cannot read the tech LEF"):
+        wires.routing_layers(tmp_path / "gone.tlef")
+
+
 # ARGUMENTS
 
 def test_unknown_layer_names_the_layers():

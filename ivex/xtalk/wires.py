@@ -184,16 +184,16 @@ _NAMED_BLOCKS = ("LAYER", "VIA", "VIARULE", "NONDEFAULTRULE", "SITE", "MACRO", "
 _KEYWORD_BLOCKS = ("UNITS", "PROPERTYDEFINITIONS", "SPACING")
 
 
-def read_lef(path, names=tuple(LAYERS)):
-    """Return the manufacturing grid (um) and the named routing layers of a tech LEF."""
-    path = Path(path)
+def _read_tokens(path):
     try:
         text = path.read_text(encoding="latin-1")
     except OSError as error:
         raise WireError(f"{path}: cannot read the tech LEF ({error.strerror})") from None
-    tokens = _lef_tokens(text, path)
+    return _lef_tokens(text, path)
 
-    # top-level blocks and statements
+
+def _blocks(tokens, path):
+    """The LAYER blocks by name, and the MANUFACTURINGGRID statements, of a tech LEF's tokens."""
     blocks = {}
     grids = []
     index = 0
@@ -221,7 +221,13 @@ def read_lef(path, names=tuple(LAYERS)):
             if word == "MANUFACTURINGGRID":
                 grids.append(tokens[index:end + 1])
             index = end + 1
+    return blocks, grids
 
+
+def read_lef(path, names=tuple(LAYERS)):
+    """Return the manufacturing grid (um) and the named routing layers of a tech LEF."""
+    path = Path(path)
+    blocks, grids = _blocks(_read_tokens(path), path)
     if len(grids) != 1:
         state = "missing" if not grids else f"given {len(grids)} times"
         raise WireError(f"{path}: MANUFACTURINGGRID is {state}")
@@ -239,6 +245,21 @@ def read_lef(path, names=tuple(LAYERS)):
         statements = _statements(blocks[name][0], path, f"layer {name}")
         layers[name] = _lef_layer(name, statements, path)
     return grid, layers
+
+
+def routing_layers(path):
+    """Names of the tech LEF's layers of TYPE ROUTING, in the file's order."""
+    path = Path(path)
+    blocks, _ = _blocks(_read_tokens(path), path)
+    found = []
+    for name, bodies in blocks.items():
+        for body in bodies:
+            kind = _single(_statements(body, path, f"layer {name}"), "TYPE", name, path)
+            if len(kind) != 2:
+                raise WireError(f"{path}:{kind[0][1]}: TYPE of layer {name} is not one word")
+            if kind[1][0].upper() == "ROUTING" and name not in found:
+                found.append(name)
+    return found
 
 
 def tech_lef_path(corner_name="tt"):
