@@ -114,11 +114,15 @@ def run_ecsm(macro_path="macro/macro.yaml", corner=None, build="build", header=N
     setting = sweep.make_setting(design, corner, build, jobs, header=header)
     setting.work = work / "run"
 
+    # A stale sweep is refused as ivex ecsm refuses it. signoff's netlist includes the macro's from its own
+    # file, so the sweep's inputs are those of the netlist that macro.yaml names.
     result = liberty.load_result(build, setting.corner.name, design.name)
+    swept = design if netlist is None else macro_module.load(macro_path)
+    liberty.check_inputs(result, swept, setting.corner.name, build)
     path = Path(build) / "lib" / setting.corner.name / \
         f"{liberty.library_name(design.name, setting.corner.liberty_corner)}.lib"
     if path.is_file():
-        liberty.check_written(path, result, design, setting.corner.name, build)
+        liberty.check_written(path, result, swept, setting.corner.name, build)
     waveforms = ecsm.read_liberty(path)
     pending_path = pending_path or Path(macro_path).resolve().parent.parent / "signoff" / "pending"
     withheld = withheld_rows(result, waveforms, setting.corner.name, pending_path)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ivex import bench, ecsm, kit, liberty, sweep
+from ivex import bench, ecsm, kit, liberty, macro, sweep
 from ivex.bench import BenchError
 from ivex.spice.deck import Point
 
@@ -185,12 +185,18 @@ def test_run_without_sweep_result(tmp_path, signoff_unset):
         bench.run_ecsm(MACRO, corner="tt", build=build, header=header)
 
 
+def sweep_record(tmp_path, **fields):
+    """A sweep result of the current inputs, as a sweep would record them."""
+    inputs = sweep.current_digests(macro.load(MACRO), "tt", tmp_path / "digests")
+    result = tmp_path / "build" / "sweep" / "tt" / "ivex_drv4.json"
+    result.parent.mkdir(parents=True)
+    result.write_text(json.dumps({"macro": "ivex_drv4", "ports": {}, "inputs": inputs, **fields}))
+    return tmp_path / "build"
+
+
 def test_run_without_liberty(tmp_path, signoff_unset):
     header = kit.write_model_header("tt", tmp_path / "header.spice")
-    build = tmp_path / "build"
-    result = build / "sweep" / "tt" / "ivex_drv4.json"
-    result.parent.mkdir(parents=True)
-    result.write_text(json.dumps({"macro": "ivex_drv4", "ports": {}}))
+    build = sweep_record(tmp_path)
     missing = build / "lib" / "tt" / "ivex_drv4__tt_025C_1v80.lib"
     with pytest.raises(ecsm.EcsmError, match=re.escape(f"{missing}: cannot read")):
         bench.run_ecsm(MACRO, corner="tt", build=build, header=header)
@@ -199,16 +205,22 @@ def test_run_without_liberty(tmp_path, signoff_unset):
 
 def test_run_on_a_liberty_from_another_sweep(tmp_path, signoff_unset):
     header = kit.write_model_header("tt", tmp_path / "header.spice")
-    build = tmp_path / "build"
-    result = build / "sweep" / "tt" / "ivex_drv4.json"
-    result.parent.mkdir(parents=True)
-    result.write_text(json.dumps({"macro": "ivex_drv4", "ports": {}, "run": "0123456789ab"}))
+    build = sweep_record(tmp_path, run="0123456789ab")
     written = build / "lib" / "tt" / "ivex_drv4__tt_025C_1v80.lib"
     written.parent.mkdir(parents=True)
     written.write_text("/* Written by ivex emit from ivex_drv4.sp and macro.yaml; run ba9876543210. */\n")
     with pytest.raises(liberty.LibertyError, match="written from sweep run ba9876543210, but .* records run "
                                                    "0123456789ab"):
         bench.run_ecsm(MACRO, corner="tt", build=build, header=header)
+
+
+def test_run_on_a_sweep_without_its_inputs(tmp_path, signoff_unset):
+    header = kit.write_model_header("tt", tmp_path / "header.spice")
+    result = tmp_path / "build" / "sweep" / "tt" / "ivex_drv4.json"
+    result.parent.mkdir(parents=True)
+    result.write_text(json.dumps({"macro": "ivex_drv4", "ports": {}, "run": "0123456789ab"}))
+    with pytest.raises(liberty.LibertyError, match="the sweep does not record its inputs; run 'ivex sweep' again"):
+        bench.run_ecsm(MACRO, corner="tt", build=tmp_path / "build", header=header)
 
 
 def test_a_port_with_no_waveforms_on_either_edge_is_refused(tmp_path):

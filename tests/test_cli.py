@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 from macro_copy import copy_macro, narrow_port2_pfet
 
-from ivex import cli, ecsm, kit, liberty, macro, sweep
+from ivex import bench, cli, ecsm, kit, liberty, macro, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -357,6 +357,71 @@ def test_grid_value_load_units(text, same):
 def test_grid_value_garbled(text):
     with pytest.raises(ecsm.EcsmError, match="neither a grid position nor a value in ns or ps"):
         ecsm.grid_value(text, "slew", [0.01, 0.05, 0.2])
+
+
+# STALE BENCH
+
+def bench_ecsm(tmp_path, yaml_path, build, *words):
+    return cli.main(["bench", "ecsm", "--corner", "tt", "--header", str(tmp_path / "header" / "header.spice"),
+                     "--macro", str(yaml_path), "--build", str(build), "--work", str(tmp_path / "work"), *words])
+
+
+@pytest.fixture
+def bench_stops(monkeypatch):
+    """Stop the bench at its first step after the checks of the sweep, before any run."""
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+
+    def stop(*args, **kwargs):
+        raise bench.BenchError("stopped after the checks")
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("a run started")
+
+    monkeypatch.setattr(bench, "withheld_rows", stop)
+    monkeypatch.setattr(bench, "execute", refuse)
+
+
+def test_bench_ecsm_after_one_port_edit_names_the_netlist(tmp_path, capsys, bench_stops):
+    yaml_path = copy_macro(tmp_path / "macro")
+    build = ecsm_build(tmp_path, yaml_path)
+    assert bench_ecsm(tmp_path, yaml_path, build) == 1
+    assert one_line(capsys) == "ivex bench: stopped after the checks"
+
+    netlist = tmp_path / "macro" / "ivex_drv4.sp"
+    narrow_port2_pfet(netlist)
+    assert bench_ecsm(tmp_path, yaml_path, build) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.strip().splitlines() == [
+        f"ivex bench: {build / 'sweep' / 'tt' / 'ivex_drv4.json'}: the netlist {netlist.resolve()} changed since "
+        "the sweep; run 'ivex sweep' again"]
+    assert not (tmp_path / "work").exists()
+
+
+def test_bench_ecsm_judges_the_sweep_by_the_netlist_of_macro_yaml(tmp_path, capsys, bench_stops):
+    yaml_path = copy_macro(tmp_path / "macro")
+    build = ecsm_build(tmp_path, yaml_path)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'.include "{tmp_path / "macro" / "ivex_drv4.sp"}"\n')
+    assert bench_ecsm(tmp_path, yaml_path, build, "--netlist", str(cells)) == 1
+    assert one_line(capsys) == "ivex bench: stopped after the checks"
+
+    narrow_port2_pfet(tmp_path / "macro" / "ivex_drv4.sp")
+    assert bench_ecsm(tmp_path, yaml_path, build, "--netlist", str(cells)) == 1
+    assert "ivex_drv4.sp changed since the sweep; run 'ivex sweep' again" in one_line(capsys)
+
+
+def test_bench_ecsm_liberty_from_another_run_is_refused(tmp_path, capsys, bench_stops):
+    build = ecsm_build(tmp_path, sweep_run=OLDER_RUN)
+    assert bench_ecsm(tmp_path, MACRO, build) == 1
+    assert f"written from sweep run {RUN}, but " in one_line(capsys)
+
+
+def test_bench_ecsm_without_a_sweep_fails(tmp_path, capsys, bench_stops):
+    kit.write_model_header("tt", tmp_path / "header" / "header.spice")
+    assert bench_ecsm(tmp_path, MACRO, tmp_path / "build") == 1
+    assert "no sweep result" in one_line(capsys)
 
 
 # DEVICE DATA
