@@ -33,10 +33,10 @@ CI builds into `.ci/build`, which it empties at the start, and leaves the cache 
 | `ivex emit --liberty --corner tt` | writes the macro Liberty of the corner from the sweep | the sweep, ngspice, the PDK |
 | `ivex ecsm out2 --slew 3 --load 4 [--edge rise] [--grid]` | prints the output waveform of a port from the written Liberty: the time from the input's 50 % crossing at each fraction of the swing, interpolated between grid points (positions are 1-based, values take a unit: `0.12ns`, `35ff`) | the Liberty, the PDK |
 | `ivex bench ecsm --corner tt --header build/sweep/tt/header.spice` | signoff's bench `ecsm`: plays each interpolated waveform back in ngspice against the transistor run at the check points and prints `out0_dv_mv` to `out3_dv_mv` | the sweep and the Liberty, ngspice, the PDK |
-| `ivex bench xtalk --corner tt --header build/xtalk/tt/header.spice` | signoff's bench `xtalk`: the known-Tr study over the crosstalk check points of every ordered port pair, the model against a linear ladder on the same ideal ramps, and its worst relative error as `known_tr_err_pct` | ngspice, Magic, the PDK |
+| `ivex bench xtalk --corner tt --header build/sweep/tt/header.spice` | signoff's bench `xtalk`: the known-Tr study over the crosstalk check points of every ordered port pair, the model against a linear ladder on the same ideal ramps, and its worst relative error as `known_tr_err_pct` | ngspice, Magic, the PDK |
 | `ivex device out0 [--corner tt]` | prints the port's output nfet and pfet (resistance at the origin, Idsat, Vt, per device and per micron of width), its output capacitance held low and held high with the gates held and with the pre-driver in place, and the input capacitance of the sky130_fd_sc_hd__inv_2 receiver | ngspice, the PDK |
 | `ivex wire met2 [--spacing 0.32] [--corner tt]` | prints the layer's R per micron and the ground and coupling capacitance per micron of three parallel lines extracted by Magic | Magic, the PDK |
-| `ivex xtalk out0 --aggr out1 --length 1000 --layer met2 [--spacing 0.32] [--corner tt] [--tr 300] [--slew 0.1]` | prints the crosstalk model's inputs for both aggressor edges with their values, units and sources (device, wire and Tr runs), and Vmax/VDD of the victim from the model, for a rising aggressor against a victim held low and a falling one against a victim held high. The ngspice column is the three-line ladder with the transistor drivers at the given `--slew`, with its run. The ECSM-aggressor column waits on the ECSM aggressor | ngspice, Magic, the PDK |
+| `ivex xtalk out0 --aggr out1 --length 1000 --layer met2 [--spacing 0.32] [--corner tt] [--slew 0.1 \| --tr 300]` | prints the crosstalk model's inputs for both aggressor edges with their values, units and sources (device, wire and Tr runs), and Vmax/VDD of the victim from the model, for a rising aggressor against a victim held low and a falling one against a victim held high. The ngspice column is the three-line ladder with the transistor drivers at the given `--slew`, with its run, so both columns describe the same aggressor. With `--tr` the ngspice column is left out. The ECSM-aggressor column waits on the ECSM aggressor | ngspice, Magic, the PDK |
 | `ivex pending [signoff/pending]` | prints signoff/pending and fails when a row parks an accuracy gate | nothing |
 
 IVEX runs ngspice under `stdbuf` from GNU coreutils, which keeps its log line-buffered. `emit` runs ngspice only to compare its version with the one the sweep recorded. OpenSTA, Yosys, Icarus Verilog and `signoff` are needed only for the sign-off.
@@ -45,15 +45,31 @@ signoff runs `ivex bench ecsm` with its corner, model header, netlist and work f
 
 The spacing of `ivex wire` is the edge-to-edge spacing of the three lines in um. It must lie on the 5 nm manufacturing grid, at or above the layer's minimum spacing and below 8 um, the side halo of the kit's extract style, because Magic extracts no coupling at or past it. Without `--spacing` the lines are placed at the layer's pitch.
 
-The crosstalk model of `ivex xtalk` takes the victim's driver and both lines from `ivex device` and `ivex wire`. Its ngspice reference, the fit and check points of macro/macro.yaml and the studies that chose the Tr measure and the victim's output capacitance are in doc/crosstalk_reference.rst. Both aggressor lines are driven by the port named in `--aggr`. The length is in um and must be above 0, and the spacing follows the rules of `ivex wire`.
+The crosstalk model of `ivex xtalk` takes the victim's driver and both lines from `ivex device` and `ivex wire`. Of the two output capacitances that `ivex device` prints, the model uses the one with the gates held at a rail. Its ngspice reference, the fit and check points of macro/macro.yaml and the studies that chose the Tr measure and the victim's output capacitance are in doc/crosstalk_reference.rst. Both aggressor lines are driven by the port named in `--aggr`. The length, input slew and Tr must lie within the limits below, and the spacing follows the rules of `ivex wire`.
 
-Until the Tr macromodel lands, the aggressor's Tr is measured in one ngspice run per aggressor port, layer, spacing, length, input slew and corner. The aggressor port, wired as in the sweep, is driven by an ideal ramp whose 20 to 80 % time is `--slew` (0.1 ns by default). It drives one line of N L-sections, which hold the line's R and its outer ground and coupling capacitance to ground, with a sky130_fd_sc_hd__inv_2 at the far end. Tr is the near end's 20 to 80 % time over 0.6, for the rising and the falling edge, and both edges are cached like every other point. Each edge is simulated until 1 ns plus ten settling time constants after its input ramp, the time constant being VDD/Idsat of the switching output device plus the line R, times CL and the port's own output capacitance. The 1 ns allows for the pre-driver, which the device data does not cover. A near end that has not passed 80 % by then fails, naming its deck. `--tr` sets Tr in ps for both edges and skips the run.
+Until the Tr macromodel lands, the aggressor's Tr is measured in one ngspice run per aggressor port, layer, spacing, length, input slew and corner. The aggressor port, wired as in the sweep, is driven by an ideal ramp whose 20 to 80 % time is `--slew` (0.1 ns by default). It drives one line of N L-sections, which hold the line's R and its outer ground and coupling capacitance to ground, with a sky130_fd_sc_hd__inv_2 at the far end. Tr is the near end's 20 to 80 % time over 0.6, for the rising and the falling edge, and both edges are cached like every other point. Each edge is simulated until 1 ns plus ten settling time constants after its input ramp, the time constant being VDD/Idsat of the switching output device plus the line R, times CL and the port's own output capacitance. The 1 ns allows for the pre-driver, which the device data does not cover. A near end that has not passed 80 % by then fails, naming its deck. `--tr` sets Tr in ps for both edges and skips the run. It also leaves out the ngspice ladder, whose aggressors are the ports driven at an input slew and not ramps of the given Tr, and `--slew` is refused with it.
 
 Simulated points are cached under `build/cache`, keyed by content. A second sweep with nothing changed runs no ngspice. The sweep prints a line as each stage starts, with its decks, the points to simulate and the points already cached, or one line when the whole stage is cached. While ngspice runs, a line follows every tenth of the stage's points (every ten points at least). The last line gives the ngspice processes, the points simulated and the points found in the cache, and a point that several refinement rounds look up is counted once. Magic extractions of `ivex wire` are cached under `build/cache/wires`, keyed by the content of the tech file and the Magic version.
 
 Every deck runs in the simulator mode that the kit's ngspice init file sets (`ngbehavior=hsa`), which IVEX writes beside the deck as `.spiceinit`, so a user's own `~/.spiceinit` is not read. Each transient stops at four times its stop time over its maximum step in time points, and a run that reaches that limit fails, naming its deck and log.
 
-Ctrl-C or SIGTERM during a sweep ends the running ngspice processes, prints one line and exits with status 130. A signal that comes while the command still loads NumPy, SciPy and liberty-parser stops it as soon as they are loaded. Every point simulated before the stop stays cached, so the next sweep continues from there. `ivex emit` refuses a sweep whose netlist, `macro.yaml`, model header, simulator mode, deck templates or ngspice version has changed since, and names what changed. `ivex ecsm` refuses a Liberty in the same case, and also one written from another sweep run than the one recorded.
+Ctrl-C or SIGTERM during a sweep ends the running ngspice processes, prints one line and exits with status 130. A signal that comes while the command still loads NumPy, SciPy and liberty-parser stops it as soon as they are loaded. A Ctrl-C in about the first 90 ms, while Python starts and imports ivex.cli, still ends in Python's own traceback or kills the command without a line (plan:cli:early_interrupt on signoff/pending). Every point simulated before the stop stays cached, so the next sweep continues from there. `ivex emit` refuses a sweep whose netlist, `macro.yaml`, model header, simulator mode, deck templates or ngspice version has changed since, and names what changed. `ivex ecsm` refuses a Liberty in the same case, and also one written from another sweep run than the one recorded. `ivex bench ecsm` refuses both before any run.
+
+### Limits
+
+A value outside these ranges is refused in one line that names it, its option or key and the range. Every range but the comparison with max_capacitance is checked before any ngspice or Magic run. The runs behind the length and Tr limits are given with their constants in ivex/xtalk/inputs.py.
+
+| Input | Range |
+|---|---|
+| `--length` of `ivex xtalk`, `crosstalk` lengths in macro.yaml | 1 to 6000 um, or 1 to 1000 um on li1 |
+| `--slew` of `ivex xtalk`, `crosstalk` slews in macro.yaml | the corner's slew grid of the sweep, 0.01 to 1.5 ns at tt |
+| `--tr` of `ivex xtalk` | 10 to 5000 ps |
+| `loads.smallest_pf` in macro.yaml | 0.0005 to 5 pF, the loads of the sweep's coarse runs, and below every port's max_capacitance |
+| `loads.points` in macro.yaml | 2 to 15, the most points that the refinement lets an index hold |
+| `crosstalk.layer` in macro.yaml | a routing layer of the corner's tech LEF (li1, met1 to met5) |
+| `corner` in macro.yaml | a corner that IVEX builds (tt) |
+
+The input slew is held to the slew grid because the Tr macromodel will read the pre-driver's ramp from the sweep's tables at that slew.
 
 ## Sign-off
 
