@@ -39,7 +39,7 @@ class Line:
 
 def line(wire, length_um, sections=None):
     """sections: a section count in place of the model's rule, for the check against a finer ladder."""
-    inputs.check_length(length_um)
+    inputs.check_length(length_um, wire.layer)
     count = model.sections(length_um) if sections is None else sections
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise ReferenceError(f"{count!r} ladder sections at {length_um:g} um; there must be a whole number of at "
@@ -350,7 +350,7 @@ def transistor_plan(ctx, lengths_um, slews_ns, name="ladder", sections=None):
                             f"victim {ctx.victim} held, aggressor {ctx.aggressor} on lines a and b, "
                             f"{ctx.wire.layer} {length:g} um")
         for slew in slews_ns:
-            slew = transition.check_slew(slew)
+            slew = transition.check_slew(slew, ctx.setting.library.slew_index)
             for edge in EDGES:
                 case = Case(float(length), slew, edge)
                 ramp = ctx.setting.ramp_s(slew, edge)
