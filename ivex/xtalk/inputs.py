@@ -10,13 +10,14 @@ COUT_TEXT = {"held": "gates held at a rail", "port": "pre-driver in place, input
 # LIMITS
 # Shorter lines make the ladder so stiff that ngspice cuts its step below the float32 resolution of the
 # cached times. On met5, the layer of least R, that starts at 0.1 um with 20 sections and at 0.3 um with
-# 60, and 0.02 um reaches the point-count limit. 1 um runs clean with 60 sections at 0.01 and 1.5 ns.
+# 60, and 0.02 um reaches the point-count limit. 1 um runs clean with 100 sections at 0.01 and 1.5 ns on
+# met5 and met2.
 MIN_LENGTH_UM = 1.0
 
-# The ladder's run time and memory grow with about the cube of the length. Victim out1 against aggressor
-# out0 at 0.01 ns, the longest stop time, takes 82 s and 0.9 GB at 6000 um of met2 with 120 sections and
-# 219 s and 2.4 GB with 360. At 10000 um it took 362 s with 200 sections, and with 600 it passed 7 GB.
-# li1 takes 69 s and 0.6 GB at 1000 um (93 s and 1.0 GB with 60 sections), and 178 s and 1.4 GB at 1500 um.
+# The ladder's run time and memory grow faster than the length. Victim out1 against aggressor out0 at
+# 0.01 ns, the longest stop time, takes 60 s and 0.6 GB for both edges at 6000 um of met2 with 120 sections,
+# and 74 s and 0.7 GB at 1000 um of li1 with 100. With the earlier stop time, five of the model's tau2,
+# 10000 um took 362 s with 200 sections and passed 7 GB with 600, and li1 took 178 s at 1500 um.
 MAX_LENGTH_UM = {"li1": 1000.0, "met1": 6000.0, "met2": 6000.0, "met3": 6000.0, "met4": 6000.0, "met5": 6000.0}
 
 # The measured near-end Tr over those lengths and the tt slew grid runs from 27.6 ps (out0 falling, 1 um,
