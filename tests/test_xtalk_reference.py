@@ -146,6 +146,46 @@ def test_deck_places_the_drivers_and_receivers(made_up):
     assert "alter vvictim dc = 1.8\n" in setups["fall"] + "\n"
 
 
+# TIME BOUNDS
+
+def test_slowest_time_constant_worked_by_hand(made_up):
+    # One section of 1000 ohm and coupling too small to matter, so each line is a two-node RC chain:
+    # drivers of 1.8 V / 2 mA = 900 ohm with the larger output capacitance, 8 fF, at the near end, and the
+    # line's ground capacitance and the 4 fF receiver at the far end. Lines a and b fold into one of twice
+    # the conductance and capacitance: 450 ohm and 16 fF, then 500 ohm and 88 fF. Its time constants are
+    # the roots of 1 + b1 s + b2 s^2 with b1 = 16 x 450 + 88 x 450 + 88 x 500 fF ohm = 90.8 ps and
+    # b2 = 16 x 88 x 450 x 500 fF^2 ohm^2 = 3.168e-22 s^2, so the slower is (b1 + sqrt(b1^2 - 4 b2)) / 2
+    # = 87.166 ps. The victim's chain, 900 ohm and 8 fF, then 1000 ohm and 14 fF, is slower than 30.5 ps.
+    geometry = reference.Line(length_um=1000.0, sections=1, r_ohm=1000.0, c_middle_f=10e-15, c_outer_f=40e-15,
+                              c_coupling_f=1e-24)
+    driver, settling = reference.time_bounds(made_up, geometry, "rise")
+    assert settling == pytest.approx(87.166e-12, rel=1e-4)
+    assert driver == pytest.approx(900.0 * (40e-15 + 1e-24 + 4e-15 + 8e-15), rel=1e-9)
+
+
+def test_slower_victim_sets_the_bound(made_up):
+    # the victim's holder at a tenth of the current makes its own chain the slower one
+    victim = made_up.ports["out0"]
+    made_up.ports = dict(made_up.ports, out0=dataclasses.replace(victim, nfet=dataclasses.replace(victim.nfet,
+                                                                                                  idsat_a=2e-4)))
+    geometry = reference.Line(length_um=1000.0, sections=1, r_ohm=1000.0, c_middle_f=10e-15, c_outer_f=40e-15,
+                              c_coupling_f=1e-24)
+    _, rising = reference.time_bounds(made_up, geometry, "rise")
+    _, falling = reference.time_bounds(made_up, geometry, "fall")
+
+    # 9000 ohm and 8 fF, then 1000 ohm and 14 fF: b1 = 72 + 126 + 14 ps, b2 = 8 x 14 x 9000 x 1000 fF^2 ohm^2
+    b1, b2 = 212e-12, 8e-15 * 14e-15 * 9000.0 * 1000.0
+    assert rising == pytest.approx((b1 + (b1 * b1 - 4 * b2) ** 0.5) / 2, rel=1e-4)
+    assert falling == pytest.approx(87.166e-12, rel=1e-4)
+
+
+def test_bound_grows_with_the_coupling(made_up):
+    thin = reference.Line(length_um=1000.0, sections=10, r_ohm=1000.0, c_middle_f=10e-15, c_outer_f=40e-15,
+                          c_coupling_f=1e-15)
+    thick = dataclasses.replace(thin, c_coupling_f=80e-15)
+    assert reference.time_bounds(made_up, thick, "rise")[1] > reference.time_bounds(made_up, thin, "rise")[1]
+
+
 def test_missing_wire_figure_fails(made_up):
     made_up.wire = dataclasses.replace(WIRE, c_coupling_af_per_um=None)
     with pytest.raises(ReferenceError, match="coupling C per um from ivex wire is None"):
