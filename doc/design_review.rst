@@ -583,7 +583,7 @@ pre-study. We carry them here with what covers each in the project.
        signoff/pending with its error; the lumping study under
        ``plan:review:finding46``
    * - 47
-     - A held-out case on met3 is 17.9 % low rising and 20.7 % low falling,
+     - A case on met3, outside the fit and check sets, is 17.9 % low rising and 20.7 % low falling,
        while the fit and check sets hold met2 alone.
      - high
      - Not built yet. The sets and the gate's sample are to cover met2 and

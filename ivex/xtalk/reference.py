@@ -242,8 +242,8 @@ def bounding_network(ctx, geometry, edge):
 
     Lines a and b switch together, so they are folded into one line of twice their conductance and
     capacitance; the victim answers only to that symmetric mode. Each driver is VDD / Idsat of its
-    device, which is above its V / I at every drain voltage up to VDD, with the larger of its port's two output
-    capacitances, and each receiver is its input capacitance."""
+    device, which is above its V / I at every drain voltage up to VDD, with the larger of its port's two
+    output capacitances, and each receiver is its input capacitance."""
     aggressor, victim = ctx.ports[ctx.aggressor], ctx.ports[ctx.victim]
     switching = aggressor.pfet if edge == "rise" else aggressor.nfet
     holder = victim.nfet if edge == "rise" else victim.pfet
@@ -349,13 +349,14 @@ def transistor_plan(ctx, lengths_um, slews_ns, name="ladder", sections=None):
         text = circuit_text(ctx, geometry, transistor_victim(ctx), transistor_aggressors(ctx),
                             f"victim {ctx.victim} held, aggressor {ctx.aggressor} on lines a and b, "
                             f"{ctx.wire.layer} {length:g} um")
+        bounds = {edge: time_bounds(ctx, geometry, edge) for edge in EDGES}
         for slew in slews_ns:
             slew = transition.check_slew(slew, ctx.setting.library.slew_index)
             for edge in EDGES:
                 case = Case(float(length), slew, edge)
                 ramp = ctx.setting.ramp_s(slew, edge)
                 low, high = (0.0, ctx.vdd) if edge == "rise" else (ctx.vdd, 0.0)
-                driver_s, settling_s = time_bounds(ctx, geometry, edge)
+                driver_s, settling_s = bounds[edge]
                 setup = [f"alter vvictim dc = {held_input(ctx.vdd, edge):g}",
                          f"alter @vaggressor[pwl] = [ {ramp_pwl(low, high, sweep.T_START, ramp)} ]"]
                 cases[case] = point(case, geometry, source, text, setup, ramp, min(ramp, driver_s), settling_s)
