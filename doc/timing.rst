@@ -1,7 +1,7 @@
 CI time on two cores
 ====================
 
-We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``b5c57af``) with an empty HOME and an empty environment apart from PATH and the PDK variables, pinned to two cores with ``taskset -c 0,1``. The test command writes each step's time to ``.ci/build/steps.txt``. The set-up line is the rest of the wall-clock time, which goes to the virtual environment and the pip install.
+We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``a2e4dc8``) with an empty HOME and an empty environment apart from PATH and the PDK variables, pinned to two cores with ``taskset -c 0,1`` while other work ran on the other cores. The test command writes each step's time to ``.ci/build/steps.txt``. The set-up line is the rest of the wall-clock time, which goes to the virtual environment and the pip install.
 
 .. list-table::
    :header-rows: 1
@@ -9,24 +9,25 @@ We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``b5c57a
    * - Step
      - Time (s)
    * - set-up (virtual environment, pip install)
-     - 42
+     - 45
    * - pytest
-     - 143
+     - 215
    * - ``ivex sweep macro/macro.yaml --corner tt`` from an empty cache
-     - 594
+     - 570
    * - ``ivex emit --liberty --corner tt``
      - 2
    * - ``signoff run signoff/ivex_drv4.toml -D build=.ci/build``
-     - 166
+     - 167
    * - whole run
-     - 947
+     - 999
 
-The run ended with exit status 0 and SIGNOFF PASS, with the lock check passed and four planted faults caught. Its sweep (run ``7cb37503cac4``) ran 40 ngspice processes and 9158 transients. signoff's spec step took 100 s, against 8 s without it in the first run below, so most of it is the bench ``xtalk``: the known-Tr study of doc/crosstalk_reference.rst over the check points of all 12 port pairs, 144 transistor-ladder and 144 linear-ladder transients in 24 ngspice processes, from an empty cache. pytest grew by the ladder reference's tests, which simulate the finding-16 point and the N and 4N ladders at 200 and 4000 um, and by the device runs with the whole port subcircuits.
+The run ended with exit status 0 and SIGNOFF PASS, with the lock check passed and four planted faults caught. Its sweep (run ``7cb37503cac4``) ran 40 ngspice processes and 9158 transients. signoff's spec step took 104 s. The bench ``xtalk`` took about 90 s of it, from its first ladder deck to its last log: the known-Tr study over the check points of all 12 port pairs, now with 100 sections a line and the stop time of the ladder's own time bound, 144 transistor-ladder and 144 linear-ladder transients from an empty cache. The bench ``ecsm`` waited for it on the build folder's lock and then ran its playback. pytest grew by the wheel test, the N and 4N ladders at 100, 1000 and 5000 um, the reference-key test with its three patched copies, the drawn crosstalk point, and the tests of the build folder's lock, the damaged cache entries and the closed output.
 
-A first run of commit ``d7b81e5``, one commit earlier and with the same sweep, took 696 s: 116 s of pytest and 474 s for the sweep. Its signoff failed, because signoff runs a bench only for its spec rows and the known-Tr figure then had a goal alone. The same sweep run took 474 s in one run and 594 s in the other, as it took 466 s at ``74fdd97`` and 594 s at ``6b50977``. The cause of that spread was not traced.
+A first run of commit ``0309a44``, with the same sweep and before the limits of ``ivex xtalk`` were merged, took 967 s on the same two cores: 275 s of pytest, 484 s for the sweep and 149 s for signoff.
 
 Earlier runs on the same two cores:
 
+- Commit ``b5c57af`` took 947 s, with 42 s of set-up, 143 s of pytest, 594 s for the same sweep run and 166 s for signoff, of which the bench ``xtalk`` with 20 to 80 sections a line took about 92 s.
 - Commit ``74fdd97`` took 631 s, with 41 s of set-up, 77 s of pytest, 466 s for the same sweep run ``7cb37503cac4``, 2 s for the Liberty and 45 s for signoff.
 - Commit ``6b50977`` took 769 s, with 56 s of set-up, 75 s of pytest, 594 s for the same sweep run ``7cb37503cac4`` and 41 s for signoff. Its sweep ran the same 9158 transients as the run above and took 128 s longer. The cause was not traced.
 - Commit ``568f5bc``, with the probes of every cell but with grid points and probes in separate processes, took 803 s, with 634 s for the sweep (62 ngspice processes, 8968 transients).
