@@ -132,14 +132,16 @@ class Context:
 
 
 def context(macro_path, victim, aggressor, layer, spacing_um=None, corner=None, build="build", jobs=1,
-            header=None, netlist=None, cell_netlist=None):
-    """header and netlist, when given, replace the kit's model header and the macro's netlist in the ladder."""
+            header=None, netlist=None, cell_netlist=None, device=None):
+    """header and netlist, when given, replace the kit's model header and the macro's netlist in the ladder.
+    device, when given, is the (ports, receiver, run) of devices.device_data at this corner, for callers that
+    build a context for every pair."""
     design = macro_module.load(macro_path, netlist=netlist)
     inputs.check_pair(design, victim, aggressor)
     corner = kit.corner(corner or design.corner)
     build = Path(build)
     wire = wires.wire_data(layer, spacing_um, corner.name, build=build)
-    ports, receiver, device_run = devices.device_data(macro_path, corner.name, build=build, jobs=jobs)
+    ports, receiver, device_run = device or devices.device_data(macro_path, corner.name, build=build, jobs=jobs)
     if header is None:
         header = kit.write_model_header(corner, build / "xtalk" / corner.name / "header.spice")
     setting = sweep.make_setting(design, corner.name, build, jobs=1, header=header)

@@ -1,11 +1,12 @@
 import dataclasses
 import itertools
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from ivex import kit, macro as macro_module
-from ivex.xtalk import inputs, reference, transition
+from ivex.xtalk import devices, inputs, reference, transition
 from ivex.xtalk.reference import Case
 
 RELATIVE = 0.15  # a point passes within 15 % of the ngspice Vmax
@@ -59,8 +60,14 @@ def contexts(macro_path, corner=None, build="build", jobs=1, header=None, netlis
     design = macro_module.load(macro_path, netlist=netlist)
     sets = point_sets(design)
     check_slews(design, sets, corner)
+
+    # one device run and one model header serve every pair
+    name = kit.corner(corner or design.corner).name
+    device = devices.device_data(macro_path, name, build=build, jobs=jobs)
+    if header is None:
+        header = kit.write_model_header(name, Path(build) / "xtalk" / name / "header.spice")
     return design, sets, {pair: reference.context(macro_path, *pair, sets.layer, None, corner, build, jobs,
-                                                  header, netlist)
+                                                  header, netlist, device=device)
                           for pair in (chosen or pairs(design))}
 
 
