@@ -159,7 +159,7 @@ def test_model_ending_after_the_stop_time():
     levels = [float(word) for word in words[1::2]]
     assert (times[0], levels[0]) == (0.0, 1.8)
     assert len(times) == 1 + len(ecsm.FRACTIONS)
-    assert times[1:] == pytest.approx(model_s, rel=1e-9)
+    assert times[1:] == pytest.approx(model_s, rel=1e-9, abs=0)
     assert times == sorted(times)
     assert levels[1:] == pytest.approx(volts)
 

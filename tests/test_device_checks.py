@@ -75,7 +75,7 @@ def test_port0_nfet_vt_against_the_model_threshold(measured, second):
 @pytest.mark.parametrize("state", ["low", "high"])
 def test_port0_output_capacitance_against_ac(measured, second, state):
     value = getattr(measured[0]["out0"], f"cout_{state}_f")
-    assert value == pytest.approx(second[f"cout_{state}"], rel=0.02)
+    assert value == pytest.approx(second[f"cout_{state}"], rel=0.02, abs=0)
 
 
 RECEIVER_DECK = Path(__file__).parent / "cases" / "devices" / "receiver_second.sp"
@@ -96,7 +96,8 @@ def test_receiver_input_capacitance_against_a_constant_current(measured, tmp_pat
     times = dict(re.findall(r"^(t_rise|t_fall)\s+=\s+(\S+)", result.stdout, re.MULTILINE))
     rise = CHARGING_A * (float(times["t_rise"]) - CHARGING_START_S) / corner.vdd
     fall = CHARGING_A * (float(times["t_fall"]) - CHARGING_START_S) / corner.vdd
-    assert (receiver.cin_rise_f, receiver.cin_fall_f) == (pytest.approx(rise, rel=0.02), pytest.approx(fall, rel=0.02))
+    assert (receiver.cin_rise_f, receiver.cin_fall_f) == (
+        pytest.approx(rise, rel=0.02, abs=0), pytest.approx(fall, rel=0.02, abs=0))
 
 
 PORT_DECK = Path(__file__).parent / "cases" / "devices" / "port0_port_second.sp"
@@ -108,7 +109,7 @@ def test_port0_output_capacitance_with_its_predriver_against_meas(measured, tmp_
     ports, _, build = measured
     corner = kit.corner("tt")
     corners, _, _, stop = devices.trapezoid(corner.vdd, hold=devices.PORT_HOLD_S)
-    assert [time for time, _ in corners[1:]] + [stop] == pytest.approx(PORT_RAMPS_S, rel=1e-9)
+    assert [time for time, _ in corners[1:]] + [stop] == pytest.approx(PORT_RAMPS_S, rel=1e-9, abs=0)
     hold = PORT_RAMPS_S[2] - PORT_RAMPS_S[1]
 
     text = (ROOT / "macro" / "ivex_drv4.sp").read_text()
@@ -129,4 +130,4 @@ def test_port0_output_capacitance_with_its_predriver_against_meas(measured, tmp_
         figures.append((up - down) / (2 * corner.vdd))
     port0 = ports["out0"]
     assert (port0.cout_port_low_f, port0.cout_port_high_f) == (
-        pytest.approx(figures[0], rel=0.02), pytest.approx(figures[1], rel=0.02))
+        pytest.approx(figures[0], rel=0.02, abs=0), pytest.approx(figures[1], rel=0.02, abs=0))

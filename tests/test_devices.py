@@ -104,7 +104,7 @@ def forced(capacitance, conductance, held, tail=0.0, tail_s=1e-12):
 @pytest.mark.parametrize("held", ["low", "high"])
 def test_output_capacitance_cancels_the_driver_current(held):
     time, current, rise, fall = forced(6e-15, 1 / 200.0, held)
-    assert devices.output_capacitance(time, current, VDD, rise, fall, held) == pytest.approx(6e-15, rel=2e-3)
+    assert devices.output_capacitance(time, current, VDD, rise, fall, held) == pytest.approx(6e-15, rel=2e-3, abs=0)
 
 
 def test_output_held_the_other_way_fails():
@@ -130,7 +130,7 @@ def test_output_settling_just_under_the_limit_passes():
 def test_output_settled_just_within_its_hold_passes():
     time, current, rise, fall = forced(6e-15, 1 / 200.0, "low", tail=-2e-4, tail_s=40e-12)
     assert devices.output_capacitance(time, current, VDD, rise, fall, "low") == pytest.approx(
-        6e-15 - 2e-4 * 40e-12 / (2 * VDD), rel=2e-3)
+        6e-15 - 2e-4 * 40e-12 / (2 * VDD), rel=2e-3, abs=0)
 
 
 def test_input_capacitance_of_each_edge():
@@ -140,7 +140,7 @@ def test_input_capacitance_of_each_edge():
     rising = 4e-15 * np.gradient(volts, time) * (time < fall)
     falling = 3e-15 * np.gradient(volts, time) * (time >= fall)
     up, down = devices.input_capacitance(time, rising + falling, VDD, rise, fall)
-    assert (up, down) == (pytest.approx(4e-15, rel=2e-3), pytest.approx(3e-15, rel=2e-3))
+    assert (up, down) == (pytest.approx(4e-15, rel=2e-3, abs=0), pytest.approx(3e-15, rel=2e-3, abs=0))
 
 
 # NETLIST
@@ -223,7 +223,8 @@ def test_port_input_sits_at_the_rail_of_its_held_output():
     for point in points.values():
         assert point.get("reset").splitlines()[:2] == ["alter vsource_out3_port dc = 0", "alter vinput_out3_port dc = 0"]
         assert point.get("vectors") == "i(vforce_out3_port)"
-        assert point.get("tstop_s") == pytest.approx(100e-12 + 2 * (100e-12 + devices.PORT_HOLD_S))
+        assert point.get("tstop_s") == pytest.approx(100e-12 + 2 * (100e-12 + devices.PORT_HOLD_S),
+                                                     rel=1e-6, abs=0)
     assert "1.8e-09 1.8 1.9e-09 0" in points["low"].get("setup")
 
 

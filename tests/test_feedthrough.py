@@ -61,7 +61,8 @@ def test_port3_glitch_is_skipped(edge):
     level = start + 0.01 * (end - start)
     first = first_crossing(time, vout, level, rising)
     assert first < t_dip < times[0]
-    assert times[0] == pytest.approx(last_crossing_before(time, vout, level, rising, t50), rel=1e-12)
+    assert times[0] == pytest.approx(last_crossing_before(time, vout, level, rising, t50), rel=1e-12,
+                                    abs=0)
 
 
 # PORT 2

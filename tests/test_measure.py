@@ -123,14 +123,14 @@ def test_rc_rise_slew():
     rc = 1.0 * NS
     t = np.linspace(0.0, 10.0 * NS, 10001)
     v = VDD * (1.0 - np.exp(-t / rc))
-    assert slew(t, v, VDD, rising=True) == pytest.approx(rc * math.log(4.0), rel=1e-6)
+    assert slew(t, v, VDD, rising=True) == pytest.approx(rc * math.log(4.0), rel=1e-6, abs=0)
 
 
 def test_rc_fall_slew():
     rc = 1.0 * NS
     t = np.linspace(0.0, 10.0 * NS, 10001)
     v = VDD * np.exp(-t / rc)
-    assert slew(t, v, VDD, rising=False) == pytest.approx(rc * math.log(4.0), rel=1e-6)
+    assert slew(t, v, VDD, rising=False) == pytest.approx(rc * math.log(4.0), rel=1e-6, abs=0)
 
 
 # FALLING EDGE
@@ -299,7 +299,7 @@ def test_glitch_before_the_dip_is_skipped(t, rising):
     assert feedthrough_glitch(t, v, start, end) == pytest.approx(0.108, abs=1e-12)
 
     first = [first_crossing(t, v, start + f * (end - start), rising) for f in (0.01, 0.05)]
-    assert first == pytest.approx(np.array([0.5 + 0.018 / 0.216, 0.5 + 0.09 / 0.216]) * NS, rel=1e-12)
+    assert first == pytest.approx(np.array([0.5 + 0.018 / 0.216, 0.5 + 0.09 / 0.216]) * NS, rel=1e-12, abs=0)
 
 
 # Glitch peak just above and just below the 1 % level (18 mV), same dip and
@@ -517,8 +517,8 @@ def test_nan_level_fails(t):
 def test_charge_of_constant_current(t):
     # 2 mA for 10 ns is 20 pC, 2 mA over 1..3 ns is 4 pC
     i = np.full(t.size, 2e-3)
-    assert charge(t, i) == pytest.approx(2e-11, rel=1e-12)
-    assert charge(t, i, 1.0 * NS, 3.0 * NS) == pytest.approx(4e-12, rel=1e-12)
+    assert charge(t, i) == pytest.approx(2e-11, rel=1e-12, abs=0)
+    assert charge(t, i, 1.0 * NS, 3.0 * NS) == pytest.approx(4e-12, rel=1e-12, abs=0)
 
 
 def test_charge_of_triangle():
@@ -526,15 +526,15 @@ def test_charge_of_triangle():
     # From 1.5 ns (2 mA) to 2 ns: 0.5 * (2 + 4) mA * 0.5 ns = 1.5 pC.
     t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * NS
     i = np.array([0.0, 0.0, 4e-3, 0.0, 0.0])
-    assert charge(t, i) == pytest.approx(4e-12, rel=1e-12)
-    assert charge(t, i, t1=2.0 * NS) == pytest.approx(2e-12, rel=1e-12)
-    assert charge(t, i, 1.5 * NS, 2.0 * NS) == pytest.approx(1.5e-12, rel=1e-12)
+    assert charge(t, i) == pytest.approx(4e-12, rel=1e-12, abs=0)
+    assert charge(t, i, t1=2.0 * NS) == pytest.approx(2e-12, rel=1e-12, abs=0)
+    assert charge(t, i, 1.5 * NS, 2.0 * NS) == pytest.approx(1.5e-12, rel=1e-12, abs=0)
 
 
 def test_charge_window_limits():
     t = np.array([0.0, 1.0, 2.0]) * NS
     i = np.array([1e-3, 1e-3, 1e-3])
-    assert charge(t, i, 0.0, 2.0 * NS) == pytest.approx(2e-12, rel=1e-12)
+    assert charge(t, i, 0.0, 2.0 * NS) == pytest.approx(2e-12, rel=1e-12, abs=0)
     with pytest.raises(MeasureError, match="outside the record"):
         charge(t, i, -1e-12, 2.0 * NS)
     with pytest.raises(MeasureError, match="outside the record"):
@@ -562,4 +562,4 @@ def test_input_capacitance_of_known_charge(sign):
     # triangle 2 ns wide with a 3.6 uA peak carries 3.6 fC, 3.6 fC / 1.8 V = 2 fF
     t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * NS
     i = sign * np.array([0.0, 0.0, 3.6e-6, 0.0, 0.0])
-    assert input_capacitance(t, i, VDD) == pytest.approx(2e-15, rel=1e-12)
+    assert input_capacitance(t, i, VDD) == pytest.approx(2e-15, rel=1e-12, abs=0)

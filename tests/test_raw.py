@@ -99,8 +99,8 @@ def test_two_tran_plots(tmp_path):
     assert [plot.plotname for plot in plots] == ["Transient Analysis", "Transient Analysis"]
     assert [plot.n_points for plot in plots] == data_rows(log)
     assert plots[0].n_points != plots[1].n_points
-    assert plots[0].vector("time")[-1] == pytest.approx(20e-9)
-    assert plots[1].vector("time")[-1] == pytest.approx(10e-9)
+    assert plots[0].vector("time")[-1] == pytest.approx(20e-9, rel=1e-6, abs=0)
+    assert plots[1].vector("time")[-1] == pytest.approx(10e-9, rel=1e-6, abs=0)
 
     assert_matches_spicelib(path, plots)
 

@@ -271,7 +271,7 @@ def test_real_final_step_failure_is_filed_with_the_point_after_it(setting):
     assert "Timestep too small; time = 4.936e-09, timestep = " in log
     assert "tran simulation(s) aborted" in log
     time = Cache(setting.cache_root).get(run.key(final))["time"]
-    assert time[-1] == pytest.approx(4.936e-9, rel=1e-6)
+    assert time[-1] == pytest.approx(4.936e-9, rel=1e-6, abs=0)
     assert cached(setting, run, after)
 
 
@@ -318,7 +318,7 @@ def test_exempt_report_files_both_points(tmp_path):
     points = final_step_points()
     assert run_final_step(tmp_path, points, "2e-09", "2.5625e-24") == 2
     cache = Cache(tmp_path / "cache")
-    assert [cache.get(key)["time"][-1] for _, key, _ in points] == pytest.approx([2e-9, 2e-9], rel=1e-6)
+    assert [cache.get(key)["time"][-1] for _, key, _ in points] == pytest.approx([2e-9, 2e-9], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("time, step", [("1e-09", "2.5625e-24"), ("2e-09", "2.02e-18"), ("2.0021e-09", "2.5625e-24")])

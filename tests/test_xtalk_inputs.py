@@ -50,7 +50,8 @@ def test_4000um_sections_and_load(gathered):
     assert assembled.sections == 100
     assert assembled.ladder == pytest.approx(101 / 200)
     assert assembled.ra_ohm == pytest.approx(0.125 / 0.14 * 4000.0)
-    assert assembled.cl_f == pytest.approx(assembled.ground_outer_f + assembled.coupling_f + assembled.receiver_f)
+    assert assembled.cl_f == pytest.approx(assembled.ground_outer_f + assembled.coupling_f + assembled.receiver_f,
+                                          rel=1e-6, abs=0)
 
 
 # ASSEMBLY ON MADE-UP FIGURES
@@ -75,23 +76,23 @@ def test_assembly_worked_by_hand():
     rise = inputs.assemble(PORT, RECEIVER, WIRE, "out1", 1000.0, "rise")
     assert rise.rv_ohm == pytest.approx(1200.0)
     assert rise.ra_ohm == pytest.approx(1000.0)
-    assert rise.cv_f == pytest.approx(10e-15 * 101 / 200 + 4e-15 + 6e-15 * 200 / 1200)
-    assert rise.ca_f == pytest.approx(40e-15 * 101 / 200 + 4e-15)
-    assert rise.coupling_f == pytest.approx(80e-15)
+    assert rise.cv_f == pytest.approx(10e-15 * 101 / 200 + 4e-15 + 6e-15 * 200 / 1200, rel=1e-6, abs=0)
+    assert rise.ca_f == pytest.approx(40e-15 * 101 / 200 + 4e-15, rel=1e-6, abs=0)
+    assert rise.coupling_f == pytest.approx(80e-15, rel=1e-6, abs=0)
     assert rise.chi == pytest.approx(700.0 / 1200.0)
-    assert rise.cl_f == pytest.approx(124e-15)
+    assert rise.cl_f == pytest.approx(124e-15, rel=1e-6, abs=0)
 
     fall = inputs.assemble(PORT, RECEIVER, WIRE, "out1", 1000.0, "fall")
     assert fall.holder.startswith("XP2")
-    assert fall.cv_f == pytest.approx(10e-15 * 101 / 200 + 4e-15 + 8e-15 * 400 / 1400)
+    assert fall.cv_f == pytest.approx(10e-15 * 101 / 200 + 4e-15 + 8e-15 * 400 / 1400, rel=1e-6, abs=0)
 
 
 def test_equivalent_circuit_of_both_aggressors():
     rise = inputs.assemble(PORT, RECEIVER, WIRE, "out1", 1000.0, "rise")
     circuit = rise.circuit(0.9)
     assert circuit.ra_ohm == pytest.approx(500.0)
-    assert circuit.ca_f == pytest.approx(2.0 * rise.ca_f)
-    assert circuit.cc_f == pytest.approx(2.0 * 0.9 * 80e-15)
+    assert circuit.ca_f == pytest.approx(2.0 * rise.ca_f, rel=1e-6, abs=0)
+    assert circuit.cc_f == pytest.approx(2.0 * 0.9 * 80e-15, rel=1e-6, abs=0)
     assert (circuit.rv_ohm, circuit.cv_f) == (rise.rv_ohm, rise.cv_f)
 
 
@@ -106,7 +107,7 @@ def test_alpha_uses_the_unscaled_coupling():
     rise = inputs.assemble(PORT, RECEIVER, WIRE, "out1", 1000.0, "rise")
     result = inputs.evaluate(rise, 100e-12)
     tau0 = model.time_constants(rise.circuit()).tau0
-    assert result.alpha_tau0 == pytest.approx(tau0)
+    assert result.alpha_tau0 == pytest.approx(tau0, rel=1e-6, abs=0)
     assert result.alpha == pytest.approx((1 - rise.chi) * math.exp(-100e-12 / tau0) + rise.chi)
     assert result.vmax_v == pytest.approx(model.peak(rise.circuit(result.alpha), 100e-12, 1.8))
 

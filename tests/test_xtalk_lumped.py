@@ -62,7 +62,7 @@ def test_deck_step_and_count_limit(simulated):
     assert "set num_threads=1" in text
     tstop, tmax = (float(value) for value in re.search(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.M).group(2, 3))
     limit = int(re.search(r"^stop after (\d+)$", text, re.M).group(1))
-    assert tmax == pytest.approx(TR_S / 2000, rel=1e-8)
+    assert tmax == pytest.approx(TR_S / 2000, rel=1e-8, abs=0)
     assert limit == math.ceil(round(lumped.LIMIT_FACTOR * tstop / tmax, 6))
     quiet = 0.0 if edge == "rise" else VDD
     assert re.search(rf"^Vquiet quiet 0 {quiet:g}$", text, re.M)

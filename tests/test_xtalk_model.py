@@ -69,8 +69,9 @@ def numerical_peak(circuit, tr_s, vdd):
 def test_time_constants_match_the_appendix():
     tau0, tau1, tau2 = appendix_time_constants(RV_OHM, RA_OHM, CV_F, CA_F, CC_F)
     taus = model.time_constants(long_line())
-    assert (taus.tau0, taus.tau1, taus.tau2) == (pytest.approx(tau0, rel=1e-12), pytest.approx(tau1, rel=1e-12),
-                                                 pytest.approx(tau2, rel=1e-12))
+    assert (taus.tau0, taus.tau1, taus.tau2) == (pytest.approx(tau0, rel=1e-12, abs=0),
+                                                 pytest.approx(tau1, rel=1e-12, abs=0),
+                                                 pytest.approx(tau2, rel=1e-12, abs=0))
     assert taus.tau1 < taus.tau2
 
 
@@ -106,8 +107,9 @@ def test_equal_lines_and_a_step_give_sakurais_closed_form():
     #   Vmax = 1.8 / 2 * (0.464758 - 0.278855) = 0.9 * 0.185903 = 0.167313 V
     circuit = model.Circuit(rv_ohm=1000.0, ra_ohm=1000.0, cv_f=60e-15, ca_f=60e-15, cc_f=20e-15)
     taus = model.time_constants(circuit)
-    assert (taus.tau0, taus.tau1, taus.tau2) == (pytest.approx(40e-12), pytest.approx(60e-12),
-                                                 pytest.approx(100e-12))
+    assert (taus.tau0, taus.tau1, taus.tau2) == (pytest.approx(40e-12, rel=1e-6, abs=0),
+                                                 pytest.approx(60e-12, rel=1e-6, abs=0),
+                                                 pytest.approx(100e-12, rel=1e-6, abs=0))
 
     by_hand = 0.167313
     assert model.step_peak(circuit, 1.8) == pytest.approx(by_hand, abs=1e-6)
@@ -134,7 +136,7 @@ def test_peak_and_its_time_match_the_numerical_maximum(tr_s):
     time, value = numerical_peak(circuit, tr_s, VDD)
     assert time > tr_s
     assert model.peak(circuit, tr_s, VDD) == pytest.approx(value, rel=1e-9)
-    assert model.peak_time(circuit, tr_s) == pytest.approx(time, rel=1e-6)
+    assert model.peak_time(circuit, tr_s) == pytest.approx(time, rel=1e-6, abs=0)
 
 
 def test_peak_at_tr_ten_thousand_tau1():
@@ -149,7 +151,7 @@ def test_peak_at_tr_ten_thousand_tau1():
     assert math.isfinite(vmax)
     time, value = numerical_peak(circuit, tr_s, VDD)
     assert vmax == pytest.approx(value, rel=1e-9)
-    assert model.peak_time(circuit, tr_s) == pytest.approx(time, rel=1e-6)
+    assert model.peak_time(circuit, tr_s) == pytest.approx(time, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("rv_ohm, ra_ohm", [(1000.0, 3000.0), (3000.0, 1000.0)])
@@ -275,15 +277,15 @@ def test_evaluate_takes_alpha_from_the_unscaled_coupling():
                            cc_f=2.0 * alpha * coupling)
 
     result = inputs.evaluate(case, tr_s)
-    assert result.alpha_tau0 == pytest.approx(tau0, rel=1e-12)
+    assert result.alpha_tau0 == pytest.approx(tau0, rel=1e-12, abs=0)
     assert result.alpha == pytest.approx(alpha, rel=1e-12)
-    assert result.cc_f == pytest.approx(2.0 * alpha * coupling, rel=1e-12)
+    assert result.cc_f == pytest.approx(2.0 * alpha * coupling, rel=1e-12, abs=0)
     assert result.vmax_v == pytest.approx(model.peak(scaled, tr_s, VDD), rel=1e-12)
     assert result.vmax_over_vdd == pytest.approx(result.vmax_v / VDD, rel=1e-15)
-    assert result.peak_s == pytest.approx(model.peak_time(scaled, tr_s), rel=1e-12)
+    assert result.peak_s == pytest.approx(model.peak_time(scaled, tr_s), rel=1e-12, abs=0)
 
     # tau0 of the scaled circuit would give another alpha
-    assert result.taus.tau0 != pytest.approx(tau0, rel=1e-3)
+    assert result.taus.tau0 != pytest.approx(tau0, rel=1e-3, abs=0)
     assert model.alpha(case.chi, tr_s, result.taus.tau0) != pytest.approx(alpha, rel=1e-4)
 
 

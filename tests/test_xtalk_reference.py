@@ -56,12 +56,12 @@ HAND_TR = {"20-80": 2.0e-9 / 0.6, "30-70": 0.5e-9 / 0.4, "10-90": 3.0e-9 / 0.8, 
 def test_each_measure_on_a_waveform_worked_by_hand(measure, edge):
     volts = HAND_RISE if edge == "rise" else VDD - HAND_RISE
     tr = transition.MEASURES[measure](HAND_TIME, volts, VDD, edge)
-    assert tr == pytest.approx(HAND_TR[measure], rel=1e-6)
+    assert tr == pytest.approx(HAND_TR[measure], rel=1e-6, abs=0)
 
 
 def test_the_model_measure_is_one_of_the_candidates():
     measure = transition.tr_measure(HAND_TIME, HAND_RISE, VDD, "rise")
-    assert measure in [pytest.approx(value, rel=1e-12) for value in HAND_TR.values()]
+    assert measure in [pytest.approx(value, rel=1e-12, abs=0) for value in HAND_TR.values()]
 
 
 @pytest.mark.parametrize("measure", list(HAND_TR))
@@ -127,7 +127,7 @@ def test_deck_totals_against_the_wire_figures(made_up, length):
     for prefix, total in expected.items():
         found, summed = elements(text, prefix)
         assert found == count, prefix
-        assert summed == pytest.approx(total, rel=1e-7), prefix
+        assert summed == pytest.approx(total, rel=1e-7, abs=0), prefix
     assert f"a{count} " in text and f"v{count} " in text
     assert str(made_up.setting.header_path) in text
 
@@ -159,8 +159,8 @@ def test_slowest_time_constant_worked_by_hand(made_up):
     geometry = reference.Line(length_um=1000.0, sections=1, r_ohm=1000.0, c_middle_f=10e-15, c_outer_f=40e-15,
                               c_coupling_f=1e-24)
     driver, settling = reference.time_bounds(made_up, geometry, "rise")
-    assert settling == pytest.approx(87.166e-12, rel=1e-4)
-    assert driver == pytest.approx(900.0 * (40e-15 + 1e-24 + 4e-15 + 8e-15), rel=1e-9)
+    assert settling == pytest.approx(87.166e-12, rel=1e-4, abs=0)
+    assert driver == pytest.approx(900.0 * (40e-15 + 1e-24 + 4e-15 + 8e-15), rel=1e-9, abs=0)
 
 
 def test_slower_victim_sets_the_bound(made_up):
@@ -175,8 +175,8 @@ def test_slower_victim_sets_the_bound(made_up):
 
     # 9000 ohm and 8 fF, then 1000 ohm and 14 fF: b1 = 72 + 126 + 14 ps, b2 = 8 x 14 x 9000 x 1000 fF^2 ohm^2
     b1, b2 = 212e-12, 8e-15 * 14e-15 * 9000.0 * 1000.0
-    assert rising == pytest.approx((b1 + (b1 * b1 - 4 * b2) ** 0.5) / 2, rel=1e-4)
-    assert falling == pytest.approx(87.166e-12, rel=1e-4)
+    assert rising == pytest.approx((b1 + (b1 * b1 - 4 * b2) ** 0.5) / 2, rel=1e-4, abs=0)
+    assert falling == pytest.approx(87.166e-12, rel=1e-4, abs=0)
 
 
 def test_bound_grows_with_the_coupling(made_up):
@@ -211,7 +211,7 @@ def bump(first, second, final=0.0):
 def test_peak_is_the_larger_excursion_in_either_order(first, second, at):
     vmax, peak_s, _, _ = reference.victim_peak(*bump(first, second), VDD, "rise")
     assert vmax == pytest.approx(max(first, second) / VDD)
-    assert peak_s == pytest.approx(at)
+    assert peak_s == pytest.approx(at, rel=1e-6, abs=0)
 
 
 def test_falling_aggressor_counts_downwards_from_vdd():
