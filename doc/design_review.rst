@@ -124,8 +124,9 @@ whose part is not built yet stands on signoff/pending under
      - medium
      - The CI sample uses aggressor ports 1 and 3, for a fast and a slow edge,
        against every victim.
-     - The crosstalk sample of the bench ``xtalk``. Stands on signoff/pending
-       under ``plan:review:finding10``.
+     - The sample in macro/macro.yaml, which the bench ``xtalk`` runs and
+       prints. Its rows do not gate yet, so the finding stands on
+       signoff/pending under ``plan:review:finding10``.
    * - 11
      - Vt and Idsat can't come from a ±20 mV sweep, and a plain Magic
        extraction gives no wire resistance.
@@ -167,8 +168,9 @@ whose part is not built yet stands on signoff/pending under
      - medium
      - The crosstalk sample adds victim 2 with aggressor 0 and victim 0 with
        aggressor 2 at every corner.
-     - The sample of the bench ``xtalk``. Stands on signoff/pending under
-       ``plan:review:finding14``.
+     - The sample in macro/macro.yaml, which the bench ``xtalk`` runs and
+       prints. Its rows do not gate yet, so the finding stands on
+       signoff/pending under ``plan:review:finding14``.
    * - 15
      - Port 2 falling at 10 ps and 0.5 fF. Feedthrough takes the output past
        1 % of the swing 0.6 ps after the input's 50 % point, it overshoots to
@@ -408,8 +410,11 @@ here with what covers each in the project.
      - The Tr macromodel with t_in at the macro's input pin is 25 to 67 %
        short at 200 um, so Vmax is up to 50 % high.
      - high
-     - Not built yet. t_in is to be the output stage's own input ramp.
-     - signoff/pending under ``plan:review:finding33``
+     - t_in is the output stage's own input ramp.
+     - The sweep records the pre-driver's output (``stage_in_ns``, tests in
+       tests/test_sweep.py), the macromodel reads it at the input slew and
+       lambda CL (tests/test_macromodel.py), and doc/crosstalk_macromodel.rst
+       holds the fit residuals and the check figures.
    * - 34
      - out0 at tt already holds 14 slews, and a miss in a load gap adds both
        its coordinates, so the slew index fills to its cap and later slew
@@ -434,9 +439,12 @@ here with what covers each in the project.
      - Crosstalk pairs excluded when they miss let the gate judge aggressors
        0 and 1 alone, and pass.
      - high
-     - Not built yet. Exclusions are to be a committed list decided on fit
-       data, and each aggressor port and edge must have judged points.
-     - signoff/pending under ``plan:review:finding36``
+     - Exclusions are to be a committed list decided on fit data, and each
+       aggressor port and edge must have judged points.
+     - The class figures stop when an aggressor port and edge of the sample
+       has no judged point (tests/test_xtalk_classes.py). The exclusion list
+       is not built, so the finding stands on signoff/pending under
+       ``plan:review:finding36``.
    * - 37
      - The known-Tr study chose the victim's Cout on check lengths, and that
        choice alone moved one point from -19.1 % to a pass.
@@ -446,7 +454,9 @@ here with what covers each in the project.
      - The Tr measure and the victim's output capacitance are chosen on the
        fit points alone (doc/crosstalk_reference.rst, ``ADOPTED`` and ``COUT``
        in the code), and tests/test_macro.py refuses shared points. The
-       macromodel's form and the review draws stand on signoff/pending under
+       macromodel's form is ranked on the fit points by
+       scripts/tr_form_study.py (doc/crosstalk_macromodel.rst) but not yet
+       chosen, and with the review draws it stands on signoff/pending under
        ``plan:review:finding37``.
    * - 38
      - With out0's rising waveforms withheld, the ECSM-aggressor class has no
@@ -462,9 +472,11 @@ here with what covers each in the project.
      - A point with ngspice Vmax 0.1331 VDD and model 0.1531 VDD passes the
        point rule but fails the relative row at 15.03 %.
      - low
-     - Not built yet. A point is to be classed by which term of
-       max(0.15 Vmax, 0.02 VDD) is larger.
-     - signoff/pending under ``plan:review:finding39``
+     - A point is classed by which term of max(0.15 Vmax, 0.02 VDD) is
+       larger.
+     - ``RampRow.relative_class`` in ivex/xtalk/study.py, and
+       tests/test_xtalk_classes.py holds the finding's point (judged in
+       points of VDD, where it holds) and a point just above the boundary.
 
 Review of the ECSM coverage change
 ----------------------------------

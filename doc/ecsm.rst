@@ -47,7 +47,7 @@ The bench ``ecsm`` (``python -m ivex.cli bench ecsm`` in signoff/ivex_drv4.toml)
 Results at tt
 -------------
 
-The sweep of run ``7cb37503cac4`` started from an empty cache in the two-core CI run of doc/timing.rst. It ran 40 ngspice processes and 9158 transients. Of these, 8364 ran in the four rounds of grid points and probes, with the 288 check points in the first round, 658 at the side points of missed cells, and 136 in the coarse and max_capacitance runs. The run before, ``3377965c06df`` of commit ``a85df23``, probed 21 cells a port at their midpoints alone and ran 1802 transients, so probing every cell at five points costs about five times as many. The final grids hold 1272 points, against 1324 then. The refinement ran four rounds. In the first round 17 to 31 of the 36 cells of each port missed, by up to 83 mV.
+The sweep of run ``7cb37503cac4`` started from an empty cache in the two-core CI run of doc/timing.rst. Run ``45e6b698a2cb`` adds the output stage's input to what every arc transient writes (doc/crosstalk_macromodel.rst), which changes every point's key but no simulation: it ran the same 9158 transients, and the Liberty written from it differs from the committed sample only in the run named on its first line. It ran 40 ngspice processes and 9158 transients. Of these, 8364 ran in the four rounds of grid points and probes, with the 288 check points in the first round, 658 at the side points of missed cells, and 136 in the coarse and max_capacitance runs. The run before, ``3377965c06df`` of commit ``a85df23``, probed 21 cells a port at their midpoints alone and ran 1802 transients, so probing every cell at five points costs about five times as many. The final grids hold 1272 points, against 1324 then. The refinement ran four rounds. In the first round 17 to 31 of the 36 cells of each port missed, by up to 83 mV.
 
 .. list-table::
    :header-rows: 1

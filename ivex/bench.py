@@ -227,7 +227,13 @@ def run_xtalk(macro_path="macro/macro.yaml", corner=None, build="build", header=
             for ctx in ctxs.values():
                 ctx.setting.work = work / "run"
             rows, runs = study.known_tr_study(ctxs, sets.check, "check", jobs)
-        top = study.worst_known(rows)
+            top = study.worst_known(rows)
+            fits, fit_runs, _ = study.fit_macromodel(macro_path, corner, build, jobs, header, netlist,
+                                                      work=work / "run")
+            sample = study.sample_of(sets)
+            ramp_rows, ramp_runs = study.ramp_study({pair: ctxs[pair] for pair in sample}, sets.check, fits,
+                                                    "check", jobs)
+            figures = study.class_figures(ramp_rows, sample)
     except (study.StudyError, ValueError) as error:
         raise BenchError(str(error)) from None
 
@@ -242,4 +248,56 @@ def run_xtalk(macro_path="macro/macro.yaml", corner=None, build="build", header=
     say(f"worst: {top.pair[0]} victim, {top.pair[1]} aggressor, {top.case.length_um:g} um, {top.case.slew_ns:g} ns, "
         f"{top.case.edge}, {100 * top.error:+.2f} %")
     say(f"known_tr_err_pct = {100 * abs(top.error):.3f}")
+    say_ramp_class(fits, fit_runs, ramp_rows, ramp_runs, figures, sets.layer, corner, say)
     return rows
+
+
+def say_ramp_class(fits, fit_runs, rows, runs, figures, layer, corner, say):
+    from ivex.xtalk import study
+
+    """The Tr macromodel's fit and the ramp class at the check points of the sample. Its rows
+    xtalk_ramp_rel and xtalk_ramp_abs are not in the configuration yet (signoff/pending, plan:xtalk:gate),
+    so its figures are printed in words and not as name = value."""
+    say(f"Tr macromodel at {corner}, fitted on sweep run {fit_runs['sweep']} and device run {fit_runs['devices']}:")
+    for (port, edge), fitted in sorted(fits.items()):
+        point, residual = fitted.worst()
+        victim, run = fit_runs["ladders"][port]
+        say(f"  {port} {edge}: ki {fitted.ki:.4f}, k {fitted.k:.4f}, {len(fitted.points)} fit points (victim {victim}, "
+            f"ladder run {run}), worst Tr residual {100 * residual:+.1f} % at {point.length_um:g} um, "
+            f"{point.slew_ns:g} ns")
+    say(f"ramp class: the model on the macromodel's Tr against the transistor ladder, {len(rows)} check points, "
+        f"{layer} at {corner}")
+    for row in rows:
+        say(f"{row.pair[0]} victim, {row.pair[1]} aggressor, {row.case.length_um:g} um, {row.case.slew_ns:g} ns, "
+            f"{row.case.edge}: Tr {row.parts.tr_s * 1e12:.1f} ps (measured {row.measured_tr_s * 1e12:.1f}), "
+            f"ngspice {row.ngspice:.4f}, model {row.model:.4f}, {100 * study_error(row):+.2f} %")
+    for pair, run in runs.items():
+        say(f"runs {pair[0]} {pair[1]}: ladder {run}")
+    for (port, edge), count in sorted(figures.judged.items()):
+        group = [row for row in rows if row.pair[1] == port and row.case.edge == edge]
+        top = max(group, key=lambda row: study.normalised_error(row.model, row.ngspice))
+        missed = sum(1 for row in group if not row.passes)
+        say(f"aggressor {port} {edge}: {count} judged points, {missed} miss, worst {100 * study_error(top):+.2f} % "
+            f"({_where(top)})")
+    if figures.rel_worst is not None:
+        row = figures.rel_worst
+        say(f"ramp class, worst relative error where 0.15 ngspice >= 0.02: {100 * study_error(row):+.2f} % "
+            f"({_where(row)}), bound 15 %, not gated yet")
+    if figures.abs_worst is not None:
+        row = figures.abs_worst
+        say(f"ramp class, worst error of the other points: {100 * (row.model - row.ngspice):+.2f} points of VDD "
+            f"({_where(row)}), bound 2, not gated yet")
+    for row in figures.misses:
+        say(f"ramp class miss: {_where(row)}, ngspice {row.ngspice:.4f}, model {row.model:.4f}, "
+            f"{100 * study_error(row):+.2f} %, Tr {row.parts.tr_s * 1e12:.1f} ps against {row.measured_tr_s * 1e12:.1f} "
+            f"measured, model on the measured Tr {100 * (row.known / row.ngspice - 1.0):+.2f} %")
+    say(f"ramp class: {len(figures.misses)} of {len(rows)} check points miss")
+
+
+def study_error(row):
+    return row.model / row.ngspice - 1.0
+
+
+def _where(row):
+    return (f"victim {row.pair[0]}, aggressor {row.pair[1]}, {row.case.edge}, {row.case.slew_ns:g} ns, "
+            f"{row.case.length_um:g} um")

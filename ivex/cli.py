@@ -29,6 +29,8 @@ macro_module = _Module("ivex.macro")
 model = _Module("ivex.xtalk.model")
 pending = _Module("ivex.pending")
 sweep = _Module("ivex.sweep")
+macromodel = _Module("ivex.xtalk.macromodel")
+study = _Module("ivex.xtalk.study")
 transition = _Module("ivex.xtalk.transition")
 xtalk_reference = _Module("ivex.xtalk.reference")
 wires = _Module("ivex.xtalk.wires")
@@ -40,7 +42,8 @@ ERRORS = (("ivex.macro", "MacroError"), ("ivex.kit", "KitError"), ("ivex.sweep",
           ("ivex.spice.cache", "CacheError"), ("ivex.ecsm", "EcsmError"), ("ivex.bench", "BenchError"),
           ("ivex.xtalk.devices", "DeviceError"), ("ivex.xtalk.wires", "WireError"),
           ("ivex.xtalk.model", "ModelError"), ("ivex.xtalk.inputs", "InputError"),
-          ("ivex.xtalk.transition", "TransitionError"), ("ivex.xtalk.reference", "ReferenceError"))
+          ("ivex.xtalk.transition", "TransitionError"), ("ivex.xtalk.reference", "ReferenceError"),
+          ("ivex.xtalk.macromodel", "MacromodelError"), ("ivex.xtalk.study", "StudyError"))
 SIMULATING = ("sweep", "device", "bench", "xtalk")  # commands whose stop leaves simulated points cached
 
 # modules that each command loads before it runs
@@ -51,7 +54,7 @@ MODULES = {
     "device": ("ivex.xtalk.devices", "ivex.macro"),
     "wire": ("ivex.xtalk.wires",),
     "xtalk": ("ivex.xtalk.reference", "ivex.xtalk.transition", "ivex.xtalk.inputs", "ivex.xtalk.model", "ivex.xtalk.devices",
-              "ivex.xtalk.wires", "ivex.macro"),
+              "ivex.xtalk.wires", "ivex.xtalk.macromodel", "ivex.xtalk.study", "ivex.macro"),
     "bench": ("ivex.bench", "liberty.parser"),
     "pending": ("ivex.pending",),
 }
@@ -196,6 +199,32 @@ def _within(text, option, unit, least, greatest, what=""):
     return value
 
 
+def _macromodel_rows(parts, fits, aggressor, slew):
+    """(quantity, rise, fall, unit, source) of the Tr macromodel's terms."""
+    def both(value, scale=1.0, form=".5g"):
+        return tuple(f"{value(edge) * scale:{form}}" for edge in ("rise", "fall"))
+
+    devices_ = tuple(fits[(aggressor, edge)].drive.device for edge in ("rise", "fall"))
+    return [
+        ("switching device", *devices_, "", f"ivex device {aggressor}, pulls up rising / down falling"),
+        ("Idsat", *both(lambda edge: fits[(aggressor, edge)].drive.idsat_a, 1e3), "mA", f"ivex device {aggressor}"),
+        ("Vt", *both(lambda edge: fits[(aggressor, edge)].drive.vt_v), "V", f"ivex device {aggressor}"),
+        ("Rdev", *both(lambda edge: fits[(aggressor, edge)].drive.rdev_ohm), "ohm",
+         f"ivex device {aggressor}, resistance at the origin"),
+        ("aggressor Cout", *both(lambda edge: fits[(aggressor, edge)].drive.cout_f, 1e15), "fF",
+         f"ivex device {aggressor}, gates held at a rail, mean of held low and held high"),
+        ("ki", *both(lambda edge: fits[(aggressor, edge)].ki), "", "fitted, ivex xtalk --fit"),
+        ("k", *both(lambda edge: fits[(aggressor, edge)].k), "", "fitted, ivex xtalk --fit"),
+        ("lambda", *both(lambda edge: parts[edge].shielding), "", "1 - line R / (line R + k Rdev), equation (8)"),
+        ("lambda CL", *both(lambda edge: parts[edge].load_f, 1e15), "fF", "the load of tr3 and of t_in"),
+        ("t_in", *both(lambda edge: parts[edge].t_in_s, 1e12), "ps",
+         f"output stage's input, 20 to 80 % over 0.6, sweep table at {slew:g} ns and lambda CL"),
+        ("tr1", *both(lambda edge: parts[edge].tr1_s, 1e12), "ps", "0.5 VDD / Idsat x Cout, equation (5)"),
+        ("tr2", *both(lambda edge: parts[edge].tr2_s, 1e12), "ps", "ki t_in, equation (6)"),
+        ("tr3", *both(lambda edge: parts[edge].tr3_s, 1e12), "ps", "1.2 lambda CL [...], equation (7)"),
+    ]
+
+
 def _xtalk_rows(edges, wire, results, tr_source):
     """(quantity, rise, fall, unit, source) of every model input."""
     rise, fall = edges["rise"], edges["fall"]
@@ -253,7 +282,46 @@ def _table(header, rows, right=()):
         print("  ".join(cells).rstrip())
 
 
+def _xtalk_fit(args):
+    if any(value is not None for value in (args.victim, args.aggr, args.length, args.layer, args.tr, args.slew,
+                                           args.spacing)):
+        raise xtalk_inputs.InputError("--fit takes no victim, --aggr, --length, --layer, --spacing, --tr or --slew; "
+                                      "it fits every aggressor port of the sample on its fit set")
+    fits, runs, ctxs = study.fit_macromodel(args.macro, args.corner, build=args.build,
+                                            jobs=len(os.sched_getaffinity(0)))
+    first = next(iter(ctxs.values()))
+    corner = first.setting.corner.name
+    print(f"Tr macromodel tr1 + tr2 + tr3 at {corner}, fitted on {first.wire.layer} to the near-end "
+          f"{transition.MEASURE_TEXT[transition.ADOPTED]} of each fit pair's transistor ladder; runs: sweep "
+          f"{runs['sweep']}, devices {runs['devices']}, "
+          + ", ".join(f"ladder {victim} {port} {run}" for port, (victim, run) in runs["ladders"].items()))
+    stages = study.stages_of(first)
+    for (port, edge), fitted in sorted(fits.items()):
+        drive = fitted.drive
+        print()
+        print(f"{port} {edge} ({drive.device}): ki {fitted.ki:.5g}, k {fitted.k:.5g}; Idsat {drive.idsat_a * 1e3:.4g} mA, "
+              f"Vt {drive.vt_v:.4g} V, Rdev {drive.rdev_ohm:.5g} ohm, Cout {drive.cout_f * 1e15:.4g} fF")
+        rows = []
+        for point, model_s in zip(fitted.points, fitted.model_s):
+            parts = macromodel.predict(fitted, stages[port][edge], point.rint_ohm, point.cl_f, point.slew_ns)
+            rows.append((f"{point.length_um:g}", f"{point.slew_ns:g}", f"{point.cl_f * 1e15:.4g}",
+                         f"{parts.shielding:.4f}", f"{parts.t_in_s * 1e12:.1f}", f"{parts.tr1_s * 1e12:.1f}",
+                         f"{parts.tr2_s * 1e12:.1f}", f"{parts.tr3_s * 1e12:.1f}", f"{model_s * 1e12:.1f}",
+                         f"{point.measured_s * 1e12:.1f}", f"{100 * (model_s / point.measured_s - 1.0):+.2f}"))
+        _table(("length um", "slew ns", "CL fF", "lambda", "t_in ps", "tr1 ps", "tr2 ps", "tr3 ps", "Tr ps",
+                "ngspice ps", "residual %"), rows, right=tuple(range(11)))
+    print()
+    print(f"written to {macromodel.fit_path(args.build, corner)}")
+    return 0
+
+
 def _xtalk(args):
+    if args.fit:
+        return _xtalk_fit(args)
+    missing = [option for option, value in (("victim", args.victim), ("--aggr", args.aggr),
+                                            ("--length", args.length), ("--layer", args.layer)) if value is None]
+    if missing:
+        raise xtalk_inputs.InputError(f"{', '.join(missing)} must be given, or --fit alone")
     # cheap checks ahead of any ngspice or Magic run
     least, greatest = xtalk_inputs.length_range(args.layer)
     length = _within(args.length, "--length", "um", least, greatest, f" on {args.layer}")
@@ -266,7 +334,7 @@ def _xtalk(args):
         given_ps = _within(args.tr, "--tr", "ps", xtalk_inputs.MIN_TR_PS, xtalk_inputs.MAX_TR_PS)
         if args.slew is not None:
             raise xtalk_inputs.InputError(f"--slew {args.slew}: it has no use with --tr, which replaces the "
-                                          "measured Tr and leaves out the ngspice ladder")
+                                          "macromodel's Tr and leaves out the ngspice ladder")
     design = macro_module.load(args.macro)
     xtalk_inputs.check_pair(design, args.victim, args.aggr)
     corner = kit.corner(args.corner or design.corner)
@@ -280,16 +348,32 @@ def _xtalk(args):
     edges, ports, wire = xtalk_inputs.gather(args.macro, args.victim, args.aggr, args.layer, length, spacing,
                                              corner.name, build=args.build)
     runs = list(edges["rise"].runs)
+    macro_rows = []
     if given_ps is None:
-        tr, run = transition.transition_times(design, ports[args.aggr], edges["rise"], slew, build=args.build)
-        runs.append((f"tr {args.aggr}", run))
-        tr_source = f"near-end {transition.MEASURE_TEXT[transition.ADOPTED]}, run tr {args.aggr} {run}, " \
-                    f"{slew:g} ns input"
+        stages = macromodel.stage_tables(args.build, corner.name, design.name)
+        sweep_run = stages[args.aggr]["rise"].run
+        fits, fit_runs = macromodel.read_fits(macromodel.fit_path(args.build, corner.name), sweep_run,
+                                              dict(runs)["devices"])
+        parts = {}
+        for edge in transition.EDGES:
+            if (args.aggr, edge) not in fits:
+                raise macromodel.MacromodelError(f"{macromodel.fit_path(args.build, corner.name)}: no fit of "
+                                                 f"{args.aggr} {edge}")
+            parts[edge] = macromodel.predict(fits[(args.aggr, edge)], stages[args.aggr][edge], edges[edge].ra_ohm,
+                                             edges[edge].cl_f, slew)
+        tr = {edge: parts[edge].tr_s for edge in transition.EDGES}
+        victim, ladder_run = fit_runs["ladders"][args.aggr]
+        runs += [("sweep", sweep_run), (f"Tr fit {args.aggr}", ladder_run)]
+        tr_source = f"tr1 + tr2 + tr3, the Tr macromodel at {slew:g} ns input, fitted on ladder {victim} " \
+                    f"{args.aggr} {ladder_run}"
+        macro_rows = _macromodel_rows(parts, fits, args.aggr, slew)
     else:
         tr = dict.fromkeys(transition.EDGES, given_ps * 1e-12)
         tr_source = "given with --tr"
     results = {edge: xtalk_inputs.evaluate(edges[edge], tr[edge]) for edge in transition.EDGES}
     rows = _xtalk_rows(edges, wire, results, tr_source)
+    index = next(number for number, row in enumerate(rows) if row[0] == "Tr")
+    rows[index:index] = macro_rows
 
     # The ladder's aggressors are the ports driven at an input slew, which a given Tr does not describe.
     ladder = None
@@ -394,16 +478,19 @@ def _parser():
 
     command = commands.add_parser("xtalk", help="print peak victim noise over VDD from the crosstalk model, with "
                                                 "every model input")
-    command.add_argument("victim")
-    command.add_argument("--aggr", required=True, help="the port that drives both neighbouring lines")
-    command.add_argument("--length", required=True, help="line length in um")
-    command.add_argument("--layer", required=True)
+    command.add_argument("victim", nargs="?")
+    command.add_argument("--aggr", help="the port that drives both neighbouring lines")
+    command.add_argument("--length", help="line length in um")
+    command.add_argument("--layer")
     command.add_argument("--spacing", help="edge-to-edge spacing in um; default: pitch less width")
     command.add_argument("--corner")
-    command.add_argument("--tr", help="aggressor transition time in ps, in place of the measured Tr; leaves out "
+    command.add_argument("--tr", help="aggressor transition time in ps, in place of the Tr macromodel; leaves out "
                                       "the ngspice ladder")
-    command.add_argument("--slew", help="aggressor input slew in ns, 20 to 80 %%, for the measured Tr and the "
+    command.add_argument("--slew", help="aggressor input slew in ns, 20 to 80 %%, for the Tr macromodel and the "
                                         "ngspice ladder, within the corner's slew grid; default 0.1")
+    command.add_argument("--fit", action="store_true",
+                         help="fit the Tr macromodel's ki and k of every aggressor port of the sample at the corner, "
+                              "print the residuals and write the fit that ivex xtalk reads")
     command.add_argument("--macro", default="macro/macro.yaml")
     command.add_argument("--build", default="build")
     command.set_defaults(run=_xtalk)

@@ -16,7 +16,7 @@ class MacroError(ValueError):
 TOP_KEYS = {"macro", "netlist", "supply", "ground", "corner", "ports", "loads", "crosstalk"}
 PORT_KEYS = {"subckt", "input"}
 LOAD_KEYS = {"points", "smallest_pf"}
-CROSSTALK_KEYS = {"layer", "fit", "check"}
+CROSSTALK_KEYS = {"layer", "fit", "check", "sample"}
 SET_KEYS = {"lengths_um", "slews_ns"}
 DIFFUSION_KEYS = ("ad", "as", "pd", "ps")
 
@@ -83,6 +83,7 @@ class Crosstalk:
     layer: str
     fit: PointSet
     check: PointSet
+    sample: tuple = ()  # (victim, aggressor) pairs of the bench xtalk
 
 
 @dataclass
@@ -393,7 +394,23 @@ def _crosstalk(data, path, corner):
         shared = sorted(set(getattr(sets["fit"], key)) & set(getattr(sets["check"], key)))
         if shared:
             raise MacroError(f"{where}: the {label} {shared[0]:g} {unit} is in both the fit and the check set")
-    return Crosstalk(layer=layer, fit=sets["fit"], check=sets["check"])
+    return Crosstalk(layer=layer, fit=sets["fit"], check=sets["check"], sample=_sample(data["sample"], where))
+
+
+def _sample(data, where):
+    """The bench's (victim, aggressor) pairs; port names are checked against the ports by load()."""
+    where = f"{where}.sample"
+    if not isinstance(data, list) or not data:
+        raise MacroError(f"{where} must be a list of [victim, aggressor] pairs")
+    pairs = []
+    for number, pair in enumerate(data):
+        if (not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(name, str) for name in pair)
+                or pair[0] == pair[1]):
+            raise MacroError(f"{where}[{number}] is {pair!r}; it must be [victim, aggressor], two different ports")
+        if tuple(pair) in pairs:
+            raise MacroError(f"{where}[{number}] {pair!r} is listed twice")
+        pairs.append(tuple(pair))
+    return tuple(pairs)
 
 
 def load(path="macro/macro.yaml", netlist=None):
@@ -477,6 +494,11 @@ def load(path="macro/macro.yaml", netlist=None):
                          f"got {smallest!r}")
 
     crosstalk = _crosstalk(data["crosstalk"], path, corner) if "crosstalk" in data else None
+    for number, pair in enumerate(crosstalk.sample if crosstalk else ()):
+        for name in pair:
+            if name not in ports:
+                raise MacroError(f"{path}: crosstalk.sample[{number}] names {name!r}, which is not a port "
+                                 f"({', '.join(ports)})")
     return Macro(name=top_name, yaml_path=path, netlist_path=netlist_path, supply=supply, ground=ground,
                  corner=corner, ports=ports, subckts=subckts, top_pins=top.pins,
                  load_points=points, smallest_load_pf=float(smallest), crosstalk=crosstalk)

@@ -88,6 +88,22 @@ def arc_point(setting, name, edge, slew_ns, load_pf, tmax, tstop):
     return Point(name, tuple(sorted(params.items())))
 
 
+# The output stage's input (the pre-driver's output) is timed from 20 to 80 % of VDD and the time is
+# divided by 0.6, the full ramp of that slope: t_in of the Tr macromodel (ivex.xtalk.macromodel).
+STAGE_LOWER_PCT, STAGE_UPPER_PCT = 20.0, 80.0
+
+
+def stage_node(macro, port):
+    """The output stage's input inside the port instance Xdut, as ngspice names it: the one gate net of
+    the devices whose drains meet the output pin."""
+    port_info = macro.port(port)
+    gates = sorted({device.gate for device in macro.output_devices(port)})
+    if len(gates) != 1:
+        raise SweepError(f"{macro.netlist_path}: the devices that drive {port_info.sub_output} of {port_info.subckt} "
+                         f"must share one gate net, found {', '.join(gates) or 'none'}")
+    return f"xdut.{gates[0]}".lower()
+
+
 def port_run(setting, port, kind, points):
     macro = setting.macro
     port_info = macro.port(port)
@@ -98,10 +114,11 @@ def port_run(setting, port, kind, points):
     if unknown:
         raise SweepError(f"{macro.netlist_path}: pin {unknown[0]} of {port_info.subckt} is not a port pin")
     values = {"subckt": port_info.subckt, "corner": setting.corner.name, "vdd": f"{setting.vdd:g}",
-              "nodes": " ".join(wiring[pin] for pin in pins)}
+              "nodes": " ".join(wiring[pin] for pin in pins), "stage": stage_node(macro, port)}
     return Run(name=f"{port}_{kind}", deck="arc.sp", point_template="arc.point", values=values,
                header_path=str(setting.header_path), header_digest=setting.header_digest,
-               netlist=macro.subckt_text(port_info.subckt), points=points, init=setting.init, modes=setting.modes)
+               netlist=macro.subckt_text(port_info.subckt), points=points, init=setting.init, modes=setting.modes,
+               vectors=("time", "v(in)", "v(out)", f"v({values['stage']})", "i(vin)", "i(vpwr)"))
 
 
 # MEASUREMENT
@@ -118,9 +135,12 @@ def measure_point(setting, run, point):
         raise SweepError(f"point {run.name}/{point.name} is not in the cache after its run")
     edge = point.get("edge")
     rising = edge == "rise"
+    stage = f"v({run.values['stage']})"
+    where = f"{setting.work / run.name / 'deck.sp'} point {point.name}"
+    if stage not in vectors:
+        raise SweepError(f"{where}: no record of the output stage's input {stage}")
     time, vin, vout = vectors["time"], vectors["v(in)"], vectors["v(out)"]
     vdd = setting.vdd
-    where = f"{setting.work / run.name / 'deck.sp'} point {point.name}"
     try:
         in_pct, out_pct = delay_thresholds(setting.library, edge)
         lower, upper = slew_thresholds(setting.library, edge)
@@ -132,10 +152,13 @@ def measure_point(setting, run, point):
         dip, overshoot = measure.dip_overshoot(time, vout, start, end)
         glitch = measure.feedthrough_glitch(time, vout, start, end)
         charge = measure.input_capacitance(time, vectors["i(vin)"], vdd)
+        # each port is non-inverting, so its output stage's input moves against the output
+        stage_in = measure.slew(time, vectors[stage], vdd, not rising, STAGE_LOWER_PCT, STAGE_UPPER_PCT) / \
+            ((STAGE_UPPER_PCT - STAGE_LOWER_PCT) / 100.0)
     except measure.MeasureError as error:
         raise SweepError(f"{where}: {error}") from None
     return {"delay": delay, "slew": slew, "times": times, "dip": dip, "overshoot": overshoot, "glitch": glitch,
-            "input_capacitance": charge}
+            "input_capacitance": charge, "stage_in": stage_in}
 
 
 # ESTIMATES FROM THE COARSE RUN
@@ -286,7 +309,7 @@ def measure_grid(setting, run, slews, loads, known=None):
     tables = {edge: {"delay_ns": np.zeros(shape), "slew_ns": np.zeros(shape),
                      "times_ns": np.zeros(shape + (len(FRACTIONS),)),
                      "dip_v": np.zeros(shape), "overshoot_v": np.zeros(shape),
-                     "glitch_v": np.zeros(shape)} for edge in EDGES}
+                     "glitch_v": np.zeros(shape), "stage_in_ns": np.zeros(shape)} for edge in EDGES}
     capacitance = {}
     for point in run.points:
         edge = point.get("edge")
@@ -303,6 +326,7 @@ def measure_grid(setting, run, slews, loads, known=None):
         table["dip_v"][i, j] = values["dip"]
         table["overshoot_v"][i, j] = values["overshoot"]
         table["glitch_v"][i, j] = values["glitch"]
+        table["stage_in_ns"][i, j] = values["stage_in"] * 1e9
         if i == 0 and j == 0:
             capacitance[edge] = values["input_capacitance"] * 1e12
     return tables, capacitance

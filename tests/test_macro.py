@@ -294,3 +294,40 @@ def test_sets_just_apart_pass(tmp_path):
     path = copy_macro(tmp_path)
     path.write_text(path.read_text().replace("lengths_um: [100, 500, 2000, 6000]", "lengths_um: [100, 500, 999, 6000]"))
     assert 999.0 in macro.load(path).crosstalk.fit.lengths_um
+
+
+# CROSSTALK SAMPLE
+
+def with_sample(tmp_path, sample):
+    """A copy of the macro whose crosstalk.sample is replaced by the given YAML lines, or dropped for None."""
+    path = copy_macro(tmp_path)
+    head, found, _ = path.read_text().partition("  sample:\n")
+    assert found
+    path.write_text(head + ("" if sample is None else f"  sample: {sample}\n"))
+    return path
+
+
+def test_crosstalk_sample_is_read():
+    sample = macro.load(ROOT / "macro" / "macro.yaml").crosstalk.sample
+    assert sample == (("out0", "out1"), ("out2", "out1"), ("out3", "out1"), ("out0", "out3"), ("out1", "out3"),
+                      ("out2", "out3"), ("out2", "out0"), ("out0", "out2"))
+
+
+@pytest.mark.parametrize("sample, message", [
+    (None, "crosstalk: missing key 'sample'"),
+    ("[]", "crosstalk.sample must be a list of [victim, aggressor] pairs"),
+    ("out0", "crosstalk.sample must be a list of [victim, aggressor] pairs"),
+    ("[[out0, out1], [out2]]", "crosstalk.sample[1] is ['out2']; it must be [victim, aggressor], two different ports"),
+    ("[[out1, out1]]", "crosstalk.sample[0] is ['out1', 'out1']; it must be [victim, aggressor]"),
+    ("[[out0, out1], [out2, out3], [out0, out1]]", "crosstalk.sample[2] ['out0', 'out1'] is listed twice"),
+    ("[[out0, out1], [out9, out2]]", "crosstalk.sample[1] names 'out9', which is not a port (out0, out1, out2, out3)"),
+])
+def test_bad_crosstalk_sample_fails(tmp_path, sample, message):
+    path = with_sample(tmp_path, sample)
+    with pytest.raises(macro.MacroError, match=re.escape(f"{path}: {message}")):
+        macro.load(path)
+
+
+def test_crosstalk_sample_of_one_pair_reads(tmp_path):
+    path = with_sample(tmp_path, "[[out3, out0]]")
+    assert macro.load(path).crosstalk.sample == (("out3", "out0"),)

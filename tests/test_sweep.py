@@ -94,6 +94,7 @@ def test_missing_crossing_stops_with_deck_path(setting):
     vin = np.clip((time - 20e-12) / 17e-12, 0, 1) * setting.vdd
     vout = np.where(time > 0.5e-9, 0.985 * setting.vdd, 0.0)
     Cache(setting.cache_root).put(run.key(point), {"time": time, "v(in)": vin, "v(out)": vout,
+                                                   "v(xdut.mid)": setting.vdd - vin,
                                                    "i(vin)": np.zeros_like(time), "i(vpwr)": np.zeros_like(time)})
     with pytest.raises(sweep.SweepError, match=r"out0_stuck/deck.sp point stuck: .*0\.99"):
         sweep.measure_point(setting, run, point)
@@ -265,3 +266,62 @@ def test_smallest_load_below_every_max_capacitance(max_caps, smallest, passes):
         with pytest.raises(sweep.SweepError, match=re.escape(
                 f"macro.yaml: loads.smallest_pf {smallest:g} pF is not below the max_capacitance of out1, 0.5 pF")):
             sweep.check_smallest_load(design, max_caps)
+
+
+# OUTPUT STAGE'S INPUT
+
+def test_stage_node_is_the_gate_net_of_the_output_devices(setting):
+    for port in setting.macro.ports:
+        assert sweep.stage_node(setting.macro, port) == "xdut.mid"
+    run = sweep.port_run(setting, "out2", "stage", [])
+    assert run.values["stage"] == "xdut.mid"
+    assert "v(xdut.mid)" in run.vectors
+
+
+def test_output_devices_on_two_gate_nets_fail(tmp_path):
+    path = tmp_path / "macro.yaml"
+    for name in ("macro.yaml", "ivex_drv4.sp"):
+        (tmp_path / name).write_text((ROOT / "macro" / name).read_text())
+    netlist = tmp_path / "ivex_drv4.sp"
+    text = netlist.read_text()
+    old = "XN2 out mid VGND VGND sky130_fd_pr__nfet_01v8_lvt"
+    assert old in text
+    netlist.write_text(text.replace(old, "XN2 out in VGND VGND sky130_fd_pr__nfet_01v8_lvt"))
+    design = macro.load(path)
+    assert sweep.stage_node(design, "out0") == "xdut.mid"
+    with pytest.raises(sweep.SweepError, match=r"ivex_drv4.sp: the devices that drive out of ivex_port1 must share "
+                                               r"one gate net, found in, mid"):
+        sweep.stage_node(design, "out1")
+
+
+def ramp(time, start, length, low, high):
+    return low + (high - low) * np.clip((time - start) / length, 0.0, 1.0)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_stage_input_is_the_full_ramp_of_the_mid_node(setting, edge):
+    point = sweep.arc_point(setting, f"stage_{edge}", edge, 0.01, 0.001, 1e-12, 1e-9)
+    run = sweep.port_run(setting, "out0", "stage", [point])
+    vdd = setting.vdd
+    low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    time = np.linspace(0.0, 1e-9, 1001)
+
+    # the mid node falls over 150 ps while the output rises, and the other way round
+    Cache(setting.cache_root).put(run.key(point), {
+        "time": time, "v(in)": ramp(time, 20e-12, 17e-12, low, high), "v(out)": ramp(time, 80e-12, 200e-12, low, high),
+        "v(xdut.mid)": ramp(time, 40e-12, 150e-12, high, low), "i(vin)": np.zeros_like(time),
+        "i(vpwr)": np.zeros_like(time)})
+    assert sweep.measure_point(setting, run, point)["stage_in"] == pytest.approx(150e-12, rel=1e-6, abs=0)
+
+
+def test_record_without_the_stage_input_names_the_node(setting):
+    point = sweep.arc_point(setting, "unstaged", "rise", 0.01, 0.001, 1e-12, 1e-9)
+    run = sweep.port_run(setting, "out0", "unstaged", [point])
+    time = np.linspace(0.0, 1e-9, 1001)
+    Cache(setting.cache_root).put(run.key(point), {
+        "time": time, "v(in)": ramp(time, 20e-12, 17e-12, 0.0, setting.vdd),
+        "v(out)": ramp(time, 80e-12, 200e-12, 0.0, setting.vdd), "i(vin)": np.zeros_like(time),
+        "i(vpwr)": np.zeros_like(time)})
+    with pytest.raises(sweep.SweepError, match=r"out0_unstaged/deck.sp point unstaged: no record of the output "
+                                               r"stage's input v\(xdut\.mid\)"):
+        sweep.measure_point(setting, run, point)

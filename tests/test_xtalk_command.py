@@ -1,5 +1,6 @@
 import contextlib
 import io
+import json
 import math
 import re
 import subprocess
@@ -9,7 +10,7 @@ import numpy as np
 import pytest
 
 from ivex import cli, kit, macro
-from ivex.xtalk import devices, inputs, reference, transition
+from ivex.xtalk import devices, inputs, macromodel, reference, study, transition
 from ivex.xtalk.transition import TransitionError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -115,7 +116,11 @@ SLEWS = "it must be a number of ns from 0.01 to 1.5 (the aggressor's input slew,
     (LINE + ["--tr", "nan"], f"--tr nan: {TRS}"),
     (LINE + ["--tr", "fast"], f"--tr fast: {TRS}"),
     (LINE + ["--tr", "300", "--slew", "0.1"],
-     "--slew 0.1: it has no use with --tr, which replaces the measured Tr and leaves out the ngspice ladder"),
+     "--slew 0.1: it has no use with --tr, which replaces the macromodel's Tr and leaves out the ngspice ladder"),
+    (["--aggr", "out1", "--length", "100", "--layer", "met2"], "victim must be given, or --fit alone"),
+    (["out0", "--length", "100"], "--aggr, --layer must be given, or --fit alone"),
+    (["out0", "--fit"], "--fit takes no victim, --aggr, --length, --layer, --spacing, --tr or --slew"),
+    (["--fit", "--tr", "300"], "--fit takes no victim"),
     (LINE + ["--slew", "0"], f"--slew 0: {SLEWS}"),
     (LINE + ["--slew", "0.0099"], f"--slew 0.0099: {SLEWS}"),
     (LINE + ["--slew", "1.501"], f"--slew 1.501: {SLEWS}"),
@@ -166,9 +171,47 @@ def one_line_of(capsys):
 
 # ONE BUILD
 
+STAGE_SLEWS = [0.01, 0.1, 1.5]
+STAGE_LOADS = [0.0005, 0.1, 1.5]
+STAGE_NS = {"rise": [[0.073, 0.069, 0.066], [0.101, 0.095, 0.090], [0.470, 0.455, 0.422]],
+            "fall": [[0.125, 0.121, 0.101], [0.143, 0.138, 0.120], [0.552, 0.557, 0.491]]}
+SWEEP_RUN = "stagetable01"
+FIT_RUN = "fitladder001"
+FITTED = {"rise": (0.2, 6.0), "fall": (0.16, 4.5)}  # ki, k
+
+
+def write_sweep(build):
+    """A sweep result holding only what the macromodel reads: its run and every port's t_in tables."""
+    ports = {port: {"slews_ns": STAGE_SLEWS, "loads_pf": STAGE_LOADS,
+                    "tables": {edge: {"stage_in_ns": STAGE_NS[edge]} for edge in STAGE_NS}}
+             for port in ("out0", "out1", "out2", "out3")}
+    path = Path(build) / "sweep" / "tt" / "ivex_drv4.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"run": SWEEP_RUN, "ports": ports}))
+
+
+def write_fit(build, device_run=None):
+    """A fit file of made-up ki and k on the build's own device data."""
+    ports, _, run = devices.device_data(MACRO, "tt", build=build)
+    fits = {}
+    for port in ports:
+        for edge, (ki, k) in FITTED.items():
+            points = (macromodel.FitPoint(100.0, 0.05, 89.0, 16.5e-15, 60e-12),
+                      macromodel.FitPoint(2000.0, 1.0, 1786.0, 251e-15, 300e-12),
+                      macromodel.FitPoint(6000.0, 0.05, 5357.0, 746e-15, 450e-12))
+            fits[(port, edge)] = macromodel.Fit(port, edge, "tt", ki, k, macromodel.drive(ports[port], edge), points,
+                                                (61e-12, 290e-12, 470e-12), 12)
+    runs = {"sweep": SWEEP_RUN, "devices": device_run or run, "ladders": {port: ["out0", FIT_RUN] for port in ports}}
+    macromodel.write_fits(macromodel.fit_path(build, "tt"), fits, runs)
+    return fits
+
+
 @pytest.fixture(scope="module")
 def build(tmp_path_factory):
-    return tmp_path_factory.mktemp("xtalk")
+    path = tmp_path_factory.mktemp("xtalk")
+    write_sweep(path)
+    write_fit(path)
+    return path
 
 
 def printed(build, *words):
@@ -216,7 +259,8 @@ def test_first_line_names_the_case_and_its_runs(full, gathered):
     assert first.startswith("victim out0, aggressor out1")
     assert "met2 at spacing 0.32 um, 1000 um, tt" in first
     devices_run = dict(edges["rise"].runs)["devices"]
-    assert f"runs: devices {devices_run}, wire met2 {wire.run}, tr out1 " in first
+    assert f"runs: devices {devices_run}, wire met2 {wire.run}, sweep {SWEEP_RUN}, Tr fit out1 {FIT_RUN}, ladder " \
+        in first
 
 
 def test_every_model_input_is_printed(full, gathered):
@@ -224,15 +268,66 @@ def test_every_model_input_is_printed(full, gathered):
     rows = rows_of(full)
     names = ["N", "ladder factor", "victim holder", "Rdrv", "line R", "Rv", "Ra", "victim Cout",
              "Cout weight Rdrv/Rv", "receiver C", "line ground C, middle", "line ground C, outer", "line coupling C",
-             "Cv", "Ca", "Cc (unscaled)", "CL", "chi", "Tr", "tau0 for alpha", "alpha", "alpha Cc", "tau0", "tau1",
-             "tau2"]
+             "Cv", "Ca", "Cc (unscaled)", "CL", "chi", "switching device", "Idsat", "Vt", "Rdev", "aggressor Cout", "ki",
+             "k", "lambda", "lambda CL", "t_in", "tr1", "tr2", "tr3", "Tr", "tau0 for alpha", "alpha", "alpha Cc", "tau0",
+             "tau1", "tau2"]
     assert [name for name in names if name not in rows] == []
     assert rows["N"][:2] == ("100", "100")
     assert rows["victim holder"][0].startswith("XN2 ") and rows["victim holder"][1].startswith("XP2 ")
     for edge, column in (("rise", 0), ("fall", 1)):
         assert float(rows["Rv"][column]) == pytest.approx(edges[edge].rv_ohm, rel=1e-4)
         assert float(rows["CL"][column]) == pytest.approx(edges[edge].cl_f * 1e15, rel=1e-4)
-    assert "near-end 20 to 80 % over 0.6, run tr out1 " in rows["Tr"][2] and "0.1 ns input" in rows["Tr"][2]
+    assert rows["Tr"][2] == f"ps    tr1 + tr2 + tr3, the Tr macromodel at 0.1 ns input, fitted on ladder out0 out1 {FIT_RUN}"
+    assert rows["switching device"][0].startswith("XP2 ") and rows["switching device"][1].startswith("XN2 ")
+
+
+def test_tr_is_the_macromodel_at_the_printed_inputs(build, full, gathered):
+    edges, _, _ = gathered
+    rows = rows_of(full)
+    fits, _ = macromodel.read_fits(macromodel.fit_path(build, "tt"), SWEEP_RUN, dict(edges["rise"].runs)["devices"])
+    stages = macromodel.stage_tables(build, "tt", "ivex_drv4")
+    for edge, column in (("rise", 0), ("fall", 1)):
+        parts = macromodel.predict(fits[("out1", edge)], stages["out1"][edge], edges[edge].ra_ohm, edges[edge].cl_f, 0.1)
+        assert float(rows["ki"][column]) == pytest.approx(FITTED[edge][0], rel=1e-4)
+        assert float(rows["k"][column]) == pytest.approx(FITTED[edge][1], rel=1e-4)
+        for name, value, scale in (("lambda", parts.shielding, 1.0), ("t_in", parts.t_in_s, 1e12),
+                                   ("tr1", parts.tr1_s, 1e12), ("tr2", parts.tr2_s, 1e12), ("tr3", parts.tr3_s, 1e12),
+                                   ("Tr", parts.tr_s, 1e12)):
+            assert float(rows[name][column]) == pytest.approx(value * scale, rel=1e-4), name
+        assert float(rows["Tr"][column]) == pytest.approx(sum(float(rows[name][column]) for name in ("tr1", "tr2", "tr3")),
+                                                          rel=1e-4)
+
+
+def test_missing_fit_names_the_fit_command(tmp_path, capsys):
+    write_sweep(tmp_path)
+    assert xtalk(tmp_path, *LINE) == 1
+    assert one_line_of(capsys) == (f"ivex xtalk: {macromodel.fit_path(tmp_path, 'tt')}: no Tr macromodel fit; run "
+                                   "ivex xtalk --fit first")
+
+
+def test_fit_on_other_device_data_is_refused(tmp_path, capsys):
+    write_sweep(tmp_path)
+    write_fit(tmp_path, device_run="0123456789ab")
+    assert xtalk(tmp_path, *LINE) == 1
+    assert "fitted on devices run 0123456789ab, but the current one is " in one_line_of(capsys)
+
+
+def test_fit_prints_every_point_of_every_port_and_edge(build, gathered, monkeypatch):
+    fits = write_fit(build)
+    ctx = reference.context(MACRO, "out0", "out1", "met2", build=build)
+    runs = {"sweep": SWEEP_RUN, "devices": dict(ctx.runs)["devices"],
+            "ladders": {port: ["out0", FIT_RUN] for port in ("out0", "out1", "out2", "out3")}}
+    monkeypatch.setattr(study, "fit_macromodel", lambda *args, **kwargs: (fits, runs, {("out0", "out1"): ctx}))
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        assert cli.main(["xtalk", "--fit", "--macro", str(MACRO), "--build", str(build)]) == 0
+    text = out.getvalue()
+    assert f"runs: sweep {SWEEP_RUN}, devices {runs['devices']}, ladder out0 out0 {FIT_RUN}" in text.splitlines()[0]
+    for (port, edge), fitted in fits.items():
+        assert f"{port} {edge} ({fitted.drive.device}): ki {fitted.ki:.5g}, k {fitted.k:.5g};" in text
+    residuals = [line.split()[-1] for line in text.splitlines() if re.match(r"^\s*6000\s+0.05\s", line)]
+    assert residuals == [f"{100 * (470e-12 / 450e-12 - 1):+.2f}"] * 8
+    assert text.rstrip().endswith(f"written to {macromodel.fit_path(build, 'tt')}")
 
 
 def test_printed_vmax_is_the_model_at_the_printed_tr(full, gathered):
@@ -267,15 +362,17 @@ def test_ladder_holds_the_line_r_and_the_load_less_the_receiver(gathered):
     assert text.splitlines()[-1].split()[1] == "far"
 
 
-def test_given_tr_runs_neither_the_tr_deck_nor_the_ladder(build, gathered, monkeypatch):
+def test_given_tr_reads_no_fit_and_runs_no_ladder(build, gathered, monkeypatch):
     def refuse(*args, **kwargs):
-        raise AssertionError("a Tr or ladder run started")
+        raise AssertionError("the fit was read or a Tr or ladder run started")
 
     monkeypatch.setattr(transition, "transition_times", refuse)
     monkeypatch.setattr(reference, "reference", refuse)
+    monkeypatch.setattr(macromodel, "read_fits", refuse)
     text = printed(build, "out0", "--aggr", "out1", "--length", "1000", "--layer", "met2", "--tr", "300")
-    assert " tr " not in text.splitlines()[0] and "ladder" not in text.splitlines()[0]
+    assert "Tr fit" not in text.splitlines()[0] and "ladder" not in text.splitlines()[0]
     rows = rows_of(text)
+    assert "tr1" not in rows and "ki" not in rows
     assert rows["Tr"] == ("300", "300", "ps    given with --tr")
     edges = gathered[0]
     vmax = vmax_of(text)
@@ -298,7 +395,7 @@ def test_victim_cout_names_the_gates_held_figure(full):
 def test_shortest_line_and_fastest_input_run(build):
     text = printed(build, "out0", "--aggr", "out1", "--length", "1", "--layer", "met2", "--slew", "0.01")
     rows = rows_of(text)
-    assert "0.01 ns input" in rows["Tr"][2]
+    assert "at 0.01 ns input" in rows["Tr"][2]
     assert all(float(value) > 0.0 for value in rows["Tr"][:2])
     assert all(0.0 < float(ngspice.split()[-1]) < 1.0 for _, ngspice in vmax_of(text).values())
 
@@ -341,8 +438,9 @@ def section_lines(wire, length_um, sections):
 def test_tr_by_ngspice_meas(build, gathered, tmp_path):
     edges, ports, wire = gathered
     design = macro.load(MACRO)
+    measured, _ = transition.transition_times(design, ports["out1"], edges["rise"], 0.1, build=build)
     setup = transition.plan(design, ports["out1"], edges["rise"], 0.1, build=build)
-    measured = transition.measure_edges(setup)
+    assert transition.measure_edges(setup) == measured
     points = setup.points
     netlist = design.subckt_text("ivex_port1") + "\n" + devices.receiver_subckt()[0]
     deck = DECK.read_text().format(

@@ -115,7 +115,8 @@ class Run:
         circuits = [self.netlist.rstrip("\n")] if self.netlist.strip() else []
         loaded = None
         for point in points:
-            fields = dict(point.params)
+            # a point template may name the run's fixed values; the point's own win
+            fields = {**self.values, **dict(point.params)}
             fields["raw"] = point.name + ".raw"
             fields["name"] = point.name
 

@@ -121,6 +121,7 @@ class Context:
     receiver_text: str
     receiver_pins: list
     runs: tuple  # (what, run id) of the device and wire data
+    build: Path = None  # the build folder, whose sweep result holds t_in of the Tr macromodel
 
     @property
     def vdd(self):
@@ -148,7 +149,7 @@ def context(macro_path, victim, aggressor, layer, spacing_um=None, corner=None, 
     text, pins = devices.receiver_subckt(cell_netlist)
     return Context(design=design, victim=victim, aggressor=aggressor, setting=setting, wire=wire, ports=ports,
                    receiver=receiver, receiver_text=text.strip(), receiver_pins=pins,
-                   runs=(("devices", device_run), (f"wire {wire.layer}", wire.run)))
+                   runs=(("devices", device_run), (f"wire {wire.layer}", wire.run)), build=build)
 
 
 # CIRCUITS

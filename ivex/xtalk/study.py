@@ -6,11 +6,14 @@ from pathlib import Path
 import numpy as np
 
 from ivex import kit, macro as macro_module
-from ivex.xtalk import devices, inputs, reference, transition
+from ivex.xtalk import devices, inputs, macromodel, reference, transition
 from ivex.xtalk.reference import Case
 
 RELATIVE = 0.15  # a point passes within 15 % of the ngspice Vmax
 ABSOLUTE = 0.02  # or within 2 points of VDD
+# A point exactly on its bound passes, and differences of Vmax/VDD such as 0.1531 - 0.1331 come out a few
+# ulps above 0.02 in floating point, so the normalised error may exceed 1 by this much.
+ROUNDING = 1e-9
 
 
 class StudyError(ValueError):
@@ -205,3 +208,146 @@ def worst_known(rows):
     if not rows:
         raise StudyError("the known-Tr study has no points")
     return max(rows, key=lambda row: abs(row.error))
+
+
+# TR MACROMODEL FIT
+
+def fit_pairs(sample):
+    """The pair whose reference runs fit each aggressor port: its first victim in the sample."""
+    chosen = {}
+    for victim, aggressor in sample:
+        chosen.setdefault(aggressor, (victim, aggressor))
+    return chosen
+
+
+def fit_points(ctx, found):
+    """{edge: [FitPoint]} of one transistor-ladder plan's peaks, on the adopted Tr measure."""
+    points = {edge: [] for edge in reference.EDGES}
+    for case, peak in sorted(found.items(), key=lambda item: (item[0].edge, item[0].length_um, item[0].slew_ns)):
+        model_inputs = ctx.inputs(case.length_um, case.edge)
+        points[case.edge].append(macromodel.FitPoint(
+            length_um=case.length_um, slew_ns=case.slew_ns, rint_ohm=model_inputs.ra_ohm, cl_f=model_inputs.cl_f,
+            measured_s=measured_tr(ctx, case, peak)))
+    return points
+
+
+def stages_of(ctx):
+    return macromodel.stage_tables(ctx.build, ctx.setting.corner.name, ctx.design.name)
+
+
+def sample_of(sets):
+    if not sets.sample:
+        raise StudyError("the crosstalk section has no sample of [victim, aggressor] pairs")
+    return list(sets.sample)
+
+
+def fit_macromodel(macro_path, corner=None, build="build", jobs=1, header=None, netlist=None, work=None):
+    """Fit ki and k of every aggressor port of the sample and both edges, write the fit file, and return
+    ({(port, edge): Fit}, runs, contexts of the fit pairs)."""
+    design = macro_module.load(macro_path, netlist=netlist)
+    chosen = list(fit_pairs(sample_of(point_sets(design))).values())
+    _, sets, ctxs = contexts(macro_path, corner, build, jobs, header, netlist, chosen=chosen)
+    if work is not None:
+        for ctx in ctxs.values():
+            ctx.setting.work = Path(work)
+    fits, ladder_runs = tr_fits(ctxs, sets.fit, jobs)
+    first = next(iter(ctxs.values()))
+    stages = stages_of(first)
+    runs = {"sweep": next(iter(next(iter(stages.values())).values())).run, "devices": dict(first.runs)["devices"],
+            "ladders": {ctx.aggressor: [pair[0], ladder_runs[pair]] for pair, ctx in ctxs.items()}}
+    macromodel.write_fits(macromodel.fit_path(build, first.setting.corner.name), fits, runs)
+    return fits, runs, ctxs
+
+
+def tr_fits(ctxs, point_set, jobs=1):
+    """ki and k of every aggressor port and edge of ctxs, one pair per aggressor, on its ladders at point_set.
+
+    Returns {(port, edge): Fit} and {pair: run id}."""
+    plans = transistor_plans(ctxs, point_set, "fit")
+    reference.simulate(list(plans.values()), jobs, stage="transistor ladders for the Tr fit")
+    fits = {}
+    for pair, ctx in ctxs.items():
+        stages = stages_of(ctx)
+        aggressor = ctx.ports[ctx.aggressor]
+        for edge, points in fit_points(ctx, reference.peaks(plans[pair])).items():
+            fits[(ctx.aggressor, edge)] = macromodel.fit(macromodel.drive(aggressor, edge),
+                                                         stages[ctx.aggressor][edge], points,
+                                                         ctx.setting.corner.name)
+    return fits, {pair: plan.run_id for pair, plan in plans.items()}
+
+
+# RAMP CLASS
+
+@dataclass
+class RampRow:
+    pair: tuple
+    case: Case
+    ngspice: float  # transistor ladder
+    measured_tr_s: float  # adopted measure of the ladder's aggressor near end
+    parts: object  # macromodel.Parts
+    model: float  # analytic model on the macromodel's Tr
+    known: float  # analytic model on the measured Tr
+
+    @property
+    def passes(self):
+        return normalised_error(self.model, self.ngspice) <= 1.0 + ROUNDING
+
+    @property
+    def relative_class(self):
+        """Judged on its relative error: 0.15 times the ngspice Vmax is at least 0.02 of VDD."""
+        return RELATIVE * self.ngspice >= ABSOLUTE
+
+
+def ramp_study(ctxs, point_set, fits, label, jobs=1):
+    """The model on the macromodel's Tr against the transistor ladder, at every point of point_set."""
+    plans = transistor_plans(ctxs, point_set, label)
+    reference.simulate(list(plans.values()), jobs, stage="transistor ladders")
+    rows = []
+    for pair, ctx in ctxs.items():
+        stages = stages_of(ctx)
+        for case, peak in reference.peaks(plans[pair]).items():
+            model_inputs = ctx.inputs(case.length_um, case.edge)
+            fitted = fits[(ctx.aggressor, case.edge)]
+            parts = macromodel.predict(fitted, stages[ctx.aggressor][case.edge], model_inputs.ra_ohm,
+                                       model_inputs.cl_f, case.slew_ns)
+            measured = measured_tr(ctx, case, peak)
+            rows.append(RampRow(pair=pair, case=case, ngspice=peak.vmax_over_vdd, measured_tr_s=measured,
+                                parts=parts, model=inputs.evaluate(model_inputs, parts.tr_s).vmax_over_vdd,
+                                known=inputs.evaluate(model_inputs, measured).vmax_over_vdd))
+    return rows, {pair: plan.run_id for pair, plan in plans.items()}
+
+
+@dataclass(frozen=True)
+class ClassFigures:
+    """The ramp class's figures over its judged points."""
+    rel_worst: object  # RampRow of the largest relative error among points judged by 15 %, or None
+    abs_worst: object  # RampRow of the largest error in points of VDD among the others, or None
+    misses: tuple  # RampRow of every point outside max(0.15 ngspice, 0.02)
+    judged: dict  # (aggressor port, edge) -> count of points
+
+
+def relative_size(row):
+    return abs(relative_error(row.model, row.ngspice))
+
+
+def absolute_size(row):
+    return abs(row.model - row.ngspice)
+
+
+def class_figures(rows, sample):
+    """Worst errors by class and the misses. Every aggressor port of the sample must have judged points on
+    both edges, or the figures stop."""
+    if not rows:
+        raise StudyError("the ramp class has no points")
+    judged = {}
+    for row in rows:
+        judged[(row.pair[1], row.case.edge)] = judged.get((row.pair[1], row.case.edge), 0) + 1
+    missing = [f"{aggressor} {edge}" for aggressor in dict.fromkeys(pair[1] for pair in sample)
+               for edge in reference.EDGES if not judged.get((aggressor, edge))]
+    if missing:
+        raise StudyError(f"aggressor port and edge with no judged point: {', '.join(missing)}")
+    relative = [row for row in rows if row.relative_class]
+    other = [row for row in rows if not row.relative_class]
+    return ClassFigures(rel_worst=max(relative, key=relative_size) if relative else None,
+                        abs_worst=max(other, key=absolute_size) if other else None,
+                        misses=tuple(row for row in rows if not row.passes), judged=judged)
