@@ -152,7 +152,7 @@ Length (um)  Slew (ns)  lambda  t_in (ps)  tr1 (ps)  tr2 (ps)  tr3 (ps)  Tr (ps)
 6000         1          0.4056  577.4      20.1      140.0     570.8     730.8    670.8         +8.95
 ===========  =========  ======  =========  ========  ========  ========  =======  ============  ============
 
-The falling edges fit within 11.2 %. The rising edges of every port are 9 to 22 % short for the fast input at 100 to 2000 um and 7 to 16 % long for the slow input at 100 um, because the measured Tr moves far less with the input slew than ki t_in does. On out3 rising, t_in goes from 357 to 633 ps between the two input slews at 100 um while Tr moves from 154 to 175 ps, and at 1000 um Tr is 375 ps at both check slews. The fit cannot give tr2 the small slope that the data show and also the intercept that tr1 lacks, since 0.5 Rsat Cout is 20 ps for out3 rising, while tr3 leaves about 120 ps of the 154 ps at 100 um.
+The falling edges fit within 11.2 %. The rising edges of every port are 9 to 22 % short for the fast input at 100 to 2000 um and 7 to 16 % long for the slow input at 100 um, because the measured Tr moves far less with the input slew than ki t_in does. On out3 rising, t_in goes from 358 to 634 ps between the two input slews at 100 um while Tr moves from 154 to 175 ps, and at 1000 um Tr is 374 ps at both check slews. The fit cannot give tr2 the small slope that the data show and also the intercept that tr1 lacks: 0.5 Rsat Cout is 20 ps for out3 rising, and tr3 is 30 ps at 100 um, against 154 ps measured.
 
 Tr against the ladder at an unseen point
 ----------------------------------------

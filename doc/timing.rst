@@ -1,7 +1,7 @@
 CI time on two cores
 ====================
 
-We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``a2e4dc8``) with an empty HOME and an empty environment apart from PATH and the PDK variables, pinned to two cores with ``taskset -c 0,1`` while other work ran on the other cores. The test command writes each step's time to ``.ci/build/steps.txt``. The set-up line is the rest of the wall-clock time, which goes to the virtual environment and the pip install.
+We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``075b1dd``) with an empty HOME and an empty environment apart from PATH and the PDK variables, pinned to two cores with ``taskset -c 0,1`` while other work ran on the other cores. The test command writes each step's time to ``.ci/build/steps.txt``. The set-up line is the rest of the wall-clock time, which goes to the virtual environment and the pip install.
 
 .. list-table::
    :header-rows: 1
@@ -9,19 +9,21 @@ We time CI by running ``bash .ci/run`` on a clean clone of main (commit ``a2e4dc
    * - Step
      - Time (s)
    * - set-up (virtual environment, pip install)
-     - 45
+     - 42
    * - pytest
-     - 215
+     - 272
    * - ``ivex sweep macro/macro.yaml --corner tt`` from an empty cache
-     - 570
+     - 492
    * - ``ivex emit --liberty --corner tt``
      - 2
    * - ``signoff run signoff/ivex_drv4.toml -D build=.ci/build``
-     - 167
+     - 183
    * - whole run
-     - 999
+     - 991
 
-The run ended with exit status 0 and SIGNOFF PASS, with the lock check passed and four planted faults caught. Its sweep (run ``7cb37503cac4``) ran 40 ngspice processes and 9158 transients. signoff's spec step took 104 s. The bench ``xtalk`` took about 90 s of it, from its first ladder deck to its last log: the known-Tr study over the check points of all 12 port pairs, now with 100 sections a line and the stop time of the ladder's own time bound, 144 transistor-ladder and 144 linear-ladder transients from an empty cache. The bench ``ecsm`` waited for it on the build folder's lock and then ran its playback. pytest grew by the wheel test, the N and 4N ladders at 100, 1000 and 5000 um, the reference-key test with its three patched copies, the drawn crosstalk point, and the tests of the build folder's lock, the damaged cache entries and the closed output.
+The run ended with exit status 0 and SIGNOFF PASS, with the lock check passed and four planted faults caught. Its sweep (run ``45e6b698a2cb``, which also writes the output stage's input in every arc transient) ran 40 ngspice processes and 9158 transients. signoff's spec step took 141 s, against 104 s at ``a2e4dc8``. The bench ``xtalk`` now also fits the Tr macromodel on the 64 transistor-ladder transients of its four fit pairs, which took about 50 s from the end of its known-Tr study to the last fit deck's log, and then judges the ramp class at the 96 check points of the sample, whose ladders the known-Tr study had already run. pytest grew by the tests of the macromodel, its fit and fit file, the class figures and the sample key. The test of t_in against ngspice's own meas was added after this run.
+
+The run of commit ``a2e4dc8``, before the macromodel, took 999 s: 45 s of set-up, 215 s of pytest, 570 s for the sweep of run ``7cb37503cac4``, 2 s for the Liberty and 167 s for signoff, of which the bench ``xtalk`` took about 90 s.
 
 A first run of commit ``0309a44``, with the same sweep and before the limits of ``ivex xtalk`` were merged, took 967 s on the same two cores: 275 s of pytest, 484 s for the sweep and 149 s for signoff.
 

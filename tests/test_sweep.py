@@ -325,3 +325,27 @@ def test_record_without_the_stage_input_names_the_node(setting):
     with pytest.raises(sweep.SweepError, match=r"out0_unstaged/deck.sp point unstaged: no record of the output "
                                                r"stage's input v\(xdut\.mid\)"):
         sweep.measure_point(setting, run, point)
+
+
+# SECOND METHOD
+
+def test_stage_input_by_ngspice_meas(setting, tmp_path):
+    from ivex.spice.runner import execute
+
+    point = sweep.arc_point(setting, "stage_meas", "rise", 0.122474, 0.05, 2e-12, 3e-9)
+    run = sweep.port_run(setting, "out3", "stage_meas", [point])
+    execute([run], setting.cache_root, setting.work, jobs=1)
+    measured = sweep.measure_point(setting, run, point)["stage_in"]
+
+    deck = (ROOT / "tests" / "cases" / "stage_meas.sp").read_text().format(
+        subckt=run.values["subckt"], header=setting.header_path, netlist=run.netlist, vdd=run.values["vdd"],
+        pwl=point.get("pwl"), nodes=run.values["nodes"], load_f=point.get("load_f"), tmax=point.get("tmax"),
+        tstop=point.get("tstop"), v20=f"{0.2 * setting.vdd:g}", v80=f"{0.8 * setting.vdd:g}")
+    (tmp_path / "deck.sp").write_text(deck)
+    kit.write_spice_init(tmp_path)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    assert kit.modes_in_log(result.stdout) == "hsa"
+    found = re.findall(r"^t_in\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
+    assert len(found) == 1, result.stdout[-2000:]
+    assert measured == pytest.approx(float(found[0]), rel=0.005, abs=0)
+    assert 0.2e-9 < measured < 1e-9
