@@ -228,8 +228,7 @@ def run_xtalk(macro_path="macro/macro.yaml", corner=None, build="build", header=
                 ctx.setting.work = work / "run"
             rows, runs = study.known_tr_study(ctxs, sets.check, "check", jobs)
             top = study.worst_known(rows)
-            fits, fit_runs, _ = study.fit_macromodel(macro_path, corner, build, jobs, header, netlist,
-                                                      work=work / "run")
+            fits, fit_runs = study.fit_and_write(ctxs, sets, jobs)
             sample = study.sample_of(sets)
             ramp_rows, ramp_runs = study.ramp_study({pair: ctxs[pair] for pair in sample}, sets.check, fits,
                                                     "check", jobs)
@@ -253,11 +252,14 @@ def run_xtalk(macro_path="macro/macro.yaml", corner=None, build="build", header=
 
 
 def say_ramp_class(fits, fit_runs, rows, runs, figures, layer, corner, say):
-    from ivex.xtalk import study
-
     """The Tr macromodel's fit and the ramp class at the check points of the sample. Its rows
     xtalk_ramp_rel and xtalk_ramp_abs are not in the configuration yet (signoff/pending, plan:xtalk:gate),
     so its figures are printed in words and not as name = value."""
+    from ivex.xtalk import study
+
+    def study_error(row):
+        return study.relative_error(row.model, row.ngspice)
+
     say(f"Tr macromodel at {corner}, fitted on sweep run {fit_runs['sweep']} and device run {fit_runs['devices']}:")
     for (port, edge), fitted in sorted(fits.items()):
         point, residual = fitted.worst()
@@ -292,10 +294,6 @@ def say_ramp_class(fits, fit_runs, rows, runs, figures, layer, corner, say):
             f"{100 * study_error(row):+.2f} %, Tr {row.parts.tr_s * 1e12:.1f} ps against {row.measured_tr_s * 1e12:.1f} "
             f"measured, model on the measured Tr {100 * (row.known / row.ngspice - 1.0):+.2f} %")
     say(f"ramp class: {len(figures.misses)} of {len(rows)} check points miss")
-
-
-def study_error(row):
-    return row.model / row.ngspice - 1.0
 
 
 def _where(row):

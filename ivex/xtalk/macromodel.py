@@ -193,8 +193,9 @@ class Fit:
 
     def worst(self):
         """The point of the largest residual by magnitude, and that residual."""
-        index = max(range(len(self.points)), key=lambda n: abs(self.residuals()[n]))
-        return self.points[index], self.residuals()[index]
+        residuals = self.residuals()
+        index = max(range(len(self.points)), key=lambda n: abs(residuals[n]))
+        return self.points[index], residuals[index]
 
 
 def fit(drive_, stage, points, corner):
@@ -213,17 +214,11 @@ def fit(drive_, stage, points, corner):
         _positive(f"measured Tr at {point.length_um:g} um, {point.slew_ns:g} ns", point.measured_s, where)
         _positive(f"CL at {point.length_um:g} um", point.cl_f, where)
         _positive(f"line resistance at {point.length_um:g} um", point.rint_ohm, where)
-    fixed = tr1(drive_)
-    per_farad = tr3_per_farad(drive_)
     measured = np.array([point.measured_s for point in points])
 
     def model(ki, k):
-        values = []
-        for point in points:
-            lam = 1.0 - point.rint_ohm / (point.rint_ohm + k * drive_.rdev_ohm)
-            load = lam * point.cl_f
-            values.append(fixed + ki * stage.t_in_s(point.slew_ns, load) + per_farad * load)
-        return np.array(values)
+        return np.array([parts(drive_, stage, ki, k, point.rint_ohm, point.cl_f, point.slew_ns).tr_s
+                         for point in points])
 
     def residual(x):
         ki, k = x
@@ -299,8 +294,8 @@ def read_fits(path, sweep_run, device_run):
             if not fitted.ki >= 0.0 or not fitted.k > 0.0:
                 raise MacromodelError(f"{path}: {fitted.port} {fitted.edge} has ki {fitted.ki!r} and k {fitted.k!r}")
             fits[(fitted.port, fitted.edge)] = fitted
+    except MacromodelError:
+        raise
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        if isinstance(error, MacromodelError):
-            raise
         raise MacromodelError(f"{path}: garbled fit file ({type(error).__name__}: {error})") from None
     return fits, runs

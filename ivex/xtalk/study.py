@@ -241,22 +241,27 @@ def sample_of(sets):
     return list(sets.sample)
 
 
-def fit_macromodel(macro_path, corner=None, build="build", jobs=1, header=None, netlist=None, work=None):
+def fit_macromodel(macro_path, corner=None, build="build", jobs=1, header=None, netlist=None):
     """Fit ki and k of every aggressor port of the sample and both edges, write the fit file, and return
     ({(port, edge): Fit}, runs, contexts of the fit pairs)."""
     design = macro_module.load(macro_path, netlist=netlist)
     chosen = list(fit_pairs(sample_of(point_sets(design))).values())
     _, sets, ctxs = contexts(macro_path, corner, build, jobs, header, netlist, chosen=chosen)
-    if work is not None:
-        for ctx in ctxs.values():
-            ctx.setting.work = Path(work)
-    fits, ladder_runs = tr_fits(ctxs, sets.fit, jobs)
-    first = next(iter(ctxs.values()))
-    stages = stages_of(first)
-    runs = {"sweep": next(iter(next(iter(stages.values())).values())).run, "devices": dict(first.runs)["devices"],
-            "ladders": {ctx.aggressor: [pair[0], ladder_runs[pair]] for pair, ctx in ctxs.items()}}
-    macromodel.write_fits(macromodel.fit_path(build, first.setting.corner.name), fits, runs)
+    fits, runs = fit_and_write(ctxs, sets, jobs)
     return fits, runs, ctxs
+
+
+def fit_and_write(ctxs, sets, jobs=1):
+    """The fit of fit_macromodel on contexts that hold every fit pair of the sample, written to the fit file
+    of their build folder; returns ({(port, edge): Fit}, runs)."""
+    chosen = {pair: ctxs[pair] for pair in fit_pairs(sample_of(sets)).values()}
+    fits, ladder_runs = tr_fits(chosen, sets.fit, jobs)
+    first = next(iter(chosen.values()))
+    stages = stages_of(first)
+    runs = {"sweep": stages[first.aggressor]["rise"].run, "devices": dict(first.runs)["devices"],
+            "ladders": {ctx.aggressor: [pair[0], ladder_runs[pair]] for pair, ctx in chosen.items()}}
+    macromodel.write_fits(macromodel.fit_path(first.build, first.setting.corner.name), fits, runs)
+    return fits, runs
 
 
 def tr_fits(ctxs, point_set, jobs=1):
@@ -266,8 +271,8 @@ def tr_fits(ctxs, point_set, jobs=1):
     plans = transistor_plans(ctxs, point_set, "fit")
     reference.simulate(list(plans.values()), jobs, stage="transistor ladders for the Tr fit")
     fits = {}
+    stages = stages_of(next(iter(ctxs.values())))
     for pair, ctx in ctxs.items():
-        stages = stages_of(ctx)
         aggressor = ctx.ports[ctx.aggressor]
         for edge, points in fit_points(ctx, reference.peaks(plans[pair])).items():
             fits[(ctx.aggressor, edge)] = macromodel.fit(macromodel.drive(aggressor, edge),
@@ -303,8 +308,8 @@ def ramp_study(ctxs, point_set, fits, label, jobs=1):
     plans = transistor_plans(ctxs, point_set, label)
     reference.simulate(list(plans.values()), jobs, stage="transistor ladders")
     rows = []
+    stages = stages_of(next(iter(ctxs.values())))
     for pair, ctx in ctxs.items():
-        stages = stages_of(ctx)
         for case, peak in reference.peaks(plans[pair]).items():
             model_inputs = ctx.inputs(case.length_um, case.edge)
             fitted = fits[(ctx.aggressor, case.edge)]
